@@ -1,0 +1,153 @@
+.. ==============================================================
+.. design_review.rst  Findings of the design reviews and their cover
+.. ==============================================================
+
+=============================
+uglift design review findings
+=============================
+
+1 Findings
+==========
+
+The plan was reviewed before any design work, by reviewers who had only the
+requirements and the plan and who reported only faults they could show with a
+failing case. The table below keeps each finding, the fix or the reason for
+none, and the test, run or pending row that covers it. A finding whose part is
+not built yet is covered by its pending row until that part lands.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - lsup_en_x1 with A = 1 and EN = 0: all three pull-downs conduct, both
+       latch nodes fall below 0.41 V and VDDH draws 121 uA to 132 uA at tt.
+     - serious
+     - A NAND2 of A and EN followed by an inverter drives the two pull-downs,
+       so they always take complementary signals. EN's own pull-down stays on
+       the complement side.
+     - static_lsup_en_x1 and the logic check, pending with
+       ``unbuilt:lsup_en_x1``.
+   * - 2
+     - lsstk with one tap per pair: every node settles a threshold past its
+       tap, so lsstk_n2 reaches 1.41 V settled and up to 1.76 V switching, and
+       lsstk_n3 fails to switch within 500 ns.
+     - serious
+     - Pair i takes the taps of its own segment, with separate NMOS and PMOS
+       taps a threshold either side of the boundary. lsstk_n2 at 3.3 V cannot
+       meet 1.2 V with any taps and stays a measured miss. The ladder fault
+       moves to lsstk_n3.
+     - stress_stack rows of lsstk_n2_col8 and lsstk_n3_col8 and the ladder
+       fault, pending with ``unbuilt:lsstk_n2``, ``unbuilt:lsstk_n3`` and
+       ``unbuilt:fault_ladder_tap``.
+   * - 3
+     - At tt the supplies equal the ratings, and Miller coupling lifts a node
+       above its rail on every edge (kit cells reach 1.32 V and 3.58 V with a
+       20 ps edge).
+     - serious
+     - The limit stays. Stress benches drive inputs through a kit buffer, and
+       each stress row names one corner, so the ss rows stand on their own and
+       the tt rows are expected on the pending list with measured values.
+     - stress rows at both corners, pending with ``unbuilt:stress_bench``.
+   * - 4
+     - iso_lo_x1 stacked above lsup_x1 with the same rail order puts its VSS
+       rail on lsup's VDDL rail along the whole column.
+     - serious
+     - Iso slices are drawn with the rails swapped and the pins unchanged.
+       chan_col8 is signed off as a cell.
+     - DRC and LVS of chan_col8, pending with ``unbuilt:iso_lo_x1`` and
+       ``unbuilt:chan_col8``.
+   * - 5
+     - The bias ladder draws 0.22 uA to 0.46 uA, eight switching slices kick
+       up to 37 fC onto a tap, a 100 ns VDDH ramp puts 3.02 V across one
+       segment, and the lsstk_n2 output drifts below its lowest tap at ss.
+     - serious
+     - The bias slice has its own row (at most 500 nA), a capacitor sits across
+       every segment, each shifter slice decouples its taps, the column bench
+       ramps VDDH, a keeper holds the low output, and benches hold each state
+       for 10 us.
+     - bias, swing and column stress rows, pending with
+       ``unbuilt:lsstk_bias_n2``, ``unbuilt:bias_bench`` and
+       ``unbuilt:swing_bench``.
+   * - 6
+     - X = A & EN is symmetric, so A and EN swapped in both schematic and
+       generator pass LVS, logic and a re-characterised arcs check.
+     - moderate
+     - The planted swap is made in the generator alone, so LVS fails. A swap
+       in both views is caught by the rebuilt check against the committed
+       Liberty.
+     - the fault entry, pending with ``unbuilt:fault_enable_swap``.
+   * - 7
+     - A locked signoff/ folder without a pending file is read as an empty
+       locked pending list, so every open item of a first layout fails.
+     - serious
+     - The locked limits file lives in spec/, and signoff/pending is the
+       project's own list.
+     - the lock check of both sign-off runs.
+   * - 8
+     - A later fast corner (1.32 V, 3.6 V) would judge every stress row, and
+       every device exceeds its rating there at DC.
+     - moderate
+     - Each stress row names its corner from the start.
+     - the locked rows, read by the spec check of both sign-off runs.
+   * - 9
+     - Latch PMOS at L = 0.45 um with gates that swing to 3.3 V, where the
+       process specification asks for 0.50 um.
+     - moderate
+     - The device-class table gives the lengths for gates above 1.2 V, and the
+       generator refuses shorter devices.
+     - ``tests/test_generator.py`` (a latch at 0.45 um and a pull-down at
+       0.445 um are refused) and the LVS of lsup_x1, whose latch is drawn at
+       0.50 um.
+   * - 10
+     - About 0.5 s a grid point and 7 s of DRC a cell add up to 47 to 59
+       minutes of CI on 2 cores, against 60.
+     - moderate
+     - ``.ci/run`` prints each stage's time with the core count, and the grid
+       or the parallelism is changed before the total passes 45 minutes on
+       2 cores.
+     - the stage table that ``.ci/run`` prints.
+
+2 Second review
+===============
+
+A second review of the plan worked two more cases by reasoning, without
+simulation. Both hold for the plan.
+
+.. list-table:: Findings of the second review
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Slices mixed along x: an iso slice beside a shifter slice joins VDDL to
+       VSS at the bottom rail, and slices of different heights break the VDDL
+       rail. The col8 arrays repeat one cell and chan_col8 stacks vertically,
+       so no signed-off array contains the junction.
+     - serious
+     - All shifter slices share one frame of fixed height and band positions
+       (section 3.1 of the datasheet). Iso slices get a variant with the
+       shifter rail order for use within a shifter column, and a mixed column
+       is signed off as a cell.
+     - the shifter frame of the generator; the iso variant and the mixed
+       column are pending with ``unbuilt:mixed_col``.
+   * - 12
+     - lsstk_n3 holding a state: leakage takes the node between pairs 1 and 2
+       towards VP(1), so the pair-2 NMOS approaches 1.2 V, and a 60 mV tap
+       error makes it 1.26 V for as long as the state lasts. The tt overshoot
+       rows are pending anyway, the ss taps scale down to about 1.15 V, and a
+       10 us hold may end before the nodes settle.
+     - serious
+     - A settled-stress figure from the DC operating point of every held
+       input state at tt, with real bias taps, judged against the class
+       ratings in its own row.
+     - pending with ``unbuilt:settled_stress``.

@@ -1,0 +1,84 @@
+# ==============================================================
+# cli.py  Command line: build cells and refresh committed views
+# ==============================================================
+
+import argparse
+import os
+import shutil
+import sys
+from pathlib import Path
+
+from uglift import cells, tech
+from uglift.layout import LayoutError, build as build_layout
+from uglift.layout.geometry import write_gds
+
+
+def check_kit(kit):
+    """Refuse a kit the generator doesn't know or PDK_ROOT doesn't hold."""
+    if kit != tech.KIT:
+        raise LayoutError(f"unknown kit '{kit}': this generator draws for {tech.KIT} only")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayoutError("PDK_ROOT is not set")
+    if not (Path(root) / kit).is_dir():
+        raise LayoutError(f"kit {kit} is not installed under PDK_ROOT ({root})")
+
+
+def build(k, names, out, kit=tech.KIT, layers="auto"):
+    from uglift import schematic
+    from uglift.views import lef, verilog
+
+    check_kit(kit)
+    out = Path(out)
+    for name in names:
+        geometry = build_layout(name, k)
+        gds = out / f"k{k}" / "gds" / f"{name}.gds"
+        used = write_gds(geometry, gds, layers)
+        schematic.netlist(name, out / f"k{k}" / "schematic")
+        lef.write(geometry, out / f"k{k}" / "lef" / f"{name}.lef")
+        verilog.write(name, out / "verilog" / f"{name}.v")
+        width, height = geometry.size
+        print(f"{name:12s} k={k:<3d} {width / 1000:6.2f} x {height / 1000:6.2f} um  "
+              f"{width * height / 1e6:7.2f} um2  layers: {used}", flush=True)
+
+
+def views(k, out):
+    out = Path(out)
+    copies = [(out / f"k{k}" / "lef", Path("lef") / f"k{k}", "*.lef"),
+              (out / "verilog", Path("verilog"), "*.v")]
+    for source, target, pattern in copies:
+        files = sorted(source.glob(pattern))
+        if not files:
+            raise LayoutError(f"nothing built in {source}: run the build first")
+        target.mkdir(parents=True, exist_ok=True)
+        for path in files:
+            shutil.copyfile(path, target / path.name)
+            print(f"{path} -> {target / path.name}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="uglift")
+    commands = parser.add_subparsers(dest="command", required=True)
+    b = commands.add_parser("build", help="generate GDS, schematic netlist, LEF and Verilog")
+    b.add_argument("--k", type=int, required=True, help="pitch in Metal2 tracks of 0.48 um")
+    b.add_argument("--cells", nargs="*", default=sorted(cells.CELLS))
+    b.add_argument("--out", default="build")
+    b.add_argument("--kit", default=tech.KIT)
+    b.add_argument("--layers", choices=["auto", "kit", "own"], default="auto")
+    v = commands.add_parser("views", help="copy built LEF and Verilog over the committed views")
+    v.add_argument("--k", type=int, required=True)
+    v.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "build":
+            build(args.k, args.cells, args.out, args.kit, args.layers)
+        else:
+            views(args.k, args.out)
+    except (LayoutError, KeyError) as error:
+        print(f"uglift: error: {error.args[0]}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

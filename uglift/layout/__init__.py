@@ -1,0 +1,18 @@
+# ==============================================================
+# __init__.py  Generator entry: build a cell at a pitch
+# ==============================================================
+
+from uglift import cells
+from uglift.layout import lsup
+from uglift.layout.devices import LayoutError
+
+BUILDERS = {"lsup": lsup.build}
+
+
+def build(name, k):
+    """Return the Geometry of a cell at pitch k."""
+    try:
+        table = cells.cell(name)
+    except KeyError as error:
+        raise LayoutError(error.args[0]) from None
+    return BUILDERS[table["topology"]](name, k)

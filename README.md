@@ -1,0 +1,61 @@
+# uglift
+
+uglift generates level-shifter and isolation slices for IHP SG13G2. A slice
+carries one channel across the boundary between a 1.2 V core and a column of
+3.3 V MEMS-actuator drivers. Slices are pitch-matched to the driver column
+(k x 0.48 um), so N of them abut into a column with no routing between them,
+and they draw only leakage in standby.
+
+Every cell is rebuilt from source on each run: the generator draws its GDS,
+xschem netlists its hand-drawn schematic, and the LEF and Verilog views are
+written from the generator's geometry and the cell table. The datasheet of the
+library is [doc/spec.rst](doc/spec.rst).
+
+## Set-up
+
+On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the
+kits, two commands do all the set-up:
+
+    python3 -m pip install uv
+    make env
+
+`make env` builds a Python 3.12 environment in `.venv` with uv and installs
+gdsfactory 9.51, gplugins[sax] 2.1, pdk-schema, scikit-rf, pytest, spicelib,
+ihp-gdsfactory 2.0.1 (with `--no-deps`) and the package itself, editable.
+
+## Use
+
+    make                 # build the library at the dense pitch (k = 10) and sign it off
+    make test            # every test, and the sign-off at both pitches (k = 10 and 20)
+    make views           # copy the built LEF and Verilog over the committed views
+
+`make test` is the test command, and `.ci/run` calls it after installing what
+it needs. Generated files land in `build/`. Only small views are committed:
+`lef/kK/CELL.lef` and `verilog/CELL.v`, each with a line that names its
+generator.
+
+## Sign-off
+
+The library is judged by `signoff`, the sign-off command installed on the
+machine, with `signoff run signoff/uglift.toml -D k=K`. The project cannot be
+signed off without it. Its last line is the verdict, and only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
+stands on `signoff/pending` with its reason. `spec/uglift.limits.toml` is the
+locked specification and is never edited.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice | simulation in the sign-off's logic check and in the project's benches |
+| xschem | netlisting the hand-drawn schematics |
+| Magic | extraction for LVS and parasitics, inside signoff |
+| Netgen | LVS, inside signoff |
+| KLayout | the kit's DRC deck, and `klayout.db` when ihp-gdsfactory is missing |
+| signoff | sign-off of every cell at both pitches |
+
+Every Python package that the specification names is served by PyPI.
+ihp-gdsfactory 2.0.1 declares a dependency, gdsfactoryplus, that PyPI does not
+serve. It is installed with `--no-deps`, as the specification asks, and nothing
+stands in for gdsfactoryplus, because uglift uses only the layer map and PDK
+object of ihp-gdsfactory.
