@@ -87,8 +87,11 @@ def stack_width(l, nf):
     return 2 * R["Cnt.c"] + R["Cnt.a"] + nf * pitch_of(l)
 
 
-def mos(name, model, w, l, nf=1, high=False, pads=None):
-    """A MOS stack.  pads lists, for each gate, 'top', 'bottom' or None."""
+def mos(name, model, w, l, nf=1, high=False, pads=None, oxide=True):
+    """A MOS stack.  pads lists, for each gate, 'top', 'bottom' or None.
+
+    A thick-oxide stack draws its own ThickGateOx unless oxide is false,
+    for a stack placed in a band that a frame covers."""
     check_length(name, model, l, high)
     if nf < 1:
         raise LayoutError(f"{name}: finger count must be at least 1, got {nf}")
@@ -148,6 +151,8 @@ def mos(name, model, w, l, nf=1, high=False, pads=None):
     if stack.ptype:
         along = R["pSD.i1"] if stack.thick else R["pSD.i"]
         g.rect("psd", -R["pSD.c"], -along, width + R["pSD.c"], finger + along)
+    if stack.thick and oxide:
+        g.rect("tgo", -R["TGO.a"], -R["TGO.c"], width + R["TGO.a"], finger + R["TGO.c"])
     return stack
 
 
@@ -157,18 +162,11 @@ PAD_GAP = R["M1.b"] - (R["Cnt.c"] - R["M1.c1"])
 assert PAD_GAP >= R["Cnt.e"]
 
 
-def tgo_box(stack, dx, dy):
-    """Least ThickGateOx rectangle around a placed thick-oxide stack."""
-    margin_x = R["TGO.a"]
-    margin_y = max(R["TGO.a"], R["TGO.c"])
-    return (dx - margin_x, dy - margin_y, dx + stack.width + margin_x, dy + stack.finger + margin_y)
-
-
 # --------------------------------------------------------------
 # taps
 # --------------------------------------------------------------
 
-def _tap(name, x0, y0, x1, y1, ptype):
+def _tap(name, x0, y0, x1, y1):
     g = Geometry(name)
     g.rect("activ", x0, y0, x1, y1)
     xs = contact_row(x0 + R["Cnt.c"], x1 - x0 - 2 * R["Cnt.c"])
@@ -182,14 +180,14 @@ def _tap(name, x0, y0, x1, y1, ptype):
 
 def ptap1(x0, y0, x1, y1, psd_margin=R["pSD.c"]):
     """Substrate tie: P+ Activ with its pSD."""
-    g = _tap("ptap1", x0, y0, x1, y1, True)
+    g = _tap("ptap1", x0, y0, x1, y1)
     g.rect("psd", x0 - psd_margin, y0 - psd_margin, x1 + psd_margin, y1 + psd_margin)
     return g
 
 
 def ntap1(x0, y0, x1, y1):
     """NWell tie: N+ Activ, to be placed inside its NWell."""
-    return _tap("ntap1", x0, y0, x1, y1, False)
+    return _tap("ntap1", x0, y0, x1, y1)
 
 
 # --------------------------------------------------------------

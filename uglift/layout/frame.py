@@ -22,7 +22,6 @@ R = tech.RULES
 # ThickGateOx edge (TGO.b).
 EDGE_ACTIV = R["TGO.b"]
 EDGE_PACTIV_HV = R["NW.c1"]
-EDGE_PACTIV_LV = R["NW.c"]
 
 TAP_HEIGHT = 300
 

@@ -44,12 +44,18 @@ PAIR_X = 280            # pull-down pair Activ left edge
 LATCH_X = 650           # latch pair Activ left edge
 TIE_HEIGHT = 300
 M1_AREA_LENGTH = 430    # a 0.21 um via pad this long meets M1.d
-M2_AREA_LENGTH = 720    # a 0.20 um via pad this long meets M2.d
+VIA_HALF = R["V1.a"] // 2 + R["V1.c"]
+
+# Vias onto the pull-down gates sit this far above the gate pads, so
+# their Metal1 clears the drain strips below by M1.b.
+GATE_VIA_RISE = 140
 
 
 def _stack(table, device, pads):
+    # Thick stacks sit in the frame's ThickGateOx band, so they draw no
+    # oxide of their own.
     size = table["devices"][device]
-    return mos(device, size["model"], size["w"], size["l"], size["nf"], size["high"], pads)
+    return mos(device, size["model"], size["w"], size["l"], size["nf"], size["high"], pads, oxide=False)
 
 
 def _m1(g, x0, y0, x1, y1):
@@ -200,13 +206,13 @@ def build(name, k):
     # an: inverter drains down to the MN2 gate
     an_x = track("an")
     mid_p = (mpi_an[2] + mpi_an[3]) // 2
-    low_y = a_pad[3] + 140
+    low_y = a_pad[3] + GATE_VIA_RISE
     g.add(devices.via1(an_x, mid_n, horizontal=False, m1_length=M1_AREA_LENGTH))
     g.add(devices.via1(an_x, mid_p, horizontal=False))
     g.add(devices.via1(an_x, low_y, horizontal=False))
     _m2(g, an_x, low_y, mid_p)
-    _m1(g, an_pad[0], an_pad[1], an_x + 105, an_pad[3])
-    _m1(g, an_x - 105, an_pad[1], an_x + 105, low_y)
+    _m1(g, an_pad[0], an_pad[1], an_x + VIA_HALF, an_pad[3])
+    _m1(g, an_x - VIA_HALF, an_pad[1], an_x + VIA_HALF, low_y)
 
     # A: pin track down to the inverter gate, then to the MN1 gate
     a_x = track("A_low")
@@ -217,7 +223,7 @@ def build(name, k):
     g.add(devices.via1(a_x, low_y, horizontal=False))
     _m2(g, a_x, low_y, gate_mid)
     _m1(g, a_pad[0], a_pad[1], a_x, a_pad[3])
-    _m1(g, a_x - 105, a_pad[1], a_x + 105, low_y)
+    _m1(g, a_x - VIA_HALF, a_pad[1], a_x + VIA_HALF, low_y)
 
     # ----------------------------------------------------------
     # frame and pins
@@ -252,10 +258,6 @@ def _pair(name, left, right):
     columns = [left.columns[0], left.columns[1], _move(right.columns[1], offset, 0)]
     pads = [left.pads[0], _move_box(right.pads[0], offset, 0) if right.pads[0] else None]
     return _Pair(g, offset + right.width, columns, pads)
-
-
-def pair_right(x, pair):
-    return x + pair.width
 
 
 def _move(column, dx, dy):
