@@ -115,3 +115,25 @@ def test_fallback_draws_the_kit_shapes(tmp_path):
 def test_unknown_layer_source():
     with pytest.raises(ValueError, match="unknown layer source"):
         layers.layer_map("nokit")
+
+
+# --------------------------------------------------------------
+# frame parameters
+# --------------------------------------------------------------
+
+def test_frame_height_and_rails():
+    from uglift.layout import frame
+
+    tall = frame.make("shifter", 12, height=27 * 420)
+    assert (tall.width, tall.height, tall.lv_nwell[1]) == (5760, 11340, 11340)
+    drawn = frame.draw(tall, "tall", (1800, 10800, 5400, 11100), (700, 5120, 2500, 5420))
+    rails = {net: box for net, metal, box in drawn.pins if metal == "m1"}
+    assert rails == {"VSS": (0, 0, 5760, 480), "VDDL": (0, 10860, 5760, 11340)}
+    with pytest.raises(LayoutError, match="multiple of 0.42 um and at least 10.92 um"):
+        frame.make("shifter", 10, height=10920 + 100)
+    with pytest.raises(LayoutError, match="keeps VSS at the bottom edge"):
+        frame.make("shifter", 10, rails=("VDDL", "VSS"))
+    with pytest.raises(LayoutError, match="must name VSS and VDDL once each"):
+        frame.make("shifter", 10, rails=("VSS", "VSS"))
+    with pytest.raises(LayoutError, match="no iso frame is defined yet"):
+        frame.make("iso", 10)
