@@ -11,10 +11,6 @@ from uglift.layout.devices import LayoutError, mos
 R = tech.RULES
 
 
-def _box(geometry, layer):
-    return geometry.bbox(layer)
-
-
 @pytest.mark.parametrize("model, l, high", [
     ("sg13_lv_nmos", 130, False),
     ("sg13_lv_pmos", 130, False),
@@ -24,7 +20,7 @@ def _box(geometry, layer):
 def test_stack_size_and_layers(model, l, high):
     stack = mos("M", model, 2000, l, nf=2, high=high)
     g = stack.geometry
-    assert _box(g, "activ") == (0, 0, stack.width, 1000)
+    assert g.bbox("activ") == (0, 0, stack.width, 1000)
     assert len(g.shapes("poly")) >= 2 and len(stack.gates) == 2
     assert [x1 - x0 for x0, x1 in stack.gates] == [l, l]
     assert len(stack.columns) == 3
