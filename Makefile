@@ -14,12 +14,18 @@ SHELL       := bash
 # settings
 # --------------------------------------------------------------
 
+# Take the uv on PATH only when it runs, because a pyenv shim stays on
+# PATH for versions that lack uv. Otherwise uv is installed in $(TOOLS).
+TOOLS      := .tools
+ifndef UV
+UV         := $(if $(shell uv --version 2>/dev/null),uv,$(TOOLS)/bin/uv)
+endif
+
 # Look in pyenv's versions before asking uv, because 'uv python find'
 # stops at pyenv's python3.12 shim when 3.12 is not the active version.
 PYENV_ROOT ?= $(shell pyenv root 2>/dev/null)
 PYTHON312  ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python) \
                           $(shell $(UV) python find 3.12 2>/dev/null))
-UV         ?= uv
 VENV       := .venv
 PY         := $(VENV)/bin/python
 LAYERS     := ihp-gdsfactory==2.0.1
@@ -46,20 +52,27 @@ all: signoff-10
 
 env: $(VENV)/.stamp
 
-$(VENV)/.stamp: pyproject.toml
+# Install uv as a prerequisite, not inside the env recipe, because make
+# expands PYTHON312 (and with it 'uv python find') before a recipe runs.
+$(VENV)/.stamp: pyproject.toml | $(filter $(TOOLS)/%,$(UV))
 	@$(call stage,env)
 	if [ -z "$(PYTHON312)" ]; then
 	  echo "error: no Python 3.12 from pyenv or 'uv python find 3.12', set PYTHON312" >&2
 	  exit 1
 	fi
-	if ! command -v $(UV) >/dev/null; then
-	  echo "error: $(UV) not found, install it with 'python3 -m pip install uv'" >&2
-	  exit 1
-	fi
+	$(UV) --version
 	$(UV) venv --clear -p $(PYTHON312) $(VENV)
 	VIRTUAL_ENV=$(VENV) $(UV) pip install -e .
 	VIRTUAL_ENV=$(VENV) $(UV) pip install --no-deps $(LAYERS)
 	touch $@
+
+# Skip pip's cache and keep rustup's settings in $(TOOLS), so that
+# nothing is written outside the clone. pip runs 'rustc --version' for
+# its user agent, and a rustup proxy writes its settings to the home.
+$(TOOLS)/bin/uv:
+	rm -rf $(TOOLS)
+	PIP_NO_CACHE_DIR=1 PIP_ROOT_USER_ACTION=ignore RUSTUP_HOME=$(TOOLS)/rustup \
+	  python3 -m pip install --disable-pip-version-check --quiet --target $(TOOLS) uv
 
 # --------------------------------------------------------------
 # library
@@ -97,4 +110,4 @@ clean:
 	rm -rf build .pytest_cache *.egg-info
 
 distclean: clean
-	rm -rf $(VENV)
+	rm -rf $(VENV) $(TOOLS)

@@ -60,8 +60,10 @@ not built yet is covered by its pending row until that part lands.
      - serious
      - Iso slices are drawn with the rails swapped and the pins unchanged.
        chan_col8 is signed off as a cell.
-     - DRC and LVS of chan_col8, pending with ``unbuilt:iso_lo_x1`` and
-       ``unbuilt:chan_col8``.
+     - drc and lvs of chan_col8 in the sign-off runs at k = 10 and k = 20;
+       the abutment check of every build, which compares rail nets at the
+       shared VDDL edge; ``tests/test_planted.py``, where iso_lo_x1 patched
+       to the shifter rail order fails that check.
    * - 5
      - The bias ladder draws 0.22 uA to 0.46 uA, eight switching slices kick
        up to 37 fC onto a tap, a 100 ns VDDH ramp puts 3.02 V across one
@@ -151,3 +153,66 @@ simulation. Both hold for the plan.
        input state at tt, with real bias taps, judged against the class
        ratings in its own row.
      - pending with ``unbuilt:settled_stress``.
+
+3 Third review
+==============
+
+A third review read the built shifter frame against the cells still to come,
+and ran one extracted comparison of lsup_x1 with the kit's sg13g2_LevelUp. Its
+cases are taken with the issue of the part they concern.
+
+.. list-table:: Findings of the third review
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The stacked cells need four per-segment NWells and isolated PWells,
+       and the shifter frame leaves one 1.80 um span free of oxide and NWell.
+     - serious
+     - A stack frame of its own, with no ThickGateOx band, whose height
+       follows the well count. Stack columns never mix with shifter slices.
+     - not taken yet, pending with ``unbuilt:lsstk_n2``.
+   * - 14
+     - lsdn's thick input PMOS needs its source and body on VDDL, and the
+       only NWell under ThickGateOx was the VDDH band. With its body on VDDH
+       its current at ss falls from about 6.65 uA to 2.5 nA.
+     - serious
+     - The shifter frame defines a ThickGateOx zone in the VDDL band, held
+       inside both side edges (datasheet, section 3.1). lsdn_x1 draws its
+       input PMOS there with the body on VDDL in schematic and layout.
+     - logic of lsdn_x1 at tt and ss and lvs against a schematic whose MPH
+       body is VDDL, in the sign-off runs at k = 10 and k = 20; the kit's DRC
+       of lsdn_x1 and lsdn_x1_col8 in the same runs.
+   * - 15
+     - The frame took a height per cell. A cell 0.42 um taller puts its VDDL
+       rail at 10.86 to 11.34 um against 10.44 to 10.92 um, and both pieces
+       are VDDL, so a check of nets alone passes.
+     - moderate
+     - The height belongs to the frame, and ``frame.make`` takes none. The
+       abutment check compares the span of each rail and strap across every
+       shared edge as well as its net.
+     - ``tests/test_planted.py``: lsup_x1 beside a frame 0.42 um taller, from
+       ``tests/cases/tall_frame.py``, fails the check, and the same pair at
+       the normal height passes; ``tests/test_generator.py`` refuses a
+       height argument.
+   * - 16
+     - ``signoff extract`` does not find the kit's sg13g2_LevelUp through the
+       project's configuration, because kit netlists are looked up in the
+       standard-cell library only.
+     - moderate
+     - A small configuration of its own for the comparison bench, naming the
+       IO library's GDS and CDL for that cell.
+     - not taken yet, pending with ``unbuilt:comparison_kit``.
+   * - 17
+     - On a machine without uv, ``make`` stopped with "uv not found", and the
+       set-up took four commands.
+     - moderate
+     - ``make`` installs uv into ``.tools`` when none runs, so the set-up is
+       ``make env`` and ``make test``.
+     - ``.ci/run`` on a clean clone with an empty HOME, and ``make env`` in a
+       clean clone with uv absent from PATH.

@@ -43,64 +43,143 @@ so the two can be compared at one pitch.
 3 Slice frame
 =============
 
+A slice is drawn in a frame, which fixes everything that a neighbour shares:
+the height, the Metal1 rails, the well and oxide bands, the tap rows and the
+VDDH strap. The height belongs to the frame and not to the cell. Every frame
+of the shifter class, in both rail orders, is 10.92 um tall (26 rows of
+0.42 um) at every pitch, and the generator offers no way to change it for one
+cell. Positions are given in um from the slice origin at its lower left corner.
+
 3.1 Shifter frame
 -----------------
 
-Every shifter slice uses one frame, whose height and bands are the same at
-every pitch. Two shifter slices of one pitch therefore abut along x whatever
-their cells, and their rails, wells, oxide bands and VDDH strap run through.
-Positions are given in um from the slice origin at its lower left corner.
+lsup and lsdn slices use the shifter frame, whose bands are the same at every
+pitch. Two shifter slices of one pitch therefore abut along x whatever their
+cells, and their rails, wells, oxide band and VDDH strap run through.
 
 .. table:: Shifter frame
 
-   ================ ============== ================== =====================================
-   Net or layer     Layer          y (um)             Notes
-   ================ ============== ================== =====================================
-   Height           prBoundary     0 to 10.92         26 rows of 0.42 um
-   VSS rail         Metal1         0 to 0.48          full width, ptap1 row under it
-   ThickGateOx band ThickGateOx    0.66 to 6.86       full width
-   VDDH NWell band  NWell          3.62 to 6.86       full width, holds every VDDH PMOS
-   VDDH strap       Metal3         4.90 to 5.70       0.80 um wide, 4.90 um from the bottom
-                                                      edge and 5.22 um from the top edge
-   VDDL NWell band  NWell          8.66 to 10.92      full width, holds every VDDL PMOS
-   VDDL rail        Metal1         10.44 to 10.92     full width, ntap1 beside the PMOS
-   ================ ============== ================== =====================================
+   ================= ============== ================== =====================================
+   Net or layer      Layer          y (um)             Notes
+   ================= ============== ================== =====================================
+   Height            prBoundary     0 to 10.92         26 rows of 0.42 um
+   VSS rail          Metal1         0 to 0.48          full width, ptap1 row under it
+   ThickGateOx band  ThickGateOx    0.66 to 6.86       full width
+   VDDH NWell band   NWell          3.62 to 6.86       full width, holds every VDDH PMOS
+   VDDH strap        Metal3         4.90 to 5.70       0.80 um wide, 4.90 um from the bottom
+                                                       edge and 5.22 um from the top edge
+   VDDL NWell band   NWell          8.66 to 10.92      full width, holds every VDDL PMOS
+   VDDL zone         ThickGateOx    8.78 to 10.62      x from 0.78 to 2.50 at k = 10, drawn
+                                                       only by a cell that uses it
+   VDDL rail         Metal1         10.44 to 10.92     full width, ntap1 beside the PMOS
+   ================= ============== ================== =====================================
 
 The two NWell bands are 1.80 um apart (NW.b1). VDDH never reaches an edge, so
 a block abutted above or below shares VSS or VDDL but never VDDH. Activ stays
 at least 0.27 um inside the left and right edges (0.62 um for P+ Activ in the
 VDDH band), so any two frames abut clean.
 
-3.2 Pin tracks
+The VDDL zone holds a thick-oxide PMOS whose source and body are on VDDL, the
+input PMOS of lsdn. It lies 0.78 um inside the left edge, 2.30 um inside the
+right edge and 0.30 um under the top edge, so a neighbour's thin devices keep
+their ThickGateOx spacing (TGO.b, TGO.d) and two zones of neighbours keep
+TGO.f. A wider pitch moves the zone with the cell's contents (section 3.3).
+
+3.2 Iso frame
+-------------
+
+iso slices use the iso frame, which has the height of the shifter frame and
+its rails swapped, so an iso slice placed above a shifter slice shares the
+shifter's VDDL rail and NWell. The pins keep their edges.
+
+.. table:: Iso frame
+
+   ================= ============== ================== =====================================
+   Net or layer      Layer          y (um)             Notes
+   ================= ============== ================== =====================================
+   Height            prBoundary     0 to 10.92         as the shifter frame
+   VDDL rail         Metal1         0 to 0.48          full width, ntap1 row above it
+   VDDL NWell band   NWell          0 to 2.70          full width, holds every PMOS
+   VDDH strap        Metal3         4.90 to 5.70       labelled wire, no device uses it
+   VSS rail          Metal1         10.44 to 10.92     full width, ptap1 row under it
+   ================= ============== ================== =====================================
+
+The iso frame has no ThickGateOx band and no VDDH NWell. Its VDDH strap lies at
+the y of the shifter frame's strap and carries VDDH through, so that a column
+that mixes frames keeps the strap continuous.
+
+3.3 Pin tracks
 --------------
 
 Signal pins are on Metal2, on a track whose centre is at (t + 0.5) x 0.48 um.
-A enters at the top edge, where the core is, and X leaves at the bottom edge on
-the same track, so an iso slice placed above meets the shifter's A on one
-track.
+A VDDL-domain input enters at the top edge, where the core is, and its output
+leaves at the bottom edge on the same track, so an iso slice placed above
+meets the shifter's A on one track. lsdn runs the other way. A wider pitch
+moves a cell's contents by (k - 10) / 2 whole tracks, rounded down, so its pins
+stay on tracks.
 
-.. table:: Pin tracks of lsup_x1
+.. table:: Pin tracks
 
-   ====== ====== ============ ===================
-   Pitch  Track  x (um)       Pins
-   ====== ====== ============ ===================
-   dense  7      3.60         A (top), X (bottom)
-   wide   12     6.00         A (top), X (bottom)
-   ====== ====== ============ ===================
+   =========== ====== ====== ============ =======================
+   Cell        Pitch  Track  x (um)       Pins
+   =========== ====== ====== ============ =======================
+   lsup_x1     dense  7      3.60         A (top), X (bottom)
+   lsup_x1     wide   12     6.00         A (top), X (bottom)
+   lsdn_x1     dense  7      3.60         A (bottom), X (top)
+   lsdn_x1     wide   12     6.00         A (bottom), X (top)
+   iso_lo_x1   dense  7      3.60         A (top), X (bottom)
+   iso_lo_x1   dense  8      4.08         ISO (top)
+   iso_lo_x1   wide   12     6.00         A (top), X (bottom)
+   iso_lo_x1   wide   13     6.48         ISO (top)
+   =========== ====== ====== ============ =======================
 
-A wider pitch moves a cell's contents by whole tracks, so its pins stay on
-tracks.
-
-3.3 Mixed columns
+3.4 Mixed columns
 -----------------
 
 A column may mix shifter slices of different cells along x, because they share
-one frame. An iso slice draws its rails swapped (VDDL at the bottom edge) so
-that it can sit above a shifter slice. Placed beside a shifter slice along x,
-that frame would join its VDDL rail to the shifter's VSS rail, so an iso slice
-placed within a shifter column must use its variant with the shifter rail
-order. That variant, and a mixed column signed off as a cell, are not built
-yet and stand on the pending list (``unbuilt:mixed_col``).
+one frame. An iso slice in its own frame cannot sit beside a shifter slice,
+because that would join its VDDL rail to the shifter's VSS rail. An iso slice
+placed within a shifter column must use a variant with the shifter rail order.
+That variant, and a mixed column signed off as a cell, are not built yet and
+stand on the pending list (``unbuilt:mixed_col``).
+
+3.5 Arrays
+----------
+
+The column assembler abuts eight slices into an array, which is a cell of its
+own with its layout, schematic, LEF and Verilog. Slice i sits at x = i p with
+no mirroring, and a second row, where there is one, sits directly above the
+first. Signal pins become buses (A[i], X[i], ISO[i]), and the supplies stay
+single pins. A pin that meets a pin of the row above becomes an internal net
+without a label. The array's schematic is written from the slice schematics,
+never from the layout.
+
+.. table:: Arrays
+
+   ================ ======================== ======================================
+   Array            Rows, from the bottom    Pins
+   ================ ======================== ======================================
+   lsup_x1_col8     eight lsup_x1            A[7:0], X[7:0], VDDL, VDDH, VSS
+   lsdn_x1_col8     eight lsdn_x1            A[7:0], X[7:0], VDDL, VDDH, VSS
+   iso_lo_x1_col8   eight iso_lo_x1          A[7:0], ISO[7:0], X[7:0], VDDL, VDDH, VSS
+   chan_col8        eight lsup_x1, then      A[7:0], ISO[7:0], X[7:0], VDDL, VDDH, VSS
+                    eight iso_lo_x1
+   ================ ======================== ======================================
+
+In chan_col8, iso X[i] meets lsup A[i] on one track at the shared VDDL rail,
+and X[i] = A[i] & !ISO[i] in the VDDH domain. Its two VSS rails and its two
+VDDH straps are separate pieces, which the block above joins.
+
+Every build reads each array back from its GDS and compares, across every
+shared edge between two frames, the net and the span of each Metal1 rail and
+Metal3 strap, the span of each NWell and ThickGateOx band, and, across a shared
+top or bottom edge, the x span of each Metal2 pin. A rail that changes height
+at an edge fails the check even where both sides carry the same net.
+
+Arrays are timed as cells with bus pins. Their Liberty, with bus groups, comes
+with the characteriser, because a block that places an array needs its arcs
+for timing. Until then the sign-off's logic check runs on the arrays from
+their Verilog bus models, on a sample of 225 input steps per corner.
 
 4 Supplies and corners
 ======================
@@ -180,20 +259,109 @@ gate overdrive is below 0.4 V.
    MPO    sg13_hv_pmos  2.00      0.50      output inverter
    ====== ============= ========= ========= ============================
 
-The area below is the figure lsup_x1.area_um2 of the sign-off runs
-``signoff run signoff/uglift.toml`` and ``signoff run signoff/uglift.toml -D
+6.2 lsdn_x1
+-----------
+
+lsdn_x1 takes a VDDH-domain input down to VDDL. An sg13_hv inverter supplied
+from VDDL takes the 3.3 V input, because only thick oxide may see 3.3 V on its
+gate, and an sg13_lv inverter on VDDL restores the edge and drives X. X follows
+A. The input PMOS sits in the frame's VDDL zone with its source and body on
+VDDL. With its body on VDDH instead, its pull-up current at ss would fall by
+about three orders of magnitude.
+
+.. table:: lsdn_x1 pins
+
+   ===== ========= ======= ======================== ==================
+   Pin   Direction Domain  Layer                    Edge
+   ===== ========= ======= ======================== ==================
+   A     input     VDDH    Metal2                   bottom
+   X     output    VDDL    Metal2                   top
+   VDDL  supply            Metal1 rail              top
+   VDDH  supply            Metal3 strap             none
+   VSS   ground            Metal1 rail              bottom
+   ===== ========= ======= ======================== ==================
+
+VDDH supplies no device of lsdn_x1. It ties the VDDH NWell band of the frame
+and runs through on its strap.
+
+.. table:: lsdn_x1 devices
+
+   ====== ============= ========= ========= ============================
+   Name   Model         W (um)    L (um)    Role
+   ====== ============= ========= ========= ============================
+   MNH    sg13_hv_nmos  0.50      0.60      input inverter
+   MPH    sg13_hv_pmos  1.00      0.50      input inverter, body VDDL
+   MNO    sg13_lv_nmos  0.50      0.13      output inverter
+   MPO    sg13_lv_pmos  1.00      0.13      output inverter
+   ====== ============= ========= ========= ============================
+
+The input inverter is sized for a threshold near VDDL / 2.
+
+6.3 iso_lo_x1
+-------------
+
+iso_lo_x1 clamps a VDDL-domain channel low. An sg13_lv NAND2 of A and the
+complement of ISO, followed by an inverter, gives X = A & !ISO, so ISO high
+clamps X low. With ISO high no path from VDDL to VSS passes through a device
+whose gate is A, so A may float at any level while clamped.
+
+.. table:: iso_lo_x1 pins
+
+   ===== ========= ======= ======================== ==================
+   Pin   Direction Domain  Layer                    Edge
+   ===== ========= ======= ======================== ==================
+   A     input     VDDL    Metal2                   top
+   ISO   input     VDDL    Metal2                   top
+   X     output    VDDL    Metal2                   bottom
+   VDDL  supply            Metal1 rail              bottom
+   VDDH  supply            Metal3 strap             none, no device
+   VSS   ground            Metal1 rail              top
+   ===== ========= ======= ======================== ==================
+
+.. table:: iso_lo_x1 devices
+
+   ====== ============= ========= ========= ============================
+   Name   Model         W (um)    L (um)    Role
+   ====== ============= ========= ========= ============================
+   MNI    sg13_lv_nmos  0.74      0.13      ISO inverter
+   MPI    sg13_lv_pmos  1.00      0.13      ISO inverter
+   MNA    sg13_lv_nmos  0.74      0.13      NAND2, gate A, at VSS
+   MNB    sg13_lv_nmos  0.74      0.13      NAND2, gate ISO inverted
+   MPA    sg13_lv_pmos  1.00      0.13      NAND2, gate A
+   MPB    sg13_lv_pmos  1.00      0.13      NAND2, gate ISO inverted
+   MNO    sg13_lv_nmos  0.74      0.13      output inverter
+   MPO    sg13_lv_pmos  1.12      0.13      output inverter
+   ====== ============= ========= ========= ============================
+
+6.4 Areas
+---------
+
+The areas below are the figures CELL.area_um2 of the sign-off runs ``signoff
+run signoff/uglift.toml -D k=10`` and ``signoff run signoff/uglift.toml -D
 k=20``. The kit's sg13g2_LevelUp, measured on its GDS, is given for
 comparison.
 
-.. table:: lsup_x1 area
+.. table:: Areas
 
-   ================ ============= ============== ===========
-   Cell             Width (um)    Height (um)    Area (um2)
-   ================ ============= ============== ===========
-   lsup_x1, k = 10  4.80          10.92          52.42
-   lsup_x1, k = 20  9.60          10.92          104.83
-   sg13g2_LevelUp   4.75          20.04          95.19
-   ================ ============= ============== ===========
+   ================ ====== ============= ============== ===========
+   Cell             k      Width (um)    Height (um)    Area (um2)
+   ================ ====== ============= ============== ===========
+   lsup_x1          10     4.80          10.92          52.42
+   lsdn_x1          10     4.80          10.92          52.42
+   iso_lo_x1        10     4.80          10.92          52.42
+   lsup_x1_col8     10     38.40         10.92          419.33
+   lsdn_x1_col8     10     38.40         10.92          419.33
+   iso_lo_x1_col8   10     38.40         10.92          419.33
+   chan_col8        10     38.40         21.84          838.66
+   lsup_x1          20     9.60          10.92          104.83
+   lsdn_x1          20     9.60          10.92          104.83
+   iso_lo_x1        20     9.60          10.92          104.83
+   lsup_x1_col8     20     76.80         10.92          838.66
+   lsdn_x1_col8     20     76.80         10.92          838.66
+   iso_lo_x1_col8   20     76.80         10.92          838.66
+   chan_col8        20     76.80         21.84          1677.31
+   sg13g2_LevelUp          4.75          20.04          95.19
+   ================ ====== ============= ============== ===========
 
 7 Sign-off
 ==========

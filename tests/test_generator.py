@@ -7,8 +7,8 @@ import copy
 import klayout.db as db
 import pytest
 
-from uglift import cells, cli
-from uglift.layout import LayoutError, build, layers
+from uglift import cells, cli, tech
+from uglift.layout import LayoutError, build, frame, iso, layers
 from uglift.layout.geometry import write_gds
 
 
@@ -46,9 +46,10 @@ def test_lengths_at_the_rule_are_built():
     assert geometry.size == (4800, 10920)
 
 
-def test_pitch_below_minimum():
-    with pytest.raises(LayoutError, match=r"k = 9 is below the cell's minimum of k = 10"):
-        build("lsup_x1", 9)
+@pytest.mark.parametrize("name", ["lsup_x1", "lsdn_x1", "iso_lo_x1"])
+def test_pitch_below_minimum(name):
+    with pytest.raises(LayoutError, match=rf"{name}: pitch k = 9 is below the cell's minimum of k = 10"):
+        build(name, 9)
 
 
 def test_unknown_cell():
@@ -118,22 +119,49 @@ def test_unknown_layer_source():
 
 
 # --------------------------------------------------------------
-# frame parameters
+# frames
 # --------------------------------------------------------------
 
-def test_frame_height_and_rails():
-    from uglift.layout import frame
+@pytest.mark.parametrize("k", [10, 20])
+def test_frame_kinds_share_height(k):
+    assert frame.make("shifter", k).height == frame.make("iso", k).height == 10920
 
-    tall = frame.make("shifter", 12, height=27 * 420)
-    assert (tall.width, tall.height, tall.lv_nwell[1]) == (5760, 11340, 11340)
-    drawn = frame.draw(tall, "tall", (1800, 10800, 5400, 11100), (700, 5120, 2500, 5420))
-    rails = {net: box for net, metal, box in drawn.pins if metal == "m1"}
-    assert rails == {"VSS": (0, 0, 5760, 480), "VDDL": (0, 10860, 5760, 11340)}
-    with pytest.raises(LayoutError, match="multiple of 0.42 um and at least 10.92 um"):
-        frame.make("shifter", 10, height=10920 + 100)
-    with pytest.raises(LayoutError, match="keeps VSS at the bottom edge"):
-        frame.make("shifter", 10, rails=("VDDL", "VSS"))
-    with pytest.raises(LayoutError, match="must name VSS and VDDL once each"):
-        frame.make("shifter", 10, rails=("VSS", "VSS"))
-    with pytest.raises(LayoutError, match="no iso frame is defined yet"):
-        frame.make("iso", 10)
+
+def test_frame_height_is_not_an_argument():
+    with pytest.raises(TypeError):
+        frame.make("shifter", 10, height=11340)
+
+
+def test_frame_rails():
+    assert frame.make("shifter", 10).rails == ("VSS", "VDDL")
+    assert frame.make("iso", 10).rails == ("VDDL", "VSS")
+
+
+def test_unknown_frame_kind():
+    with pytest.raises(LayoutError, match="unknown frame 'nokit_frame'"):
+        frame.make("nokit_frame", 10)
+
+
+@pytest.mark.parametrize("k", [10, 20])
+def test_lv_oxide_zone(k):
+    shifter = frame.make("shifter", k)
+    x0, y0, x1, y1 = shifter.lv_tgo
+    half_space = tech.RULES["TGO.f"] // 2
+
+    # inside the VDDL band, half a TGO.f from each side edge
+    assert shifter.lv_nwell[0] <= y0 < y1 <= shifter.lv_nwell[1]
+    assert x0 >= half_space and shifter.width - x1 >= half_space
+
+    # moved whole with the cell contents
+    base = frame.make("shifter", 10).lv_tgo
+    assert shifter.lv_tgo == (base[0] + shifter.offset, base[1], base[2] + shifter.offset, base[3])
+    assert ("tgo", *shifter.lv_tgo) in build("lsdn_x1", k).rects
+
+
+def test_iso_frame_has_no_lv_oxide_zone():
+    iso_frame = frame.make("iso", 10)
+    tie = (frame.EDGE_ACTIV, iso.VDDL_TIE_Y[0], iso_frame.width - frame.EDGE_ACTIV, iso.VDDL_TIE_Y[1])
+
+    assert iso_frame.lv_tgo is None
+    with pytest.raises(LayoutError, match="the iso frame has no VDDL ThickGateOx zone"):
+        frame.draw(iso_frame, "iso", tie, lv_tgo=True)

@@ -6,14 +6,18 @@ import pytest
 
 from uglift import cells, schematic
 
+SLICES = ["lsup_x1", "lsdn_x1", "iso_lo_x1"]
+
 
 @pytest.fixture(scope="module")
-def lsup_x1(tmp_path_factory):
-    return schematic.netlist("lsup_x1", tmp_path_factory.mktemp("schematic"))
+def netlists(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("schematic")
+    return {name: schematic.netlist(name, folder) for name in SLICES}
 
 
-def test_devices_match_table(lsup_x1):
-    ports, devices = schematic.read_subckt(lsup_x1, "lsup_x1")
+@pytest.mark.parametrize("cell_name", SLICES)
+def test_devices_match_table(netlists, cell_name):
+    ports, devices = schematic.read_subckt(netlists[cell_name], cell_name)
     found = {
         name: (device["model"], *device["nets"],
                schematic.nanometres(device["params"]["w"]),
@@ -21,7 +25,7 @@ def test_devices_match_table(lsup_x1):
                int(device["params"]["ng"]))
         for name, device in devices.items()
     }
-    table = cells.cell("lsup_x1")
+    table = cells.cell(cell_name)
     expected = {
         name: (device["model"], device["d"], device["g"], device["s"], device["b"],
                device["w"], device["l"], device["nf"])
@@ -30,7 +34,15 @@ def test_devices_match_table(lsup_x1):
 
     assert ports == table["ports"]
     assert found == expected
-    assert schematic.compare_with_table("lsup_x1", lsup_x1) == []
+    assert schematic.compare_with_table(cell_name, netlists[cell_name]) == []
+
+
+@pytest.mark.parametrize("cell_name", ["lsdn_x1", "iso_lo_x1"])
+def test_unused_vddh_stays_a_port(netlists, cell_name):
+    ports, devices = schematic.read_subckt(netlists[cell_name], cell_name)
+
+    assert "VDDH" in ports
+    assert all("VDDH" not in device["nets"] for device in devices.values())
 
 
 def test_unknown_cell(tmp_path):
@@ -38,9 +50,9 @@ def test_unknown_cell(tmp_path):
         schematic.netlist("nocell", tmp_path)
 
 
-def test_tampered_width(lsup_x1, monkeypatch):
+def test_tampered_width(netlists, monkeypatch):
     monkeypatch.setitem(cells.CELLS["lsup_x1"]["sizes"]["MN1"], "w", 2500)
 
-    differences = schematic.compare_with_table("lsup_x1", lsup_x1)
+    differences = schematic.compare_with_table("lsup_x1", netlists["lsup_x1"])
 
     assert differences == ["MN1 w is 2000 nm, table has 2500 nm"]

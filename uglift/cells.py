@@ -36,6 +36,41 @@ TOPOLOGIES = {
             "MPO": ("sg13_hv_pmos", "X", "qn", "VDDH", "VDDH"),
         },
     },
+    "lsdn": {
+        "ports": ["A", "X", "VDDL", "VDDH", "VSS"],
+        "inputs": {"A": "VDDH"},
+        "outputs": {"X": "VDDL"},
+        "function": {"X": "A"},
+        "frame": "shifter",
+        "devices": {
+            # thick input inverter on VDDL, its PMOS body on VDDL
+            "MNH": ("sg13_hv_nmos", "an", "A", "VSS", "VSS"),
+            "MPH": ("sg13_hv_pmos", "an", "A", "VDDL", "VDDL"),
+            # output inverter
+            "MNO": ("sg13_lv_nmos", "X", "an", "VSS", "VSS"),
+            "MPO": ("sg13_lv_pmos", "X", "an", "VDDL", "VDDL"),
+        },
+    },
+    "iso_lo": {
+        "ports": ["A", "ISO", "X", "VDDL", "VDDH", "VSS"],
+        "inputs": {"A": "VDDL", "ISO": "VDDL"},
+        "outputs": {"X": "VDDL"},
+        "function": {"X": "A & !ISO"},
+        "frame": "iso",
+        "devices": {
+            # ISO inverter
+            "MNI": ("sg13_lv_nmos", "isob", "ISO", "VSS", "VSS"),
+            "MPI": ("sg13_lv_pmos", "isob", "ISO", "VDDL", "VDDL"),
+            # NAND2 of A and isob
+            "MNA": ("sg13_lv_nmos", "ns", "A", "VSS", "VSS"),
+            "MNB": ("sg13_lv_nmos", "y", "isob", "ns", "VSS"),
+            "MPA": ("sg13_lv_pmos", "y", "A", "VDDL", "VDDL"),
+            "MPB": ("sg13_lv_pmos", "y", "isob", "VDDL", "VDDL"),
+            # output inverter
+            "MNO": ("sg13_lv_nmos", "X", "y", "VSS", "VSS"),
+            "MPO": ("sg13_lv_pmos", "X", "y", "VDDL", "VDDL"),
+        },
+    },
 }
 
 # --------------------------------------------------------------
@@ -54,6 +89,28 @@ CELLS = {
             "MP2": {"w": 300, "l": 500, "nf": 1, "high": True},
             "MNO": {"w": 1000, "l": 600, "nf": 1, "high": True},
             "MPO": {"w": 2000, "l": 500, "nf": 1, "high": True},
+        },
+    },
+    "lsdn_x1": {
+        "topology": "lsdn",
+        "sizes": {
+            "MNH": {"w": 500, "l": 600, "nf": 1, "high": True},
+            "MPH": {"w": 1000, "l": 500, "nf": 1, "high": True},
+            "MNO": {"w": 500, "l": 130, "nf": 1, "high": False},
+            "MPO": {"w": 1000, "l": 130, "nf": 1, "high": False},
+        },
+    },
+    "iso_lo_x1": {
+        "topology": "iso_lo",
+        "sizes": {
+            "MNI": {"w": 740, "l": 130, "nf": 1, "high": False},
+            "MPI": {"w": 1000, "l": 130, "nf": 1, "high": False},
+            "MNA": {"w": 740, "l": 130, "nf": 1, "high": False},
+            "MNB": {"w": 740, "l": 130, "nf": 1, "high": False},
+            "MPA": {"w": 1000, "l": 130, "nf": 1, "high": False},
+            "MPB": {"w": 1000, "l": 130, "nf": 1, "high": False},
+            "MNO": {"w": 740, "l": 130, "nf": 1, "high": False},
+            "MPO": {"w": 1120, "l": 130, "nf": 1, "high": False},
         },
     },
 }
@@ -80,3 +137,83 @@ def cell(name):
         "frame": topology["frame"],
         "devices": devices,
     }
+
+
+# --------------------------------------------------------------
+# arrays
+# --------------------------------------------------------------
+
+# Rows are listed from the bottom edge up.  A join names the pin of a
+# lower row that meets a pin of the row above on one track, and the
+# internal net that the two become.
+ARRAYS = {
+    "lsup_x1_col8":   {"rows": ["lsup_x1"], "count": 8, "joins": []},
+    "lsdn_x1_col8":   {"rows": ["lsdn_x1"], "count": 8, "joins": []},
+    "iso_lo_x1_col8": {"rows": ["iso_lo_x1"], "count": 8, "joins": []},
+    "chan_col8": {
+        "rows": ["lsup_x1", "iso_lo_x1"],
+        "count": 8,
+        "joins": [(("lsup_x1", "A"), ("iso_lo_x1", "X"), "xi")],
+    },
+}
+
+SUPPLIES = ["VDDL", "VDDH", "VSS"]
+
+
+def array(name):
+    """Return an array's rows, bus ports and the net of every slice pin.
+
+    ``nets[row][port]`` is the array net of a slice port, a bus name for
+    signals and the supply itself for supplies.  Ports list the signal
+    buses from the top row down, then the supplies."""
+    if name not in ARRAYS:
+        known = ", ".join(sorted(ARRAYS))
+        raise KeyError(f"unknown array '{name}' (known arrays: {known})")
+    entry = ARRAYS[name]
+    rows = [cell(slice_name) for slice_name in entry["rows"]]
+    joined = {}
+    for (lower, lower_pin), (upper, upper_pin), net in entry["joins"]:
+        for slice_name, pin in ((lower, lower_pin), (upper, upper_pin)):
+            if slice_name not in entry["rows"]:
+                raise KeyError(f"{name}: join names {slice_name}, which is not a row")
+            joined[(slice_name, pin)] = net
+
+    nets = []
+    ports, inputs, outputs = [], {}, {}
+    for row in reversed(rows):
+        names = {}
+        for port in row["ports"]:
+            if port in SUPPLIES:
+                names[port] = port
+            elif (row["name"], port) in joined:
+                names[port] = joined[(row["name"], port)]
+            else:
+                if port in ports:
+                    raise KeyError(f"{name}: two rows leave port {port} unjoined")
+                ports.append(port)
+                names[port] = port
+                if port in row["inputs"]:
+                    inputs[port] = row["inputs"][port]
+                else:
+                    outputs[port] = row["outputs"][port]
+        nets.insert(0, names)
+    supplies = [net for net in SUPPLIES if any(net in row["ports"] for row in rows)]
+    return {
+        "name": name,
+        "rows": rows,
+        "count": entry["count"],
+        "nets": nets,
+        "internal": sorted(set(joined.values())),
+        "buses": ports,
+        "ports": [f"{port}[{bit}]" for port in ports for bit in range(entry["count"])] + supplies,
+        "inputs": inputs,
+        "outputs": outputs,
+        "supplies": supplies,
+    }
+
+
+def entry(name):
+    """The table entry of a cell or an array."""
+    if name in ARRAYS:
+        return array(name)
+    return cell(name)

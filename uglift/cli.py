@@ -26,20 +26,48 @@ def check_kit(kit):
 
 def build(k, names, out, kit=tech.KIT, layers="auto"):
     from uglift import schematic
+    from uglift.analysis import abutment
+    from uglift.layout import column
     from uglift.views import lef, verilog
 
     check_kit(kit)
     out = Path(out)
-    for name in names:
-        geometry = build_layout(name, k)
+    unknown = [name for name in names if name not in cells.CELLS and name not in cells.ARRAYS]
+    if unknown:
+        raise LayoutError(f"unknown cell or array: {', '.join(unknown)}")
+
+    # Slices come first, because an array is assembled from their netlists.
+    slices = [name for name in names if name in cells.CELLS]
+    arrays = [name for name in names if name in cells.ARRAYS]
+    schematics = out / f"k{k}" / "schematic"
+    for name in slices + arrays:
+        if name in cells.ARRAYS:
+            geometry = column.build(name, k)
+            column.netlist(name, schematics)
+        else:
+            geometry = build_layout(name, k)
+            schematic.netlist(name, schematics)
         gds = out / f"k{k}" / "gds" / f"{name}.gds"
         used = write_gds(geometry, gds, layers)
-        schematic.netlist(name, out / f"k{k}" / "schematic")
         lef.write(geometry, out / f"k{k}" / "lef" / f"{name}.lef")
         verilog.write(name, out / "verilog" / f"{name}.v")
         width, height = geometry.size
-        print(f"{name:12s} k={k:<3d} {width / 1000:6.2f} x {height / 1000:6.2f} um  "
-              f"{width * height / 1e6:7.2f} um2  layers: {used}", flush=True)
+        print(f"{name:14s} k={k:<3d} {width / 1000:6.2f} x {height / 1000:6.2f} um  "
+              f"{width * height / 1e6:8.2f} um2  layers: {used}", flush=True)
+
+    # abutment of every array, read back from its GDS
+    failed = []
+    for name in arrays:
+        try:
+            report = abutment.check(out / f"k{k}" / "gds" / f"{name}.gds", used)
+        except abutment.AbutmentError as error:
+            raise LayoutError(f"abutment of {name} not checked: {error}") from None
+        for line in report.lines():
+            print(line, flush=True)
+        if not report.clean:
+            failed.append(name)
+    if failed:
+        raise LayoutError(f"abutment problems in {', '.join(failed)}")
 
 
 def views(k, out):
@@ -61,7 +89,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     b = commands.add_parser("build", help="generate GDS, schematic netlist, LEF and Verilog")
     b.add_argument("--k", type=int, required=True, help="pitch in Metal2 tracks of 0.48 um")
-    b.add_argument("--cells", nargs="*", default=sorted(cells.CELLS))
+    b.add_argument("--cells", nargs="*", default=sorted(cells.CELLS) + sorted(cells.ARRAYS))
     b.add_argument("--out", default="build")
     b.add_argument("--kit", default=tech.KIT)
     b.add_argument("--layers", choices=["auto", "kit", "own"], default="auto")

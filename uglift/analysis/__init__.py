@@ -1,3 +1,3 @@
 # ==============================================================
-# __init__.py  Stress checker, static current and leakage table
+# __init__.py  Own checks of the built cells and arrays
 # ==============================================================

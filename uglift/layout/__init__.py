@@ -3,10 +3,10 @@
 # ==============================================================
 
 from uglift import cells
-from uglift.layout import lsup
+from uglift.layout import iso, lsdn, lsup
 from uglift.layout.devices import LayoutError
 
-BUILDERS = {"lsup": lsup.build}
+BUILDERS = {"lsup": lsup.build, "lsdn": lsdn.build, "iso_lo": iso.build}
 
 
 def build(name, k):

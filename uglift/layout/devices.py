@@ -226,3 +226,31 @@ def _pad(g, layer, x0, y0, a, side, end, horizontal, least, length):
         g.rect(layer, x0 - end, y0 - side, x0 + a + end, y0 + a + side)
     else:
         g.rect(layer, x0 - side, y0 - end, x0 + a + side, y0 + a + end)
+
+
+# --------------------------------------------------------------
+# placement helpers
+# --------------------------------------------------------------
+
+def move(column, dx, dy):
+    """A stack column (x0, x1, y0, y1) moved by (dx, dy)."""
+    x0, x1, y0, y1 = column
+    return (x0 + dx, x1 + dx, y0 + dy, y1 + dy)
+
+
+def move_box(box, dx, dy):
+    """A box (x0, y0, x1, y1) moved by (dx, dy)."""
+    x0, y0, x1, y1 = box
+    return (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+
+
+def m2_wire(g, x, y0, y1):
+    """A vertical Metal2 wire of least width centred on x."""
+    g.rect("m2", x - R["Mn.a"] // 2, y0, x + R["Mn.a"] // 2, y1)
+
+
+def poly_contact(g, x, y):
+    """A gate contact centred on x, its lower edge at y, with its poly pad."""
+    half = R["Cnt.a"] // 2
+    g.rect("cont", x - half, y, x + half, y + R["Cnt.a"])
+    g.rect("poly", x - half - R["Cnt.d"], y - R["Cnt.d"], x + half + R["Cnt.d"], y + R["Cnt.a"] + R["Cnt.d"])

@@ -11,7 +11,7 @@ the same frame, so slices of different cells abut in one column.
 
 from dataclasses import dataclass
 
-from uglift import tech
+from uglift import cells, tech
 from uglift.layout import devices
 from uglift.layout.geometry import Geometry
 
@@ -28,19 +28,25 @@ TAP_HEIGHT = 300
 
 @dataclass(frozen=True)
 class Frame:
-    """Vertical positions of one frame, in nm from the slice origin."""
+    """Positions of one frame, in nm from the slice origin."""
     kind: str               # shifter or iso
     k: int
     height: int
     rails: tuple            # nets of the bottom and top Metal1 rails
-    tgo: tuple              # ThickGateOx band (y0, y1)
-    hv_nwell: tuple         # NWell band on VDDH (y0, y1)
+    tgo: tuple              # ThickGateOx band (y0, y1), or None
+    hv_nwell: tuple         # NWell band on VDDH (y0, y1), or None
     lv_nwell: tuple         # NWell band on VDDL (y0, y1)
     strap: tuple            # VDDH Metal3 strap (y0, y1)
+    lv_tgo: tuple           # ThickGateOx zone in the VDDL band (x0, y0, x1, y1), or None
 
     @property
     def width(self):
         return self.k * tech.TRACK
+
+    @property
+    def offset(self):
+        """Shift of a cell's contents at this pitch, in whole tracks."""
+        return ((self.k - LEAST_K) // 2) * tech.TRACK
 
     def track(self, index):
         """Centre x of a Metal2 track."""
@@ -48,50 +54,78 @@ class Frame:
             raise devices.LayoutError(f"track {index} is outside a pitch of k = {self.k}")
         return index * tech.TRACK + tech.TRACK // 2
 
+    def moved_track(self, index):
+        """Centre x of a track given at the least pitch, moved with the contents."""
+        return self.track(index + self.offset // tech.TRACK)
+
 
 # --------------------------------------------------------------
 # frame table
 # --------------------------------------------------------------
 
-# Band positions of the shifter frame, equal at every pitch.  Its
-# height is the least that holds the bands and may only grow.
-SHIFTER = {
-    "height": 26 * tech.ROW_GRID,
-    "rails": ("VSS", "VDDL"),
-    "tgo": (660, 6860),
-    "hv_nwell": (3620, 6860),
-    "strap": (4900, 5700),
-    "lv_nwell_bottom": 8660,
+# Every frame kind of the shifter class has this height at every pitch.
+HEIGHT = 26 * tech.ROW_GRID
+LEAST_K = 10
+
+# Band positions, equal at every pitch.  The VDDL ThickGateOx zone holds
+# a thick PMOS whose source and body are on VDDL.  It stays 0.78 um
+# inside the left edge and 0.30 um under the top edge, so neighbours'
+# thin devices and oxide keep their TGO.b, TGO.d and TGO.f spacing.
+FRAMES = {
+    "shifter": {
+        "rails": ("VSS", "VDDL"),
+        "tgo": (660, 6860),
+        "hv_nwell": (3620, 6860),
+        "lv_nwell": (8660, HEIGHT),
+        "lv_tgo": (780, 8780, 2500, 10620),
+    },
+    "iso": {
+        "rails": ("VDDL", "VSS"),
+        "tgo": None,
+        "hv_nwell": None,
+        "lv_nwell": (0, 2700),
+        "lv_tgo": None,
+    },
 }
+STRAP = (4900, 5700)
 
 
-def make(kind, k, height=None, rails=None):
+def start(name, topology, k, least_k):
+    """A cell's table entry and frame, after checking its topology and pitch."""
+    table = cells.cell(name)
+    if table["topology"] != topology:
+        raise devices.LayoutError(f"{name} is not an {topology} cell")
+    if k < least_k:
+        raise devices.LayoutError(f"{name}: pitch k = {k} is below the cell's minimum of k = {least_k} "
+                                  f"({least_k * tech.TRACK / 1000:.2f} um)")
+    return table, make(table["frame"], k)
+
+
+def make(kind, k):
     """The frame of a kind of slice at pitch k."""
-    if kind != "shifter":
-        raise devices.LayoutError(f"no {kind} frame is defined yet (defined: shifter)")
-    height = SHIFTER["height"] if height is None else height
-    rails = SHIFTER["rails"] if rails is None else tuple(rails)
-    if height % tech.ROW_GRID or height < SHIFTER["height"]:
-        raise devices.LayoutError(
-            f"shifter frame height {height / 1000:.2f} um must be a multiple of "
-            f"{tech.ROW_GRID / 1000:.2f} um and at least {SHIFTER['height'] / 1000:.2f} um")
-    if sorted(rails) != ["VDDL", "VSS"]:
-        raise devices.LayoutError(f"rail order {rails} must name VSS and VDDL once each")
-    if rails != SHIFTER["rails"]:
-        raise devices.LayoutError("the shifter frame keeps VSS at the bottom edge, where the drivers are")
-    return Frame(kind, k, height, rails, SHIFTER["tgo"], SHIFTER["hv_nwell"],
-                 (SHIFTER["lv_nwell_bottom"], height), SHIFTER["strap"])
+    if kind not in FRAMES:
+        raise devices.LayoutError(f"unknown frame '{kind}' (known: {', '.join(sorted(FRAMES))})")
+    if k < 1:
+        raise devices.LayoutError(f"pitch k = {k} must be at least 1")
+    table = FRAMES[kind]
+    offset = ((k - LEAST_K) // 2) * tech.TRACK
+    zone = table["lv_tgo"]
+    if zone is not None:
+        zone = (zone[0] + offset, zone[1], zone[2] + offset, zone[3])
+    return Frame(kind, k, HEIGHT, table["rails"], table["tgo"], table["hv_nwell"],
+                 table["lv_nwell"], STRAP, zone)
 
 
 # --------------------------------------------------------------
 # drawing
 # --------------------------------------------------------------
 
-def draw(frame, name, vddl_tie, vddh_tie):
-    """Rails, ties, wells, oxide band, strap and boundary of a frame.
+def draw(frame, name, vddl_tie, vddh_tie=None, lv_tgo=False):
+    """Rails, ties, wells, oxide, strap and boundary of a frame.
 
     vddl_tie and vddh_tie are the (x0, y0, x1, y1) Activ boxes of the
-    cell's NWell ties, which depend on where its devices sit."""
+    cell's NWell ties, which depend on where its devices sit.  lv_tgo
+    draws the VDDL ThickGateOx zone, for a cell that uses it."""
     g = Geometry(name)
     width, height = frame.width, frame.height
     g.size = (width, height)
@@ -113,10 +147,22 @@ def draw(frame, name, vddl_tie, vddh_tie):
     tie_m1 = tie.bbox("m1")
     rail_mid = rail_y["VDDL"] + tech.RAIL // 2
     g.rect("m1", tie_m1[0], min(tie_m1[1], rail_mid), tie_m1[2], max(tie_m1[3], rail_mid))
+    if lv_tgo:
+        if frame.lv_tgo is None:
+            raise devices.LayoutError(f"{name}: the {frame.kind} frame has no VDDL ThickGateOx zone")
+        g.rect("tgo", *frame.lv_tgo)
 
-    # VDDH band, tie and strap
-    g.rect("tgo", 0, frame.tgo[0], width, frame.tgo[1])
-    g.rect("nwell", 0, frame.hv_nwell[0], width, frame.hv_nwell[1])
-    g.add(devices.ntap1(*vddh_tie))
+    # VDDH band and tie, where the frame has them
+    if frame.tgo is not None:
+        g.rect("tgo", 0, frame.tgo[0], width, frame.tgo[1])
+    if frame.hv_nwell is not None:
+        if vddh_tie is None:
+            raise devices.LayoutError(f"{name}: the VDDH band needs a tie")
+        g.rect("nwell", 0, frame.hv_nwell[0], width, frame.hv_nwell[1])
+        g.add(devices.ntap1(*vddh_tie))
+    elif vddh_tie is not None:
+        raise devices.LayoutError(f"{name}: the {frame.kind} frame has no VDDH band for a tie")
+
+    # VDDH strap, carried as a labelled wire where no device uses it
     g.pin("VDDH", "m3", 0, frame.strap[0], width, frame.strap[1])
     return g

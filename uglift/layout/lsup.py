@@ -11,7 +11,7 @@ NMOS of the input inverter between the two NWells, and the input PMOS
 in the VDDL NWell under the VDDL rail.  Metal2 runs only on tracks.
 """
 
-from uglift import cells, tech
+from uglift import tech
 from uglift.layout import devices, frame as frames
 from uglift.layout.devices import LayoutError, mos
 from uglift.layout.geometry import Geometry
@@ -58,26 +58,12 @@ def _stack(table, device, pads):
     return mos(device, size["model"], size["w"], size["l"], size["nf"], size["high"], pads, oxide=False)
 
 
-def _m1(g, x0, y0, x1, y1):
-    g.rect("m1", x0, y0, x1, y1)
-
-
-def _m2(g, x, y0, y1):
-    g.rect("m2", x - R["Mn.a"] // 2, y0, x + R["Mn.a"] // 2, y1)
-
-
 def build(name, k):
-    table = cells.cell(name)
-    if table["topology"] != "lsup":
-        raise LayoutError(f"{name} is not an lsup cell")
-    if k < LEAST_K:
-        raise LayoutError(f"{name}: pitch k = {k} is below the cell's minimum of k = {LEAST_K} "
-                          f"({LEAST_K * tech.TRACK / 1000:.2f} um)")
-    shift = ((k - LEAST_K) // 2) * tech.TRACK
-    frame = frames.make("shifter", k)
+    table, frame = frames.start(name, "lsup", k, LEAST_K)
+    shift = frame.offset
 
     def track(key):
-        return frame.track(TRACKS[key] + shift // tech.TRACK)
+        return frame.moved_track(TRACKS[key])
 
     g = Geometry(name)
 
@@ -89,8 +75,8 @@ def build(name, k):
     pair = _pair(name + "_pair", _stack(table, "MN2", ["top"]), _stack(table, "MN1", ["top"]))
     px = PAIR_X + shift
     g.add(pair.geometry, px, NMOS_Y)
-    q_col, vss_col, qn_col = [_move(c, px, NMOS_Y) for c in pair.columns]
-    an_pad, a_pad = [_move_box(p, px, NMOS_Y) for p in pair.pads]
+    q_col, vss_col, qn_col = [devices.move(c, px, NMOS_Y) for c in pair.columns]
+    an_pad, a_pad = [devices.move_box(p, px, NMOS_Y) for p in pair.pads]
 
     # output NMOS: VSS | qn | X, drain on the pin track
     mno = _stack(table, "MNO", ["top"])
@@ -99,8 +85,8 @@ def build(name, k):
     if ox < px + pair.width + R["Act.b"]:
         raise LayoutError(f"{name}: output NMOS overlaps the pull-down pair")
     g.add(mno.geometry, ox, NMOS_Y)
-    mno_vss, mno_x = [_move(c, ox, NMOS_Y) for c in mno.columns]
-    mno_pad = _move_box(mno.pads[0], ox, NMOS_Y)
+    mno_vss, mno_x = [devices.move(c, ox, NMOS_Y) for c in mno.columns]
+    mno_pad = devices.move_box(mno.pads[0], ox, NMOS_Y)
 
     # ----------------------------------------------------------
     # VDDH PMOS row
@@ -110,8 +96,8 @@ def build(name, k):
     latch = _pair(name + "_latch", _stack(table, "MP2", ["bottom"]), _stack(table, "MP1", ["top"]))
     lx = LATCH_X + shift
     g.add(latch.geometry, lx, PMOS_Y)
-    lq_col, lvddh_col, lqn_col = [_move(c, lx, PMOS_Y) for c in latch.columns]
-    lqn_pad, lq_pad = [_move_box(p, lx, PMOS_Y) for p in latch.pads]
+    lq_col, lvddh_col, lqn_col = [devices.move(c, lx, PMOS_Y) for c in latch.columns]
+    lqn_pad, lq_pad = [devices.move_box(p, lx, PMOS_Y) for p in latch.pads]
 
     # output PMOS: VDDH | qn | X
     mpo = _stack(table, "MPO", ["bottom"])
@@ -119,8 +105,8 @@ def build(name, k):
     if mx + mpo.width > frame.width - frames.EDGE_PACTIV_HV - shift:
         raise LayoutError(f"{name}: output PMOS doesn't fit the pitch")
     g.add(mpo.geometry, mx, PMOS_Y)
-    mpo_vddh, mpo_x = [_move(c, mx, PMOS_Y) for c in mpo.columns]
-    mpo_pad = _move_box(mpo.pads[0], mx, PMOS_Y)
+    mpo_vddh, mpo_x = [devices.move(c, mx, PMOS_Y) for c in mpo.columns]
+    mpo_pad = devices.move_box(mpo.pads[0], mx, PMOS_Y)
 
     # VDDH tie above the latch, clear of the output PMOS implant
     vddh_tie = (lx, VDDH_TIE_Y,
@@ -135,12 +121,12 @@ def build(name, k):
     ix = track("VSS") - R["Cnt.a"] // 2 - mni.columns[0][0]
     g.add(mni.geometry, ix, INPUT_N_Y)
     g.add(mpi.geometry, ix, INPUT_P_Y)
-    mni_vss, mni_an = [_move(c, ix, INPUT_N_Y) for c in mni.columns]
-    mpi_vddl, mpi_an = [_move(c, ix, INPUT_P_Y) for c in mpi.columns]
+    mni_vss, mni_an = [devices.move(c, ix, INPUT_N_Y) for c in mni.columns]
+    mpi_vddl, mpi_an = [devices.move(c, ix, INPUT_P_Y) for c in mpi.columns]
     gate_x0, gate_x1 = mni.gates[0][0] + ix, mni.gates[0][1] + ix
     gate_x = (gate_x0 + gate_x1) // 2
     g.rect("poly", gate_x0, INPUT_N_Y + mni.finger, gate_x1, INPUT_P_Y)
-    _poly_contact(g, gate_x, INPUT_GATE_Y)
+    devices.poly_contact(g, gate_x, INPUT_GATE_Y)
 
     # VDDL tie beside the input PMOS, clear of its implant
     tie_x0 = ix + mpi.width + R["pSD.c"] + R["pSD.d"]
@@ -155,53 +141,53 @@ def build(name, k):
 
     # VSS: pull-down source and output NMOS source down to the rail
     for col in (vss_col, mno_vss):
-        _m1(g, col[0], tech.RAIL - 10, col[1], col[2])
+        g.rect("m1", col[0], tech.RAIL - 10, col[1], col[2])
 
     # q: latch drain down to the pull-down drain through the channel
-    _m1(g, lq_col[0], CHANNEL_Y, lq_col[1], lq_col[3])
-    _m1(g, q_col[0], CHANNEL_Y, lq_col[1], CHANNEL_Y + R["Cnt.a"])
-    _m1(g, q_col[0], q_col[3], q_col[1], CHANNEL_Y + R["Cnt.a"])
+    g.rect("m1", lq_col[0], CHANNEL_Y, lq_col[1], lq_col[3])
+    g.rect("m1", q_col[0], CHANNEL_Y, lq_col[1], CHANNEL_Y + R["Cnt.a"])
+    g.rect("m1", q_col[0], q_col[3], q_col[1], CHANNEL_Y + R["Cnt.a"])
 
     # q: latch drain up to the gate of MP1
-    _m1(g, lq_col[0], lq_col[3], lq_col[1], lq_pad[3])
-    _m1(g, lq_col[0], lq_pad[1], lq_pad[2], lq_pad[3])
+    g.rect("m1", lq_col[0], lq_col[3], lq_col[1], lq_pad[3])
+    g.rect("m1", lq_col[0], lq_pad[1], lq_pad[2], lq_pad[3])
 
     # qn: gate of MP2, latch drain and gate of MPO along the bottom
-    _m1(g, lqn_pad[0], lqn_pad[1], mpo_pad[2], lqn_pad[3])
-    _m1(g, lqn_col[0], lqn_pad[1], lqn_col[1], lqn_col[3])
+    g.rect("m1", lqn_pad[0], lqn_pad[1], mpo_pad[2], lqn_pad[3])
+    g.rect("m1", lqn_col[0], lqn_pad[1], lqn_col[1], lqn_col[3])
 
     # qn: down to the output NMOS gate and across to the pull-down drain
     drop_x = mno_pad[0]
-    _m1(g, drop_x, mno_pad[1], drop_x + R["Cnt.a"], lqn_pad[3])
-    _m1(g, qn_col[0], mno_pad[1], mno_pad[2], mno_pad[3])
+    g.rect("m1", drop_x, mno_pad[1], drop_x + R["Cnt.a"], lqn_pad[3])
+    g.rect("m1", qn_col[0], mno_pad[1], mno_pad[2], mno_pad[3])
 
     # X: output drains joined through the channel
-    _m1(g, mno_x[0], mno_x[3], mno_x[1], CHANNEL_Y + R["Cnt.a"])
-    _m1(g, mpo_x[0], CHANNEL_Y, mpo_x[1], mpo_x[2])
-    _m1(g, mno_x[0], CHANNEL_Y, mpo_x[1], CHANNEL_Y + R["Cnt.a"])
+    g.rect("m1", mno_x[0], mno_x[3], mno_x[1], CHANNEL_Y + R["Cnt.a"])
+    g.rect("m1", mpo_x[0], CHANNEL_Y, mpo_x[1], mpo_x[2])
+    g.rect("m1", mno_x[0], CHANNEL_Y, mpo_x[1], CHANNEL_Y + R["Cnt.a"])
 
     # VDDH: latch source up its track to the tie, tie up to the strap
     vx = track("VDDH")
     source_y = (lvddh_col[2] + lvddh_col[3]) // 2
     tie_y = VDDH_TIE_Y + TIE_HEIGHT // 2
-    _m1(g, lvddh_col[0] - 200, lvddh_col[2], lvddh_col[1] + 200, lvddh_col[3])
+    g.rect("m1", lvddh_col[0] - 200, lvddh_col[2], lvddh_col[1] + 200, lvddh_col[3])
     g.add(devices.via1(vx, source_y))
     g.add(devices.via1(vx, tie_y))
     g.add(devices.via2(vx, tie_y))
-    _m2(g, vx, source_y, tie_y)
+    devices.m2_wire(g, vx, source_y, tie_y)
 
     # VDDH: output PMOS source across to the tie
-    _m1(g, (vddh_tie[0] + vddh_tie[2]) // 2, tie_y - half, mpo_vddh[1], tie_y + half)
+    g.rect("m1", (vddh_tie[0] + vddh_tie[2]) // 2, tie_y - half, mpo_vddh[1], tie_y + half)
 
     # VDDL: input PMOS source up to the rail
-    _m1(g, mpi_vddl[0], mpi_vddl[3], mpi_vddl[1], frame.height - tech.RAIL)
+    g.rect("m1", mpi_vddl[0], mpi_vddl[3], mpi_vddl[1], frame.height - tech.RAIL)
 
     # input inverter: VSS on its track down to the rail
     vss_x = track("VSS")
     mid_n = (mni_vss[2] + mni_vss[3]) // 2
     g.add(devices.via1(vss_x, mid_n, horizontal=False, m1_length=M1_AREA_LENGTH))
     g.add(devices.via1(vss_x, tech.RAIL // 2, horizontal=False))
-    _m2(g, vss_x, tech.RAIL // 2, mid_n)
+    devices.m2_wire(g, vss_x, tech.RAIL // 2, mid_n)
 
     # an: inverter drains down to the MN2 gate
     an_x = track("an")
@@ -210,20 +196,20 @@ def build(name, k):
     g.add(devices.via1(an_x, mid_n, horizontal=False, m1_length=M1_AREA_LENGTH))
     g.add(devices.via1(an_x, mid_p, horizontal=False))
     g.add(devices.via1(an_x, low_y, horizontal=False))
-    _m2(g, an_x, low_y, mid_p)
-    _m1(g, an_pad[0], an_pad[1], an_x + VIA_HALF, an_pad[3])
-    _m1(g, an_x - VIA_HALF, an_pad[1], an_x + VIA_HALF, low_y)
+    devices.m2_wire(g, an_x, low_y, mid_p)
+    g.rect("m1", an_pad[0], an_pad[1], an_x + VIA_HALF, an_pad[3])
+    g.rect("m1", an_x - VIA_HALF, an_pad[1], an_x + VIA_HALF, low_y)
 
     # A: pin track down to the inverter gate, then to the MN1 gate
     a_x = track("A_low")
     gate_mid = INPUT_GATE_Y + half
-    _m1(g, gate_x - half - R["M1.c1"], INPUT_GATE_Y, pin_x, INPUT_GATE_Y + R["Cnt.a"])
+    g.rect("m1", gate_x - half - R["M1.c1"], INPUT_GATE_Y, pin_x, INPUT_GATE_Y + R["Cnt.a"])
     g.add(devices.via1(pin_x, gate_mid))
     g.add(devices.via1(a_x, gate_mid))
     g.add(devices.via1(a_x, low_y, horizontal=False))
-    _m2(g, a_x, low_y, gate_mid)
-    _m1(g, a_pad[0], a_pad[1], a_x, a_pad[3])
-    _m1(g, a_x - VIA_HALF, a_pad[1], a_x + VIA_HALF, low_y)
+    devices.m2_wire(g, a_x, low_y, gate_mid)
+    g.rect("m1", a_pad[0], a_pad[1], a_x, a_pad[3])
+    g.rect("m1", a_x - VIA_HALF, a_pad[1], a_x + VIA_HALF, low_y)
 
     # ----------------------------------------------------------
     # frame and pins
@@ -255,22 +241,6 @@ def _pair(name, left, right):
     g = Geometry(name)
     g.add(left.geometry)
     g.add(right.geometry, offset, 0)
-    columns = [left.columns[0], left.columns[1], _move(right.columns[1], offset, 0)]
-    pads = [left.pads[0], _move_box(right.pads[0], offset, 0) if right.pads[0] else None]
+    columns = [left.columns[0], left.columns[1], devices.move(right.columns[1], offset, 0)]
+    pads = [left.pads[0], devices.move_box(right.pads[0], offset, 0) if right.pads[0] else None]
     return _Pair(g, offset + right.width, columns, pads)
-
-
-def _move(column, dx, dy):
-    x0, x1, y0, y1 = column
-    return (x0 + dx, x1 + dx, y0 + dy, y1 + dy)
-
-
-def _move_box(box, dx, dy):
-    x0, y0, x1, y1 = box
-    return (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
-
-
-def _poly_contact(g, x, y):
-    half = R["Cnt.a"] // 2
-    g.rect("cont", x - half, y, x + half, y + R["Cnt.a"])
-    g.rect("poly", x - half - R["Cnt.d"], y - R["Cnt.d"], x + half + R["Cnt.d"], y + R["Cnt.a"] + R["Cnt.d"])

@@ -55,9 +55,10 @@ def port_kinds(table):
     """Direction and use of every port, in table order."""
     kinds = {}
     for port in table["ports"]:
-        if port in table["inputs"]:
+        bus = port.split("[", 1)[0]
+        if bus in table["inputs"]:
             kinds[port] = ("INPUT", "SIGNAL")
-        elif port in table["outputs"]:
+        elif bus in table["outputs"]:
             kinds[port] = ("OUTPUT", "SIGNAL")
         elif port in SUPPLY_USE:
             kinds[port] = ("INOUT", SUPPLY_USE[port])
@@ -112,7 +113,7 @@ def write(geometry, path):
     """Write the LEF abstract of a built cell."""
     name = geometry.name
     try:
-        table = cells.cell(name)
+        table = cells.entry(name)
     except KeyError as error:
         raise LayoutError(error.args[0]) from None
     if geometry.size is None:

@@ -13,9 +13,12 @@ TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!~&|^()]))")
 OPERATORS = {"!": "~"}
 
 
-def expression(text, inputs):
-    """A table function as a Verilog expression over the cell's inputs."""
+def expression(text, inputs, rename=None):
+    """A table function as a Verilog expression over the cell's inputs.
+
+    rename maps an input to the net that drives it, in an array."""
     words = []
+    used = False
     position = 0
     text = text.strip()
     while position < len(text):
@@ -25,9 +28,13 @@ def expression(text, inputs):
         name, operator = match.groups()
         if name is not None and name not in inputs:
             raise ValueError(f"function '{text}' uses {name}, which is not an input")
-        words.append(name if name is not None else OPERATORS.get(operator, operator))
+        if name is not None:
+            words.append((rename or {}).get(name, name))
+            used = True
+        else:
+            words.append(OPERATORS.get(operator, operator))
         position = match.end()
-    if not any(word in inputs for word in words):
+    if not used:
         raise ValueError(f"function '{text}' uses no input")
     return " ".join(words).replace("( ", "(").replace(" )", ")").replace("~ ", "~")
 
@@ -59,9 +66,40 @@ def model(name):
     return "\n".join(lines) + "\n"
 
 
+def array_model(name):
+    """Verilog text of an array: one bus per slice pin, rows as assigns."""
+    array = cells.array(name)
+    width = array["count"]
+    lines = [
+        HEADER,
+        "`timescale 1ns/1ps",
+        "`default_nettype none",
+        "",
+        f"module {name} ({', '.join(array['buses'] + array['supplies'])});",
+    ]
+    for bus in array["buses"]:
+        direction = "input" if bus in array["inputs"] else "output"
+        lines.append(f"    {direction:6s} [{width - 1}:0] {bus};")
+    lines += [f"    inout  {supply};" for supply in array["supplies"]]
+    if array["internal"]:
+        lines.append("")
+        lines += [f"    wire   [{width - 1}:0] {net};" for net in array["internal"]]
+    lines.append("")
+
+    # top row first, so each assign reads nets already driven
+    for row in reversed(range(len(array["rows"]))):
+        table = array["rows"][row]
+        nets = array["nets"][row]
+        for output in table["outputs"]:
+            text = expression(table["function"][output], table["inputs"], nets)
+            lines.append(f"    assign {nets[output]} = {text};")
+    lines += ["endmodule", "", "`default_nettype wire"]
+    return "\n".join(lines) + "\n"
+
+
 def write(name, path):
     """Write the functional model of a cell."""
-    text = model(name)
+    text = array_model(name) if name in cells.ARRAYS else model(name)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -1,0 +1,188 @@
+# ==============================================================
+# test_abutment.py  Abutment check on synthetic frame pairs
+# ==============================================================
+
+import subprocess
+import sys
+
+import pytest
+
+from uglift.analysis import abutment
+from uglift.analysis.abutment import AbutmentError
+from uglift.layout import build
+from uglift.layout.geometry import Geometry, write_gds
+
+WIDTH, HEIGHT, RAIL = 4800, 10920, 480
+PIN = (3500, 3700)
+
+
+def frame(bottom="VSS", top="VDDL", top_rail=(HEIGHT - RAIL, HEIGHT), strap=True,
+          nwell=(3620, 6860), pin=PIN, boundary=True):
+    """One synthetic slice: rails, strap, bands and two edge pins."""
+    g = Geometry("slice")
+    if boundary:
+        g.rect("boundary", 0, 0, WIDTH, HEIGHT)
+    g.pin(bottom, "m1", 0, 0, WIDTH, RAIL)
+    g.pin(top, "m1", 0, top_rail[0], WIDTH, top_rail[1])
+    if strap:
+        g.pin("VDDH", "m3", 0, 4900, WIDTH, 5700)
+    g.rect("nwell", 0, nwell[0], WIDTH, nwell[1])
+    g.rect("tgo", 0, 660, WIDTH, 6860)
+    g.pin("X", "m2", pin[0], 0, pin[1], 1000)
+    g.pin("A", "m2", pin[0], HEIGHT - 1000, pin[1], HEIGHT)
+    return g
+
+
+def array(path, *placed):
+    """Write (geometry, dx, dy) placements as one flat GDS."""
+    g = Geometry(path.stem)
+    for part, dx, dy in placed:
+        g.add(part, dx, dy)
+    write_gds(g, path, "own")
+    return path
+
+
+def pair(tmp_path, right, left=None, name="pair"):
+    return array(tmp_path / f"{name}.gds", (left or frame(), 0, 0), (right, WIDTH, 0))
+
+
+def stack(tmp_path, upper, name="stack"):
+    return array(tmp_path / f"{name}.gds", (frame(), 0, 0), (upper, 0, HEIGHT))
+
+
+def problems(path):
+    return abutment.check(path, "own").problems
+
+
+# --------------------------------------------------------------
+# vertical edges
+# --------------------------------------------------------------
+
+def test_clean_pair(tmp_path):
+    report = abutment.check(pair(tmp_path, frame()), "own")
+    assert (len(report.frames), len(report.edges), report.problems) == (2, 1, [])
+
+
+@pytest.mark.parametrize("left, right", [("VSS", "VDDL"), ("VDDL", "VSS")])
+def test_rail_net_mismatch(tmp_path, left, right):
+    found = problems(pair(tmp_path, frame(bottom=right), frame(bottom=left)))
+    assert len(found) == 1
+    assert "Metal1" in found[0] and f"{left} 0.000-0.480" in found[0] and f"{right} 0.000-0.480" in found[0]
+
+
+@pytest.mark.parametrize("grow, count", [(0, 0), (5, 1)])
+def test_rail_span(tmp_path, grow, count):
+    found = problems(pair(tmp_path, frame(top_rail=(HEIGHT - RAIL - grow, HEIGHT))))
+    assert len(found) == count
+    if count:
+        assert "VDDL 10.440-10.920" in found[0] and "VDDL 10.435-10.920" in found[0]
+
+
+def test_strap_missing(tmp_path):
+    found = problems(pair(tmp_path, frame(strap=False)))
+    assert len(found) == 1
+    assert "Metal3: VDDH 4.900-5.700 on (0.000, 0.000) against nothing on (4.800, 0.000)" in found[0]
+
+
+def test_unlabelled_rail(tmp_path):
+    right = frame()
+    right.labels = [label for label in right.labels if label[1] != "VSS"]
+    found = problems(pair(tmp_path, right))
+
+    # the label fault, then the VSS / unlabelled mismatch
+    assert len(found) == 2
+    assert "on (4.800, 0.000) has no label" in found[0]
+
+
+def test_two_nets_on_one_piece(tmp_path):
+    right = frame()
+    right.labels.append(("m1.text", "VDDL", 1000, 240))
+    found = problems(pair(tmp_path, right))
+    assert len(found) == 2
+    assert "labels of 2 nets (VDDL, VSS)" in found[0]
+
+
+def test_hand_count(tmp_path):
+    # Swapped rails and no strap on the right frame give one Metal1
+    # problem per rail and one for Metal3, so 3 in all.
+    found = problems(pair(tmp_path, frame(bottom="VDDL", top="VSS", strap=False)))
+    assert len(found) == 3
+
+
+@pytest.mark.parametrize("top, count", [(6860, 0), (6865, 1)])
+def test_nwell_span(tmp_path, top, count):
+    found = problems(pair(tmp_path, frame(nwell=(3620, top))))
+    assert len(found) == count
+    assert all("NWell" in problem for problem in found)
+
+
+# --------------------------------------------------------------
+# horizontal edges
+# --------------------------------------------------------------
+
+def test_horizontal_rail_mismatch(tmp_path):
+    found = problems(stack(tmp_path, frame()))
+    assert len(found) == 1
+    assert "y = 10.920, Metal1: VDDL 0.000-4.800" in found[0] and "VSS 0.000-4.800" in found[0]
+
+
+@pytest.mark.parametrize("shift, count", [(0, 0), (5, 1)])
+def test_pin_offset(tmp_path, shift, count):
+    upper = frame(bottom="VDDL", top="VSS", pin=(PIN[0] + shift, PIN[1] + shift))
+    found = problems(stack(tmp_path, upper))
+    assert len(found) == count
+    if count:
+        assert "Metal2: 3.500-3.700 on (0.000, 0.000) against 3.505-3.705 on (0.000, 10.920)" in found[0]
+
+
+# --------------------------------------------------------------
+# errors
+# --------------------------------------------------------------
+
+def _not_gds(tmp_path):
+    path = tmp_path / "text.gds"
+    path.write_text("VSS VDDL\n")
+    return path
+
+
+ERRORS = {
+    "missing": lambda tmp_path: tmp_path / "missing.gds",
+    "not gds": _not_gds,
+    "no boundary": lambda tmp_path: pair(tmp_path, frame(boundary=False), frame(boundary=False)),
+    "overlap": lambda tmp_path: array(tmp_path / "overlap.gds", (frame(), 0, 0), (frame(), WIDTH - 480, 0)),
+    "one frame": lambda tmp_path: array(tmp_path / "one.gds", (frame(), 0, 0)),
+    "no edge": lambda tmp_path: array(tmp_path / "gap.gds", (frame(), 0, 0), (frame(), WIDTH + 480, 0)),
+}
+
+
+@pytest.mark.parametrize("case", ERRORS)
+def test_error(tmp_path, case):
+    with pytest.raises(AbutmentError):
+        abutment.check(ERRORS[case](tmp_path), "own")
+
+
+def test_real_slice_pair(tmp_path):
+    slice_ = build("lsup_x1", 10)
+    path = array(tmp_path / "lsup.gds", (slice_, 0, 0), (slice_, slice_.size[0], 0))
+    assert problems(path) == []
+
+
+# --------------------------------------------------------------
+# command line
+# --------------------------------------------------------------
+
+def test_exit_codes(tmp_path, capsys):
+    clean = pair(tmp_path, frame(), name="clean")
+    broken = pair(tmp_path, frame(strap=False), name="broken")
+    assert abutment.main([str(clean), "--layers", "own"]) == 0
+    assert capsys.readouterr().out == "abutment clean: 2 frames, 1 shared edge, no problem\n"
+    assert abutment.main([str(clean), str(broken), "--layers", "own"]) == 1
+    assert abutment.main([str(broken), str(tmp_path / "missing.gds"), "--layers", "own"]) == 2
+    assert "abutment missing: not checked" in capsys.readouterr().out
+
+
+def test_module_entry(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "uglift.analysis.abutment", "--layers", "own",
+                          str(pair(tmp_path, frame(bottom="VDDL")))], capture_output=True, text=True)
+    assert run.returncode == 1
+    assert run.stdout.startswith("abutment pair: (0.000, 0.000) and (4.800, 0.000), x = 4.800, Metal1")

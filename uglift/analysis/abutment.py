@@ -1,0 +1,345 @@
+# ==============================================================
+# abutment.py  Rail, strap and band match at abutting frames
+# ==============================================================
+
+import argparse
+import sys
+from dataclasses import dataclass, field
+from itertools import combinations
+from pathlib import Path
+
+import klayout.db as db
+
+from uglift.layout import layers
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+# compared layers: short name, report name
+METALS = {"m1": "Metal1", "m3": "Metal3", "m4": "Metal4"}
+BANDS = {"nwell": "NWell", "tgo": "ThickGateOx"}
+SIGNALS = {"m2": "Metal2"}
+
+UNLABELLED = "unlabelled"
+
+
+class AbutmentError(Exception):
+    """An array the check can't run on."""
+
+
+@dataclass(frozen=True)
+class Edge:
+    vertical: bool
+    first: tuple            # left or lower frame (x0, y0, x1, y1)
+    second: tuple           # right or upper frame
+    at: int                 # x of a vertical edge, y of a horizontal one
+    start: int
+    end: int
+
+
+@dataclass
+class Report:
+    name: str
+    frames: list            # (x0, y0, x1, y1) in database units
+    edges: list
+    problems: list = field(default_factory=list)
+
+    @property
+    def clean(self):
+        return not self.problems
+
+    def lines(self):
+        head = f"abutment {self.name}: "
+        if self.clean:
+            frames = _count(len(self.frames), "frame")
+            edges = _count(len(self.edges), "shared edge")
+            return [head + f"{frames}, {edges}, no problem"]
+        return [head + problem for problem in self.problems]
+
+
+# --------------------------------------------------------------
+# reading
+# --------------------------------------------------------------
+
+def _read(path):
+    if not path.is_file():
+        raise AbutmentError(f"no such file {path}")
+    try:
+        with open(path, "rb") as stream:
+            header = stream.read(4)
+    except OSError as error:
+        raise AbutmentError(f"{path} can't be opened ({error.strerror})") from None
+    if header != GDS_HEADER:
+        raise AbutmentError(f"{path} is not a GDSII stream")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise AbutmentError(f"{path} can't be read ({error})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise AbutmentError(f"{path} has {len(tops)} top cells, one is expected")
+    return layout, tops[0]
+
+
+class _Array:
+    """Layers of one array GDS, flattened frame by frame on demand."""
+
+    def __init__(self, layout, top, numbers):
+        self.layout = layout
+        self.top = top
+        self.numbers = numbers
+        self.pieces = {}
+
+    def index(self, short):
+        return self.layout.find_layer(*layers.number(short, self.numbers))
+
+    def boundaries(self):
+        index = self.index("boundary")
+        return [] if index is None else list(db.Region(self.top.begin_shapes_rec(index)).each())
+
+    def frame_pieces(self, short, frame, labelled):
+        """Merged pieces of a layer clipped to a frame, with their nets."""
+        key = (short, frame)
+        if key in self.pieces:
+            return self.pieces[key]
+        box = db.Box(*frame)
+        index = self.index(short)
+        if index is None:
+            self.pieces[key] = []
+            return []
+
+        shapes = db.Region(self.top.begin_shapes_rec_overlapping(index, box))
+        clipped = (shapes & db.Region(box)).merged()
+        labels = []
+        text_index = self.index(short + ".text") if labelled else None
+        if text_index is not None:
+            texts = db.Texts(self.top.begin_shapes_rec_touching(text_index, box))
+            labels = [(text.string, text.position()) for text in texts.each()]
+
+        pieces = []
+        for polygon in clipped.each():
+            nets = tuple(sorted({net for net, point in labels if polygon.inside(point)}))
+            pieces.append((polygon, nets))
+        self.pieces[key] = pieces
+        return pieces
+
+
+# --------------------------------------------------------------
+# frames and shared edges
+# --------------------------------------------------------------
+
+def _contains(outer, inner):
+    return (outer[0] <= inner[0] and outer[1] <= inner[1]
+            and inner[2] <= outer[2] and inner[3] <= outer[3])
+
+
+def _frames(array, dbu):
+    boxes = []
+    for polygon in array.boundaries():
+        if not polygon.is_box():
+            raise AbutmentError(f"a prBoundary shape at {_corner(_box(polygon), dbu)} is not a rectangle")
+        boxes.append(_box(polygon))
+    unique = sorted(set(boxes), key=lambda box: (box[1], box[0], box[3], box[2]))
+    frames = [box for box in unique
+              if not any(other != box and _contains(box, other) for other in unique)]
+    if not frames:
+        raise AbutmentError("no prBoundary box, so no slice frame")
+
+    for box in frames:
+        if boxes.count(box) > 1:
+            raise AbutmentError(f"{boxes.count(box)} frames are placed at {_corner(box, dbu)}")
+    for first, second in combinations(frames, 2):
+        if (max(first[0], second[0]) < min(first[2], second[2])
+                and max(first[1], second[1]) < min(first[3], second[3])):
+            raise AbutmentError(f"frames {_corner(first, dbu)} and {_corner(second, dbu)} overlap")
+    if len(frames) < 2:
+        raise AbutmentError(f"one frame only, at {_corner(frames[0], dbu)}, so not an array")
+    return frames
+
+
+def _edges(frames):
+    edges = []
+    for first in frames:
+        for second in frames:
+            if first[2] == second[0]:
+                start, end = max(first[1], second[1]), min(first[3], second[3])
+                if start < end:
+                    edges.append(Edge(True, first, second, first[2], start, end))
+            if first[3] == second[1]:
+                start, end = max(first[0], second[0]), min(first[2], second[2])
+                if start < end:
+                    edges.append(Edge(False, first, second, first[3], start, end))
+    return edges
+
+
+def _box(polygon):
+    box = polygon.bbox()
+    return (box.left, box.bottom, box.right, box.top)
+
+
+# --------------------------------------------------------------
+# comparison at one edge
+# --------------------------------------------------------------
+
+def _spans(polygon, edge):
+    """Stretches of a piece's outline lying on the shared edge."""
+    if edge.vertical:
+        line = db.Edge(edge.at, edge.start, edge.at, edge.end)
+    else:
+        line = db.Edge(edge.start, edge.at, edge.end, edge.at)
+    spans = []
+    for part in (db.Edges(polygon) & db.Edges(line)).merged().each():
+        if edge.vertical:
+            spans.append((min(part.y1, part.y2), max(part.y1, part.y2)))
+        else:
+            spans.append((min(part.x1, part.x2), max(part.x1, part.x2)))
+    return sorted(spans)
+
+
+def _side(array, short, frame, edge, labelled):
+    """(net, start, end) items of one frame at the edge, and label faults."""
+    items, faults = [], []
+    for polygon, nets in array.frame_pieces(short, frame, labelled):
+        spans = _spans(polygon, edge)
+        if not spans:
+            continue
+        if not labelled:
+            net = None
+        elif not nets:
+            net = UNLABELLED
+            faults.append((spans, "has no label"))
+        elif len(nets) > 1:
+            net = "+".join(nets)
+            faults.append((spans, f"has labels of {len(nets)} nets ({', '.join(nets)})"))
+        else:
+            net = nets[0]
+        items += [(net, start, end) for start, end in spans]
+    return items, faults
+
+
+def _clusters(first, second):
+    """Unmatched items of both sides, grouped where their spans overlap."""
+    tagged = sorted([(start, end, 0, net) for net, start, end in set(first) - set(second)]
+                    + [(start, end, 1, net) for net, start, end in set(second) - set(first)],
+                    key=lambda item: (item[0], item[1], item[2], str(item[3])))
+    clusters = []
+    reach = None
+    for start, end, side, net in tagged:
+        if not clusters or start >= reach:
+            clusters.append(([], []))
+            reach = end
+        clusters[-1][side].append((net, start, end))
+        reach = max(reach, end)
+    return clusters
+
+
+def _compare(array, short, name, edge, labelled, dbu):
+    head = (f"{_corner(edge.first, dbu)} and {_corner(edge.second, dbu)}, "
+            f"{'x' if edge.vertical else 'y'} = {_um(edge.at, dbu)}, {name}: ")
+    problems = []
+    sides = []
+    for frame in (edge.first, edge.second):
+        items, faults = _side(array, short, frame, edge, labelled)
+        sides.append(items)
+        for spans, fault in faults:
+            where = ", ".join(_span(start, end, dbu) for start, end in spans)
+            problems.append(head + f"piece at {where} on {_corner(frame, dbu)} {fault}")
+
+    for cluster in _clusters(*sides):
+        listed = []
+        for frame, items in zip((edge.first, edge.second), cluster):
+            text = ", ".join(_item(item, dbu) for item in items) or "nothing"
+            listed.append(f"{text} on {_corner(frame, dbu)}")
+        problems.append(head + " against ".join(listed))
+    return problems
+
+
+# --------------------------------------------------------------
+# formatting
+# --------------------------------------------------------------
+
+def _count(number, noun):
+    return f"{number} {noun}" + ("" if number == 1 else "s")
+
+
+def _um(value, dbu):
+    return f"{value * dbu:.3f}"
+
+
+def _corner(box, dbu):
+    return f"({_um(box[0], dbu)}, {_um(box[1], dbu)})"
+
+
+def _span(start, end, dbu):
+    return f"{_um(start, dbu)}-{_um(end, dbu)}"
+
+
+def _item(item, dbu):
+    net, start, end = item
+    span = _span(start, end, dbu)
+    return span if net is None else f"{net} {span}"
+
+
+# --------------------------------------------------------------
+# check
+# --------------------------------------------------------------
+
+def check(path, source="auto"):
+    """Abutment report of one flat array GDS, read with a layer map source."""
+    path = Path(path)
+    try:
+        _, numbers = layers.layer_map(source)
+    except (RuntimeError, ValueError) as error:
+        raise AbutmentError(str(error)) from None
+    layout, top = _read(path)
+    dbu = layout.dbu
+    array = _Array(layout, top, numbers)
+
+    frames = _frames(array, dbu)
+    edges = _edges(frames)
+    if not edges:
+        raise AbutmentError(f"{len(frames)} frames and no shared edge, so not an array")
+
+    report = Report(path.stem, frames, edges)
+    for edge in edges:
+        for short, name in METALS.items():
+            report.problems += _compare(array, short, name, edge, True, dbu)
+        for short, name in BANDS.items():
+            report.problems += _compare(array, short, name, edge, False, dbu)
+        if not edge.vertical:
+            for short, name in SIGNALS.items():
+                report.problems += _compare(array, short, name, edge, False, dbu)
+    return report
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m uglift.analysis.abutment",
+                                     description="Abutment check of flat array GDS files")
+    parser.add_argument("gds", nargs="+", type=Path)
+    parser.add_argument("--layers", choices=("auto", "kit", "own"), default="auto",
+                        help="layer map the GDS was written with (default auto)")
+    args = parser.parse_args(argv)
+
+    status = 0
+    for path in args.gds:
+        try:
+            report = check(path, args.layers)
+        except AbutmentError as error:
+            print(f"abutment {path.stem}: not checked, {error}")
+            status = 2
+            continue
+        except Exception as error:
+            # Catch a crash here, since an uncaught exception exits 1,
+            # which means the array has problems.
+            print(f"abutment {path.stem}: not checked, {type(error).__name__}: {error}")
+            status = 2
+            continue
+        for line in report.lines():
+            print(line)
+        if not report.clean:
+            status = max(status, 1)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -14,14 +14,16 @@ library is [doc/spec.rst](doc/spec.rst).
 ## Set-up
 
 On a fresh machine with the tools below on PATH and `PDK_ROOT` pointing at the
-kits, two commands do all the set-up:
+kits, two commands set up the project and run every check:
 
-    python3 -m pip install uv
     make env
+    make test
 
 `make env` builds a Python 3.12 environment in `.venv` with uv and installs
 gdsfactory 9.51, gplugins[sax] 2.1, pdk-schema, scikit-rf, pytest, spicelib,
-ihp-gdsfactory 2.0.1 (with `--no-deps`) and the package itself, editable.
+ihp-gdsfactory 2.0.1 (with `--no-deps`) and the package itself, editable. When
+no uv runs from PATH and none is given as `UV=`, it first installs uv into
+`.tools` with the pip of `python3`.
 
 ## Use
 
