@@ -46,7 +46,7 @@ class Frame:
     @property
     def offset(self):
         """Shift of a cell's contents at this pitch, in whole tracks."""
-        return ((self.k - LEAST_K) // 2) * tech.TRACK
+        return _offset(self.k)
 
     def track(self, index):
         """Centre x of a Metal2 track."""
@@ -90,6 +90,10 @@ FRAMES = {
 STRAP = (4900, 5700)
 
 
+def _offset(k):
+    return ((k - LEAST_K) // 2) * tech.TRACK
+
+
 def start(name, topology, k, least_k):
     """A cell's table entry and frame, after checking its topology and pitch."""
     table = cells.cell(name)
@@ -108,7 +112,7 @@ def make(kind, k):
     if k < 1:
         raise devices.LayoutError(f"pitch k = {k} must be at least 1")
     table = FRAMES[kind]
-    offset = ((k - LEAST_K) // 2) * tech.TRACK
+    offset = _offset(k)
     zone = table["lv_tgo"]
     if zone is not None:
         zone = (zone[0] + offset, zone[1], zone[2] + offset, zone[3])
