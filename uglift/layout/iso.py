@@ -87,9 +87,9 @@ def build(name, k):
     mpo = _chain(table, name + "_mpo", ["MPO"])
     chain_n = _chain(table, name + "_chain_n", CHAIN_GATES[0])
     chain_p = _chain(table, name + "_chain_p", CHAIN_GATES[1])
-    cx = x0 + max(mno.width, mpo.width) + R["Act.b"]
     if mno.width != mpo.width or chain_n.width != chain_p.width:
         raise LayoutError(f"{name}: the NMOS and PMOS rows need equal stack widths")
+    cx = x0 + mno.width + R["Act.b"]
     if cx + chain_n.width > frame.width - frames.EDGE_ACTIV - R["NW.c"]:
         raise LayoutError(f"{name}: the device rows don't fit the pitch")
 
@@ -129,9 +129,9 @@ def build(name, k):
     def level_wire(net, x):
         # gate contact of a net across to a via at x
         y = LEVELS[net]
-        cx = contact_x[net]
-        g.rect("m1", min(cx - half - R["M1.c1"], x - VIA_HALF), y,
-            max(cx + half + R["M1.c1"], x + VIA_HALF), y + R["Cnt.a"])
+        contact = contact_x[net]
+        g.rect("m1", min(contact - half - R["M1.c1"], x - VIA_HALF), y,
+               max(contact + half + R["M1.c1"], x + VIA_HALF), y + R["Cnt.a"])
         g.add(devices.via1(x, y + half))
 
     # sources to the rails

@@ -86,7 +86,7 @@ def array_model(name):
         lines += [f"    wire   [{width - 1}:0] {net};" for net in array["internal"]]
     lines.append("")
 
-    # top row first, so each assign reads nets already driven
+    # rows from the top edge down
     for row in reversed(range(len(array["rows"]))):
         table = array["rows"][row]
         nets = array["nets"][row]
