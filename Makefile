@@ -37,14 +37,20 @@ PITCHES    := 10 20
 BUILDS     := $(addprefix build-,$(PITCHES))
 SIGNOFFS   := $(addprefix signoff-,$(PITCHES))
 VIEWS      := $(addprefix views-,$(PITCHES))
+JOBS       ?= $(shell nproc)
+
+# Verilog takes its path delays from this library
+TIMING_LIB := build/k10/lib/uglift_k10_tt.lib
 
 # Every stage prints its wall time when it ends, pass or fail, and adds
 # a row (stage, seconds, exit code) to $(STAGE_LOG) when one is given.
 stage = trap '$(if $(STAGE_LOG),echo "$(1) $$SECONDS $$?" >> "$(STAGE_LOG)"; )echo "stage $(1): $$SECONDS s"' EXIT
 
-.PHONY: all env test pytest views clean distclean $(BUILDS) $(SIGNOFFS) $(VIEWS)
+.PHONY: all env test pytest views characterise compare clean distclean $(BUILDS) $(SIGNOFFS) $(VIEWS)
 
-all: signoff-10
+# The dense pitch alone
+all: PITCHES := 10
+all: env build-10 characterise signoff-10
 
 # --------------------------------------------------------------
 # environment
@@ -82,9 +88,20 @@ $(BUILDS): build-%: $(VENV)/.stamp
 	@$(call stage,build-$*)
 	$(PY) -m uglift.cli build --k $*
 
+# Extraction takes seconds, so it runs inside the characterisation
+# stage. Each corner and pitch is one ngspice session.
+characterise: $(VENV)/.stamp
+	@$(call stage,characterise)
+	for k in $(PITCHES); do
+	  $(SIGNOFF) extract $(CONFIG) -D k=$$k --to build/k$$k/extracted \
+	    $$($(PY) -c 'from uglift import cells; print(*cells.CELLS, *cells.ARRAYS)')
+	done
+	$(PY) -m uglift.characterise --k $(PITCHES) --jobs $(JOBS)
+	$(PY) -m uglift.cli verilog --lib $(TIMING_LIB)
+
 views: $(VIEWS)
 
-$(VIEWS): views-%: build-%
+$(VIEWS): views-%:
 	$(PY) -m uglift.cli views --k $*
 
 # --------------------------------------------------------------
@@ -95,12 +112,20 @@ pytest: $(VENV)/.stamp
 	@$(call stage,pytest)
 	$(PY) -m pytest
 
-$(SIGNOFFS): signoff-%: build-%
+$(SIGNOFFS): signoff-%:
 	@$(call stage,signoff-$*)
 	mkdir -p build
 	$(SIGNOFF) run $(CONFIG) -D k=$* 2>&1 | tee build/signoff-k$*.log
 
-test: env $(BUILDS) pytest $(SIGNOFFS)
+test: env $(BUILDS) characterise pytest $(SIGNOFFS)
+
+# --------------------------------------------------------------
+# comparison with the kit's cells
+# --------------------------------------------------------------
+
+compare: build-10
+	@$(call stage,compare)
+	$(PY) -m uglift.characterise.compare --k 10
 
 # --------------------------------------------------------------
 # housekeeping

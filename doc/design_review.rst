@@ -205,9 +205,12 @@ cases are taken with the issue of the part they concern.
        project's configuration, because kit netlists are looked up in the
        standard-cell library only.
      - moderate
-     - A small configuration of its own for the comparison bench, naming the
-       IO library's GDS and CDL for that cell.
-     - not taken yet, pending with ``unbuilt:comparison_kit``.
+     - A small configuration of its own for the comparison bench,
+       ``signoff/kit.toml``, naming the IO library's GDS and CDL for that
+       cell. It is read by ``signoff extract`` alone.
+     - ``python -m uglift.characterise.compare --k 10``, in which
+       ``signoff extract signoff/kit.toml sg13g2_LevelUp`` matches the cell
+       to its CDL. Its figures are in the comparison with the kit's cells.
    * - 17
      - On a machine without uv, ``make`` stopped with "uv not found", and the
        set-up took four commands.

@@ -18,7 +18,7 @@ driver column below it. VSS is the common ground.
 
 Every slice draws only leakage in a held input state. The limits that the
 sign-off applies are those of the locked specification
-(``spec/uglift.limits.toml``), which this datasheet restates in section 7.
+(``spec/uglift.limits.toml``), which this datasheet restates in section 8.
 
 2 Pitch
 =======
@@ -176,10 +176,9 @@ Metal3 strap, the span of each NWell and ThickGateOx band, and, across a shared
 top or bottom edge, the x span of each Metal2 pin. A rail that changes height
 at an edge fails the check even where both sides carry the same net.
 
-Arrays are timed as cells with bus pins. Their Liberty, with bus groups, comes
-with the characteriser, because a block that places an array needs its arcs
-for timing. Until then the sign-off's logic check runs on the arrays from
-their Verilog bus models, on a sample of 225 input steps per corner.
+Arrays are timed as cells with bus pins, because a block that places an
+array needs its arcs for timing. Their Liberty has one bus group for each
+slice pin, with the arcs of every bit (section 7).
 
 4 Supplies and corners
 ======================
@@ -363,7 +362,165 @@ comparison.
    sg13g2_LevelUp          4.75          20.04          95.19
    ================ ====== ============= ============== ===========
 
-7 Sign-off
+7 Timing and power views
+========================
+
+Every cell and array is characterised on the netlist that ``signoff extract``
+writes from its layout (Magic, capacitance only), which is the netlist the
+sign-off simulates. One ngspice session runs for each corner and pitch, with
+one thread, and holds every cell of the library in one circuit with supplies,
+inputs and loads of its own, so the kit's models are loaded once. The four
+sessions run in parallel. ``make characterise`` runs the extraction, the
+sessions and the Verilog writer.
+
+Each input is a straight ramp between its rails, with the input transition
+taken from 20 % to 80 % of the swing. Delays run from 50 % of the input's
+swing to 50 % of the output's, and output transitions from 20 % to 80 %, as in
+the kit's standard-cell Liberty. Each arc is measured in its sensitising side
+state, for instance ISO low for A to X of iso_lo_x1. The transient runs with
+``reltol=1e-4 trtol=1 chgtol=1e-15``, because ngspice's defaults moved a delay
+by 2 % and a fast output edge after a slow input read 7 % slow.
+
+.. table:: Characterisation grid
+
+   ======================== ====================================
+   Index                    Points
+   ======================== ====================================
+   Input transition         0.02, 0.1, 0.4, 1.0 ns
+   Output load              0.001, 0.01, 0.04, 0.1 pF
+   ======================== ====================================
+
+The figures of one grid point are defined as follows.
+
+.. table:: Measured figures
+
+   ==================== ==========================================================
+   Figure               Definition
+   ==================== ==========================================================
+   Internal energy      energy drawn from VDDL and VDDH over the edge's slot, less
+                        the leakage over the slot and, on an output rise, less
+                        the load's C V\ :sup:`2`
+   Pin capacitance      charge through the input over its edge, divided by the
+                        swing, at 0.1 ns and 0.01 pF, rise and fall apart
+   Leakage              power drawn from VDDL and from VDDH at the operating point
+                        of each input state, at the corner's temperature
+   ==================== ==========================================================
+
+The charge through every source is read from a capacitor that a copy of its
+current fills, because ``meas integ`` drops the first time point of its
+window and read up to 47 % high where an input edge began there.
+
+In an array, the like arcs of all eight bits share one edge, and each bit's
+delay and transition are its own. A bit that moves alone also drives the
+coupling to its neighbours, so a second transient at 0.1 ns and 0.01 pF moves
+the even bits and then the odd bits, and the difference of each bit's energy
+from its share of the shared edge is added to that bit's energy at every grid
+point. A third transient at 1.0 ns and 0.1 pF must then agree with the shared
+run plus that offset, within 1 % or 1 ps of delay and 5 % of the drawn energy,
+or the characterisation fails. An array's leakage is tabled for each input
+bus held all low or all high.
+
+7.1 Liberty
+-----------
+
+``lib/kK/uglift_kK_CORNER.lib`` holds every cell and array of pitch k at one
+corner, in the kit's units (ns, pF, V, uA, pW, and pJ for internal energy),
+with voltage_map and pg_pin groups for VDDL, VDDH and VSS. Every signal pin
+names its related_power_pin and related_ground_pin, and every output its
+power_down_function. leakage_power is given for each input state and each of
+VDDL and VDDH as related_pg_pin, and cell_leakage_power is the mean over the
+states. The cell attributes follow the domains of the pins.
+
+.. table:: Liberty attributes
+
+   ================ ============================================ =============================================
+   Cell             Cell attributes                              Pin attributes
+   ================ ============================================ =============================================
+   lsup_x1          is_level_shifter, level_shifter_type LH,     A: level_shifter_data_pin
+                    input and output voltage ranges
+   lsdn_x1          is_level_shifter, level_shifter_type HL      A: level_shifter_data_pin
+   iso_lo_x1        is_isolation_cell                            A: isolation_cell_data_pin,
+                                                                 ISO: isolation_cell_enable_pin
+   chan_col8        is_level_shifter, level_shifter_type LH      A[i]: level_shifter_data_pin,
+                                                                 ISO[i]: level_shifter_enable_pin
+   ================ ============================================ =============================================
+
+The arrays take the attributes of their slices, with one bus group for each
+slice pin.
+
+7.2 Verilog
+-----------
+
+Each model in ``verilog/CELL.v`` carries a specify block with one path for
+every arc. Its rise and fall delays are cell_rise and cell_fall of
+``lib/k10/uglift_k10_tt.lib`` at an input transition of 0.1 ns and a load of
+0.01 pF, and the block names that entry.
+
+7.3 Cross-checks
+----------------
+
+Each kind of figure that the sign-off does not judge exactly is compared once
+with a hand calculation or a second simulation, in the tests below, on the
+build of the test run.
+
+.. table:: Cross-checks
+
+   ============================= ================================================== =================
+   Figure                        Compared with                                      Band
+   ============================= ================================================== =================
+   Pin capacitance (iso_lo_x1    gate area times the kit's oxide capacitance, plus  0.7 to 1.2
+   A and ISO, lsup_x1 A)         the extracted wiring of the net
+   Leakage (lsup_x1, A high)     an operating point in a deck of the test's own     2 %
+   Energy (lsup_x1 A rise,       at least the C V\ :sup:`2` of the load and of the  lower bound,
+   iso_lo_x1 ISO fall)           rising nodes; a deck of the test's own             and 3 %
+   Delay (lsup_x1 A to X fall,   a deck of the test's own                           1 % or 1 ps
+   iso_lo_x1 ISO to X fall)
+   Wiring capacitance (lsup_x1)  klayout-pex, 2.5D engine, per signal net           0.55 to 1.05
+   ============================= ================================================== =================
+
+The tests are ``tests/test_crosscheck.py`` and ``tests/test_wiring.py``.
+klayout-pex reads 0.65 to 0.82 of Magic's wiring capacitance on every signal
+net of lsup_x1 at k = 10, and its band is centred there.
+
+7.4 Typical figures
+-------------------
+
+The delays below are cell_rise and cell_fall at an input transition of 0.1 ns
+and a load of 0.01 pF, read from the Liberty files that ``python -m
+uglift.characterise --k 10 20`` wrote and that are committed under ``lib/``.
+The output edge names the column.
+
+.. table:: Delays at 0.1 ns and 0.01 pF (ps)
+
+   ============ === ========== ======== ======== ======== ========
+   Cell         k   Arc        tt rise  tt fall  ss rise  ss fall
+   ============ === ========== ======== ======== ======== ========
+   lsup_x1      10  A to X     433      626      989      1188
+   lsdn_x1      10  A to X     120      575      183      940
+   iso_lo_x1    10  A to X     135      122      201      173
+   iso_lo_x1    10  ISO to X   173      146      257      216
+   lsup_x1      20  A to X     433      626      989      1189
+   lsdn_x1      20  A to X     121      576      183      941
+   iso_lo_x1    20  A to X     135      122      201      173
+   iso_lo_x1    20  ISO to X   173      146      257      216
+   ============ === ========== ======== ======== ======== ========
+
+Pin capacitance and leakage at k = 10 are given below, from the same run.
+Leakage is the total over VDDL, VDDH and the input's driver, for the lowest
+and highest input state.
+
+.. table:: Pin capacitance and leakage at k = 10
+
+   ============ ================== =================== ===================
+   Cell         Pin capacitance    Leakage at tt       Leakage at ss
+   ============ ================== =================== ===================
+   lsup_x1      A 8.83 fF          29.3 to 65.0 pW     252 to 509 pW
+   lsdn_x1      A 5.57 fF          27.7 to 64.0 pW     81.6 to 425 pW
+   iso_lo_x1    A 4.76 fF,         147 to 220 pW       725 to 1114 pW
+                ISO 4.43 fF
+   ============ ================== =================== ===================
+
+8 Sign-off
 ==========
 
 Each pitch is signed off by ``signoff run signoff/uglift.toml -D k=K``. The

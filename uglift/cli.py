@@ -1,5 +1,5 @@
 # ==============================================================
-# cli.py  Command line: build cells and refresh committed views
+# cli.py  Command line: build cells, models and committed views
 # ==============================================================
 
 import argparse
@@ -28,7 +28,7 @@ def build(k, names, out, kit=tech.KIT, layers="auto"):
     from uglift import schematic
     from uglift.analysis import abutment
     from uglift.layout import column
-    from uglift.views import lef, verilog
+    from uglift.views import lef
 
     check_kit(kit)
     out = Path(out)
@@ -50,7 +50,6 @@ def build(k, names, out, kit=tech.KIT, layers="auto"):
         gds = out / f"k{k}" / "gds" / f"{name}.gds"
         used = write_gds(geometry, gds, layers)
         lef.write(geometry, out / f"k{k}" / "lef" / f"{name}.lef")
-        verilog.write(name, out / "verilog" / f"{name}.v")
         width, height = geometry.size
         print(f"{name:14s} k={k:<3d} {width / 1000:6.2f} x {height / 1000:6.2f} um  "
               f"{width * height / 1e6:8.2f} um2  layers: {used}", flush=True)
@@ -70,9 +69,21 @@ def build(k, names, out, kit=tech.KIT, layers="auto"):
         raise LayoutError(f"abutment problems in {', '.join(failed)}")
 
 
+def models(names, liberty, out):
+    """Verilog of every cell, with path delays from one Liberty file."""
+    from uglift.views import verilog
+
+    if not Path(liberty).is_file():
+        raise LayoutError(f"{liberty} is missing: characterise first")
+    for name in names:
+        path = verilog.write(name, Path(out) / "verilog" / f"{name}.v", liberty)
+        print(f"{path}: delays from {liberty}")
+
+
 def views(k, out):
     out = Path(out)
     copies = [(out / f"k{k}" / "lef", Path("lef") / f"k{k}", "*.lef"),
+              (out / f"k{k}" / "lib", Path("lib") / f"k{k}", "*.lib"),
               (out / "verilog", Path("verilog"), "*.v")]
     for source, target, pattern in copies:
         files = sorted(source.glob(pattern))
@@ -93,16 +104,22 @@ def main(argv=None):
     b.add_argument("--out", default="build")
     b.add_argument("--kit", default=tech.KIT)
     b.add_argument("--layers", choices=["auto", "kit", "own"], default="auto")
-    v = commands.add_parser("views", help="copy built LEF and Verilog over the committed views")
+    m = commands.add_parser("verilog", help="write Verilog with delays from a Liberty file")
+    m.add_argument("--lib", required=True)
+    m.add_argument("--cells", nargs="*", default=sorted(cells.CELLS) + sorted(cells.ARRAYS))
+    m.add_argument("--out", default="build")
+    v = commands.add_parser("views", help="copy built LEF, Liberty and Verilog over the committed views")
     v.add_argument("--k", type=int, required=True)
     v.add_argument("--out", default="build")
     args = parser.parse_args(argv)
     try:
         if args.command == "build":
             build(args.k, args.cells, args.out, args.kit, args.layers)
+        elif args.command == "verilog":
+            models(args.cells, args.lib, args.out)
         else:
             views(args.k, args.out)
-    except (LayoutError, KeyError) as error:
+    except (LayoutError, KeyError, ValueError) as error:
         print(f"uglift: error: {error.args[0]}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,108 @@
+# ==============================================================
+# __main__.py  Characterise every cell, write Liberty per corner
+# ==============================================================
+
+import argparse
+import json
+import os
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from uglift import cells
+from uglift.characterise import ngspice, tables
+from uglift.characterise.session import CharacterisationError, Session
+from uglift.views import liberty
+
+GENERATOR = "python -m uglift.characterise"
+
+
+def area(lef):
+    """Width times height from the SIZE line of a LEF macro, in um2."""
+    for line in Path(lef).read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["SIZE"] and len(words) >= 4 and words[2] == "BY":
+            return round(float(words[1]) * float(words[3]), 6)
+    raise CharacterisationError(f"{lef}: no SIZE line")
+
+
+def reporter(label, print_lock):
+    """A progress callback that prints one session's transients."""
+    start = time.monotonic()
+
+    def report(text):
+        with print_lock:
+            print(f"{label}: transient {text} ({time.monotonic() - start:.0f} s)", flush=True)
+    return report
+
+
+def characterise(k, corner, names, out, print_lock):
+    """One session: returns the Liberty path."""
+    label = f"k{k} {corner['name']}"
+    netlists = {}
+    for name in names:
+        path = out / f"k{k}" / "extracted" / f"{name}.spice"
+        if not path.is_file():
+            raise CharacterisationError(
+                f"{path} is missing: run signoff extract signoff/uglift.toml -D k={k} "
+                f"--to build/k{k}/extracted first")
+        netlists[name] = path
+    session = Session(corner, netlists)
+    folder = out / f"k{k}" / "characterise" / corner["name"]
+    text = ngspice.run(session.deck(), folder, "session",
+                       progress=reporter(label, print_lock))
+    results = ngspice.results(text, session.expected)
+    data = [tables.cell(session, results, name) for name in names]
+    (folder.parent / f"{corner['name']}.json").write_text(json.dumps(data, indent=1))
+
+    areas = {name: area(out / f"k{k}" / "lef" / f"{name}.lef") for name in names}
+    name = f"uglift_k{k}_{corner['name']}"
+    path = out / f"k{k}" / "lib" / f"{name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(liberty.library(name, data, areas, GENERATOR))
+    worst = max(entry["lone"]["delay_s"] for entry in data)
+    with print_lock:
+        print(f"{label}: wrote {path} (a bit with still neighbours differs by {worst * 1e12:.2f} ps at most)",
+              flush=True)
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m uglift.characterise")
+    parser.add_argument("--k", type=int, nargs="+", required=True)
+    parser.add_argument("--corners", nargs="+", default=None)
+    parser.add_argument("--cells", nargs="+", default=list(cells.CELLS) + list(cells.ARRAYS))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+
+    try:
+        known = ngspice.corners()
+        chosen = args.corners or list(known)
+        unknown = [name for name in chosen if name not in known]
+        if unknown:
+            raise CharacterisationError(f"unknown corner {', '.join(unknown)}")
+        jobs = [(k, known[name]) for k in args.k for name in chosen]
+        print_lock = threading.Lock()
+        failed = []
+        with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, len(jobs)))) as pool:
+            futures = {pool.submit(characterise, k, corner, args.cells, Path(args.out), print_lock):
+                       (k, corner["name"]) for k, corner in jobs}
+            for future, (k, name) in futures.items():
+                try:
+                    future.result()
+                except (CharacterisationError, ngspice.SpiceError, liberty.LibertyError,
+                        OSError) as error:
+                    failed.append(f"k{k} {name}: {error}")
+    except (CharacterisationError, ngspice.SpiceError) as error:
+        print(f"characterise: error: {error}", file=sys.stderr)
+        return 2
+    for line in failed:
+        print(f"characterise: error: {line}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

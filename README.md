@@ -7,9 +7,13 @@ carries one channel across the boundary between a 1.2 V core and a column of
 and they draw only leakage in standby.
 
 Every cell is rebuilt from source on each run: the generator draws its GDS,
-xschem netlists its hand-drawn schematic, and the LEF and Verilog views are
-written from the generator's geometry and the cell table. The datasheet of the
-library is [doc/spec.rst](doc/spec.rst).
+xschem netlists its hand-drawn schematic, and the LEF view is written from the
+generator's geometry. Each cell is then extracted by `signoff extract` and
+characterised in ngspice, one session per corner and pitch, which writes the
+Liberty of each corner. The Verilog models take their path delays from the
+typical Liberty of the dense pitch. The datasheet of the library is
+[doc/spec.rst](doc/spec.rst), and the comparison with the kit's own cells is
+[doc/comparison_kit.rst](doc/comparison_kit.rst).
 
 ## Set-up
 
@@ -21,20 +25,24 @@ kits, two commands set up the project and run every check:
 
 `make env` builds a Python 3.12 environment in `.venv` with uv and installs
 gdsfactory 9.51, gplugins[sax] 2.1, pdk-schema, scikit-rf, pytest, spicelib,
-ihp-gdsfactory 2.0.1 (with `--no-deps`) and the package itself, editable. When
+klayout-pex 0.6, ihp-gdsfactory 2.0.1 (with `--no-deps`) and the package
+itself, editable. When
 no uv runs from PATH and none is given as `UV=`, it first installs uv into
 `.tools` with the pip of `python3`.
 
 ## Use
 
-    make                 # build the library at the dense pitch (k = 10) and sign it off
+    make                 # build and characterise the dense pitch (k = 10) and sign it off
     make test            # every test, and the sign-off at both pitches (k = 10 and 20)
-    make views           # copy the built LEF and Verilog over the committed views
+    make characterise    # extract, characterise both pitches, write Liberty and Verilog
+    make views           # copy the built LEF, Liberty and Verilog over the committed views
+    make compare         # the comparison with sg13g2_LevelUp and sg13g2_and2_1 at k = 10
 
 `make test` is the test command, and `.ci/run` calls it after installing what
 it needs. Generated files land in `build/`. Only small views are committed:
-`lef/kK/CELL.lef` and `verilog/CELL.v`, each with a line that names its
-generator.
+`lef/kK/CELL.lef`, `lib/kK/uglift_kK_CORNER.lib` and `verilog/CELL.v`, each
+with a line that names its generator. `make compare` is not part of `make
+test`; it rewrites `doc/comparison_kit.rst`.
 
 ## Sign-off
 
@@ -49,11 +57,12 @@ locked specification and is never edited.
 
 | Tool | Used for |
 |---|---|
-| ngspice | simulation in the sign-off's logic check and in the project's benches |
+| ngspice | characterisation, the comparison bench, and the sign-off's logic and arcs checks |
 | xschem | netlisting the hand-drawn schematics |
 | Magic | extraction for LVS and parasitics, inside signoff |
 | Netgen | LVS, inside signoff |
-| KLayout | the kit's DRC deck, and `klayout.db` when ihp-gdsfactory is missing |
+| KLayout | the kit's DRC deck, `klayout.db` when ihp-gdsfactory is missing, and the LVS step of klayout-pex |
+| klayout-pex | a second extraction of lsup_x1's wiring capacitance, in the tests |
 | signoff | sign-off of every cell at both pitches |
 
 Every Python package that the specification names is served by PyPI.
