@@ -84,7 +84,9 @@ EDGES = {
 }
 
 # An arc window opens 0.5 ns before its first stimulus edge and holds a
-# full output cycle. ISO switches X while A is high.
+# full output cycle. ISO switches X while A is high. Both ends of a
+# window lie in quiet time, because meas integ drops the first time
+# point inside its window, which misreads a window that opens on an edge.
 ARCS = {
     "A":   {"start": 0.5e-9,  "sense": "positive"},
     "ISO": {"start": 15.5e-9, "sense": "negative"},
@@ -378,6 +380,7 @@ def deck(corner, netlists):
         *measures,
         *echoes,
         *states,
+        "quit",
         ".endc",
         ".end",
         "",
