@@ -398,12 +398,14 @@ The figures of one grid point are defined as follows.
    Figure               Definition
    ==================== ==========================================================
    Internal energy      energy drawn from VDDL and VDDH over the edge's slot, less
-                        the leakage over the slot and, on an output rise, less
+                        their leakage over the slot and, on an output rise, less
                         the load's C V\ :sup:`2`
    Pin capacitance      charge through the input over its edge, divided by the
                         swing, at 0.1 ns and 0.01 pF, rise and fall apart
    Leakage              power drawn from VDDL and from VDDH at the operating point
-                        of each input state, at the corner's temperature
+                        of each input state, at the corner's temperature, with
+                        the power that a high input draws from its driver
+                        counted on the supply of the input's domain
    ==================== ==========================================================
 
 The charge through every source is read from a capacitor that a copy of its

@@ -150,10 +150,9 @@ def test_edges_energy_less_load_and_leakage():
     found = tables.edges(fake_session(), fake_results(), "lsup_x1", "slots", 0, 0.01)
     rise = found[("A", "X", "rise")]
     length = session.slot_ns(0.1) * 1e-9
-    leakage = 2e-11 * 1.2 + 1e-12 * 3.3
-    high = leakage + 3e-12 * 1.2            # A high also draws from its driver
+    leakage = 2e-11 * 1.2 + 1e-12 * 3.3     # the supplies' alone, not A's 3 pA
     drawn = 1e-15 * 1.2 + 5e-14 * 3.3
-    assert rise["energy"] == pytest.approx(drawn - high * length - 10e-15 * 3.3 ** 2,
+    assert rise["energy"] == pytest.approx(drawn - leakage * length - 10e-15 * 3.3 ** 2,
                                            rel=1e-9, abs=0)
     fall = found[("A", "X", "fall")]
     assert fall["energy"] == pytest.approx(1e-14 * 1.2 + 5e-14 * 3.3 - leakage * length,
@@ -199,8 +198,9 @@ def test_leakage_counts_a_high_input_on_its_domain():
 
 @pytest.mark.parametrize("first, second", [(1e-11, 4e-11), (4e-11, 1e-11)])
 def test_slot_leakage_takes_own_state(first, second):
-    rows = [{"state": {"A": 0}, "power": {"VDDL": first}},
-            {"state": {"A": 1}, "power": {"VDDL": second}}]
-    assert tables.slot_leakage(None, rows, {"A": 0}) == first
-    assert tables.slot_leakage(None, rows, {"A": 1}) == second
-    assert tables.slot_leakage(None, rows, {"A": 2}) == pytest.approx((first + second) / 2, rel=1e-9, abs=0)
+    rows = [{"state": {"A": 0}, "drawn": first},
+            {"state": {"A": 1}, "drawn": second}]
+    assert tables.slot_leakage(rows, {"A": 0}) == first
+    assert tables.slot_leakage(rows, {"A": 1}) == second
+    assert tables.slot_leakage(rows, {"A": 2}) == pytest.approx((first + second) / 2,
+                                                                rel=1e-9, abs=0)

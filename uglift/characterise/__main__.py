@@ -14,18 +14,15 @@ from pathlib import Path
 from uglift import cells
 from uglift.characterise import ngspice, tables
 from uglift.characterise.session import CharacterisationError, Session
-from uglift.views import liberty
+from uglift.views import lef, liberty
 
 GENERATOR = "python -m uglift.characterise"
 
 
-def area(lef):
-    """Width times height from the SIZE line of a LEF macro, in um2."""
-    for line in Path(lef).read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["SIZE"] and len(words) >= 4 and words[2] == "BY":
-            return round(float(words[1]) * float(words[3]), 6)
-    raise CharacterisationError(f"{lef}: no SIZE line")
+def area(path):
+    """Width times height of a LEF macro, in um2."""
+    width, height = lef.read(path)["size"]
+    return width * height / 1e6
 
 
 def reporter(label, print_lock):

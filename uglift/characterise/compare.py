@@ -523,20 +523,25 @@ def document(k, results, areas):
                for name, (width, height, source) in areas.items()]),
     ]
 
+    def arc_rows(columns):
+        """A row for every cell, arc and corner; columns gives the figures of one load."""
+        rows = []
+        for pair in PAIRS:
+            for name in pair["cells"]:
+                for arc in pair["arcs"]:
+                    for corner in corners:
+                        row = [name, arc_name(name, arc), corner]
+                        for load in LOADS:
+                            row += columns(results[corner], name, load, arc)
+                        rows.append(row)
+        return rows
+
     # delays
     header = ["Cell", "Arc", "Corner"]
     for load in loads:
         header += [f"Rise {load} (ps)", f"Fall {load} (ps)"]
-    rows = []
-    for pair in PAIRS:
-        for name in pair["cells"]:
-            for arc in pair["arcs"]:
-                for corner in corners:
-                    row = [name, arc_name(name, arc), corner]
-                    for load in LOADS:
-                        for edge in ("rise", "fall"):
-                            row.append(number(results[corner]["delay"][(name, load, arc, edge)], 1e12, 1))
-                    rows.append(row)
+    rows = arc_rows(lambda figures, name, load, arc: [
+        number(figures["delay"][(name, load, arc, edge)], 1e12, 1) for edge in ("rise", "fall")])
     parts += [heading("4 Delay", "="),
               paragraph("Delays are taken from 50 % of VDDL at the cell's input pin to 50 % of "
                         "the output supply at X. Rise and fall name the edge of X, and the "
@@ -547,17 +552,12 @@ def document(k, results, areas):
     header = ["Cell", "Arc", "Corner"]
     for load in loads:
         header += [f"VDDL {load} (fJ)", f"VDDH {load} (fJ)"]
-    rows = []
-    for pair in PAIRS:
-        for name in pair["cells"]:
-            for arc in pair["arcs"]:
-                for corner in corners:
-                    row = [name, arc_name(name, arc), corner]
-                    for load in LOADS:
-                        for supply in SUPPLIES:
-                            value = results[corner]["energy"].get((name, load, arc, supply))
-                            row.append("n/a" if value is None else number(value, 1e15, 2))
-                    rows.append(row)
+
+    def energies(figures, name, load, arc):
+        values = [figures["energy"].get((name, load, arc, supply)) for supply in SUPPLIES]
+        return ["n/a" if value is None else number(value, 1e15, 2) for value in values]
+
+    rows = arc_rows(energies)
     parts += [heading("5 Energy", "="),
               paragraph(
                   "Energy is the charge that each supply delivers over one full cycle of X, "

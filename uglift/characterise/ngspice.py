@@ -181,7 +181,8 @@ def results(text, expected=None):
         missing = [key for key in expected if key not in found]
         if missing:
             raise SpiceError(f"{len(missing)} results missing, first {missing[0]}")
-        extra = [key for key in found if key not in set(expected)]
+        wanted = set(expected)
+        extra = [key for key in found if key not in wanted]
         if extra:
             raise SpiceError(f"{len(extra)} results not asked for, first {extra[0]}")
     return found

@@ -14,6 +14,7 @@ import re
 from dataclasses import dataclass, field
 
 from uglift import cells
+from uglift.views.liberty import condition
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*(?:\[\d+\])?)|([!&|^()]))")
 
@@ -154,11 +155,6 @@ class Plan:
 
     def output_value(self, output, values):
         return evaluate(self.functions[output], values)
-
-
-def condition(values):
-    """A Liberty when string for an input assignment."""
-    return " & ".join(name if value else f"!{name}" for name, value in values.items())
 
 
 def arcs_of(functions, inputs):

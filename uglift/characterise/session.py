@@ -152,7 +152,7 @@ class Session:
 
             # One source for each input: its dc value sets the leakage
             # states, and its PWL holds both runs, scaled by together
-            # and lone.  Sources in series failed to converge at 20 ps.
+            # and lone.
             for pin, supply in plan.inputs.items():
                 lines.append(f"{source('i', name, pin)} {node(name, pin)} 0 dc 0 "
                              f"{self.stimulus(plan, pin, supply)}")
@@ -161,8 +161,9 @@ class Session:
                              f"{node(name, 'VSS')} {{cload}}")
 
             # The charge through every input and supply source is the
-            # voltage of a capacitor that a copy of its current fills.
-            # meas integ misread a spike on some edges by 2.5 fC.
+            # voltage of a capacitor that a copy of its current fills,
+            # because meas integ drops the first time point inside its
+            # window and read 47 % high where an input edge began there.
             sources = [source("i", name, pin) for pin in plan.inputs]
             sources += [source("s", name, supply) for supply in plan.supplies]
             for measured in sources:

@@ -21,7 +21,9 @@ def leakage(session, results, name):
     """Leakage power of every state of a cell, by supply.
 
     The power that a high input draws from its driver is counted on the
-    supply of the input's domain, where the driver takes it from."""
+    supply of the input's domain, where the driver takes it from.  The
+    row's drawn figure is the cell's supplies alone, as a slot's energy
+    counts them."""
     plan = session.plans[name]
     rows = []
     for index, state in enumerate(plan.states):
@@ -30,16 +32,18 @@ def leakage(session, results, name):
             current = results[f"{name}.state{index}.i_{supply}"]
             if session.levels[supply] > 0:
                 power[supply] = -current * session.levels[supply]
+        drawn = sum(power.values())
         for pin, supply in plan.inputs.items():
             current = results[f"{name}.state{index}.i_in_{clean(pin)}"]
             power[supply] -= current * state[pin] * session.levels[supply]
-        rows.append({"state": dict(state), "power": power})
+        rows.append({"state": dict(state), "power": power, "drawn": drawn})
     return rows
 
 
-def slot_leakage(plan, rows, values):
-    """Leakage power during a slot: its own state's, else the mean of all."""
-    totals = {state_key(row["state"]): sum(row["power"].values()) for row in rows}
+def slot_leakage(rows, values):
+    """Leakage drawn from the supplies during a slot: its own state's,
+    else the mean of all."""
+    totals = {state_key(row["state"]): row["drawn"] for row in rows}
     key = state_key(values)
     if key in totals:
         return totals[key]
@@ -64,7 +68,7 @@ def edges(session, results, name, run, point, load):
                  for supply in plan.supplies]
         energy = sum(drawn)
         gross = sum(abs(value) for value in drawn)
-        energy -= slot_leakage(plan, rows, slot.values) * length
+        energy -= slot_leakage(rows, slot.values) * length
         figures = []
         for arc in slot.arcs:
             rises = (slot.edge == "rise") == (arc.sense == "positive_unate")

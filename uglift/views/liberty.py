@@ -81,6 +81,7 @@ def leakage_groups(data, indent):
 
 
 def condition(values):
+    """A when string for an input assignment."""
     return " & ".join(name if value else f"!{name}" for name, value in values.items())
 
 
