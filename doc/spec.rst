@@ -481,7 +481,8 @@ build of the test run.
    ============================= ================================================== =================
 
 The tests are ``tests/test_crosscheck.py`` and ``tests/test_wiring.py``.
-klayout-pex reads 0.65 to 0.82 of Magic's wiring capacitance on every signal
+In the run of ``tests/test_wiring.py`` on the build of ``make test``,
+klayout-pex read 0.65 to 0.82 of Magic's wiring capacitance on every signal
 net of lsup_x1 at k = 10, and its band is centred there.
 
 7.4 Typical figures
