@@ -46,7 +46,7 @@ TIMING_LIB := build/k10/lib/uglift_k10_tt.lib
 # a row (stage, seconds, exit code) to $(STAGE_LOG) when one is given.
 stage = trap '$(if $(STAGE_LOG),echo "$(1) $$SECONDS $$?" >> "$(STAGE_LOG)"; )echo "stage $(1): $$SECONDS s"' EXIT
 
-.PHONY: all env test pytest views characterise compare clean distclean $(BUILDS) $(SIGNOFFS) $(VIEWS)
+.PHONY: all env test pytest views characterise leakage compare clean distclean $(BUILDS) $(SIGNOFFS) $(VIEWS)
 
 # The dense pitch alone
 all: PITCHES := 10
@@ -98,6 +98,11 @@ characterise: $(VENV)/.stamp
 	done
 	$(PY) -m uglift.characterise --k $(PITCHES) --jobs $(JOBS)
 	$(PY) -m uglift.cli verilog --lib $(TIMING_LIB)
+	$(PY) -m uglift.benches.leakage --k $(PITCHES) --jobs $(JOBS) --check
+
+# The leakage table of the datasheet, after characterise
+leakage:
+	$(PY) -m uglift.benches.leakage --k $(PITCHES) --jobs $(JOBS) --doc doc/leakage.rst --check
 
 views: $(VIEWS)
 

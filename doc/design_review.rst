@@ -53,7 +53,9 @@ not built yet is covered by its pending row until that part lands.
      - The limit stays. Stress benches drive inputs through a kit buffer, and
        each stress row names one corner, so the ss rows stand on their own and
        the tt rows are expected on the pending list with measured values.
-     - stress rows at both corners, pending with ``unbuilt:stress_bench``.
+     - the stress benches (``python -m uglift.benches stress``) in the
+       sign-off runs at k = 10 and k = 20. Every tt row misses and stands on
+       the pending list with its figure (datasheet, section 8.2).
    * - 4
      - iso_lo_x1 stacked above lsup_x1 with the same rail order puts its VSS
        rail on lsup's VDDL rail along the whole column.
@@ -83,7 +85,10 @@ not built yet is covered by its pending row until that part lands.
      - The planted swap is made in the generator alone, so LVS fails. A swap
        in both views is caught by the rebuilt check against the committed
        Liberty.
-     - the fault entry, pending with ``unbuilt:fault_enable_swap``.
+     - the faults check of the sign-off runs at k = 10 and k = 20, where the
+       generator-only fault vddh_merged fails lvs of lsup_x1 in the same way.
+       The enable-swap entry itself waits for lsup_en_x1 and is pending with
+       ``unbuilt:fault_enable_swap``.
    * - 7
      - A locked signoff/ folder without a pending file is read as an empty
        locked pending list, so every open item of a first layout fails.
@@ -219,3 +224,46 @@ cases are taken with the issue of the part they concern.
        ``make env`` and ``make test``.
      - ``.ci/run`` on a clean clone with an empty HOME, and ``make env`` in a
        clean clone with uv absent from PATH.
+
+The stress benches, once built, showed three cases at ss. They were run on the
+extracted netlists at k = 10 and k = 20, and changes were tried on edited
+copies of the k = 10 netlists through the same bench.
+
+.. list-table:: Findings of the stress benches
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - lsup_x1, A rising: an falls in about 30 ps and MN2 releases q, whose
+       charge drives it to -0.364 V at ss (-0.424 V at tt) before MP2 turns
+       on, so MP2 sees \|Vds\| 3.364 V at ss.
+     - serious
+     - Not made yet. An input NMOS of 0.15 um / 0.25 um gave 3.235 V on an
+       edited netlist, but the generator cannot contact a 0.15 um finger, and
+       0.3 um / 0.25 um to 0.6 um leaves 3.309 V to 3.235 V with the lv figure
+       rising to 1.231 V. The lsup issue takes the circuit change.
+     - stress_hv_ss_lsup_x1, pending with its figure.
+   * - 19
+     - lsdn_x1, A switching 3.0 V at ss: the thick input inverter couples the
+       edge into an, which reaches -0.474 V, so the thin output PMOS sees
+       \|Vgs\| 1.554 V.
+     - serious
+     - Not made yet. Capacitance on an slows the fall from 0.99 ns to 2.36 ns
+       at ss even with MPH widened. A thick-oxide output inverter removes the
+       thin devices (fall 1.13 ns, rise 0.59 ns at ss). Both change the
+       circuit and its frame use.
+     - stress_lv_ss_lsdn_x1, pending with its figure.
+   * - 20
+     - iso_lo_x1, A falling with ISO high: the NAND's inner node ns floats
+       and is kicked to -0.187 V at ss, so MNB sees \|Vds\| 1.267 V.
+     - serious
+     - Not made yet. Swapping the stack order alone moves the kick to the ISO
+       edge (1.268 V). A 0.5 um / 0.5 um thin NMOS capacitor on ns gave
+       1.174 V, and 1.183 V with the swap, at a cost of 15 ps to 21 ps. It
+       adds a device to the iso layout, which is not drawn yet.
+     - stress_lv_ss_iso_lo_x1, pending with its figure.

@@ -18,7 +18,7 @@ driver column below it. VSS is the common ground.
 
 Every slice draws only leakage in a held input state. The limits that the
 sign-off applies are those of the locked specification
-(``spec/uglift.limits.toml``), which this datasheet restates in section 8.
+(``spec/uglift.limits.toml``), which this datasheet restates in section 9.
 
 2 Pitch
 =======
@@ -523,7 +523,123 @@ and highest input state.
                 ISO 4.43 fF
    ============ ================== =================== ===================
 
-8 Sign-off
+8 Stress, static current and leakage
+====================================
+
+8.1 Benches
+-----------
+
+The stress bench of a slice drives every VDDL-domain input through the kit's
+sg13g2_buf_2 on VDDL and every VDDH-domain input through a thick-oxide
+inverter on VDDH (PMOS 2 um / 0.5 um, NMOS 1 um / 0.6 um), each fed with a
+100 ps ramp. Every output is loaded with the load of its drive class, given
+below. The inputs go through both edges of each input in every state of the
+others, starting and ending with all inputs low, and each state is held for
+10 us (lsup_x1 and lsdn_x1 take three holds, iso_lo_x1 nine).
+
+.. table:: Load of each drive class
+
+   ============ ========
+   Drive        Load
+   ============ ========
+   x1           10 fF
+   x2           20 fF
+   x4           40 fF
+   ============ ========
+
+The transient uses Gear integration at reltol 1e-4, with a breakpoint every
+2 ps for 5 ns after each input edge. With the default step control, peaks
+came out up to 20 mV low against a run with 1 ps steps throughout. With the
+breakpoints they agree with that run within 0.3 mV (lsup_x1 at tt).
+
+The stress checker (``uglift.analysis.stress``) reads the binary raw file,
+classes every transistor of the extracted netlist by its model, and takes
+\|Vgs\|, \|Vds\| and \|Vgd\| of every device over the whole run, with
+\|Vgb\| of the thin-oxide devices. Both source-side voltages are taken, so a
+device whose source and drain trade places is judged the same either way. It
+prints the worst device of each class, by its extracted and schematic names,
+with the time and the voltage of every terminal, then lv_max_v and hv_max_v.
+A device of an unknown model, a node missing from the raw file, or a raw file
+that is short, long or unreadable stops the bench.
+
+The static bench sets every input state from ideal sources, and iso_lo_x1
+adds the clamped state (ISO high, A at VDDL / 2). Each state is held for
+10 us, and the current of every supply pin is averaged over the last
+microsecond. idd_max_na is the largest of these currents.
+
+8.2 Device stress
+-----------------
+
+The worst device of each class is given below, from ``python -m
+uglift.benches stress CELL`` on the netlists of ``signoff extract``, which is
+the command of the stress benches of both sign-off runs. The figures at
+k = 20 are those at k = 10 within 0.5 mV.
+
+.. table:: Worst device per class at k = 10
+
+   ============ ====== =========== ====== =========================================
+   Cell         Corner Figure      Class  Worst device and cause
+   ============ ====== =========== ====== =========================================
+   lsup_x1      tt     1.274 V     lv     MPI \|Vds\|, an dips to -0.074 V as A
+                                          falls
+   lsup_x1      tt     3.724 V     hv     MP2 \|Vds\|, q dips to -0.424 V as A
+                                          rises and MN2 releases it
+   lsup_x1      ss     1.152 V     lv     MPI \|Vds\|, within the rating
+   lsup_x1      ss     3.364 V     hv     MP2 \|Vds\|, q dips to -0.364 V
+   lsdn_x1      tt     1.714 V     lv     MPO \|Vgs\|, an kicked to -0.514 V by
+                                          the 3.3 V edge of A through MNH and MPH
+   lsdn_x1      tt     3.499 V     hv     MNH \|Vgd\|, A overshoots VDDH by
+                                          0.199 V from the bench's driver
+   lsdn_x1      ss     1.554 V     lv     MPO \|Vgs\|, an kicked to -0.474 V
+   lsdn_x1      ss     3.244 V     hv     MNH \|Vgd\|, within the rating
+   iso_lo_x1    tt     1.416 V     lv     MNB \|Vds\|, ns kicked to -0.216 V as A
+                                          falls with ISO high
+   iso_lo_x1    ss     1.267 V     lv     MNB \|Vds\|, ns kicked to -0.187 V
+   ============ ====== =========== ====== =========================================
+
+Three ss rows miss their rating (stress_hv_ss_lsup_x1, stress_lv_ss_lsdn_x1
+and stress_lv_ss_iso_lo_x1) and two hold (stress_lv_ss_lsup_x1 and
+stress_hv_ss_lsdn_x1). Every tt row misses, as design-review finding 3
+expects. All the misses stand on ``signoff/pending`` with their figures. Each
+excess at ss comes from a node that an input edge couples below its rail while
+nothing holds it. Design-review findings 18 to 20 give the cases and the
+changes that were tried on edited netlists.
+
+8.3 Static current
+------------------
+
+The largest supply current in any held state, from ``python -m uglift.benches
+static CELL``, is given below. It is the same at k = 10 and k = 20 to the
+digits shown, and every slice meets the limit of 10 nA.
+
+.. table:: Static current
+
+   ============ ============ ============ =============================
+   Cell         tt           ss           Largest at ss
+   ============ ============ ============ =============================
+   lsup_x1      0.054 nA     0.421 nA     VSS, A high
+   lsdn_x1      0.053 nA     0.393 nA     VDDL, A low
+   iso_lo_x1    0.176 nA     1.027 nA     VDDL, A high and ISO low
+   ============ ============ ============ =============================
+
+In the clamped state of iso_lo_x1 (ISO high, A at VDDL / 2) VDDL draws 951 pA
+at ss, no more than with A at a rail, because the NAND's ISO side holds its
+output high and its A side has no path.
+
+8.4 Leakage table
+-----------------
+
+The uglift leakage table gives the leakage power of every cell and array in
+each state and supply at the typical corner, at 25 C and 125 C. The same
+command checks every leakage_power of the typical Liberty against its 25 C
+column within 2 % or 0.01 pW, and the characterisation stage of CI runs that
+check. The Liberty takes leakage from an operating point and the table from
+the end of a 10 us hold, so the check is also a second simulation of the
+static current. They agree within 0.02 % but for the state of iso_lo_x1 with A
+low and ISO high (1.7 %), whose NAND node is still settling at the end of the
+hold.
+
+9 Sign-off
 ==========
 
 Each pitch is signed off by ``signoff run signoff/uglift.toml -D k=K``. The
@@ -549,6 +665,22 @@ real bias taps of the stacked cells. It is judged against the class ratings in
 a row of its own, apart from the overshoot rows, because an actuator channel
 holds a state far longer than any transient bench. The bench is not built yet
 (``unbuilt:settled_stress``).
+
+Each fault below is a patch under ``tests/faults`` that the sign-off applies
+to a copy of the project, and the check named must turn from pass to fail.
+
+.. table:: Faults
+
+   ================ ============================================== ==============================
+   Fault            Patch                                          Caught by
+   ================ ============================================== ==============================
+   latch_gate       MP1 of lsup_x1 gated by its own drain, in the  spec row static_lsup_x1
+                    cell table, schematic and generator
+   vddh_merged      a via stack joins lsup_x1's VDDH strap to the  lvs of lsup_x1
+                    VDDL rail in the generator
+   leakage_copied   lsup_x1's Liberty gives A high the leakage of  arcs item
+                    A low                                          lsup_x1/tt/leakage/A
+   ================ ============================================== ==============================
 
 Every item that is not met yet, and every cell, array, bench, view and fault
 that is not built yet, stands on ``signoff/pending`` with its reason.

@@ -56,6 +56,7 @@ TOPOLOGIES = {
         "inputs": {"A": "VDDL", "ISO": "VDDL"},
         "outputs": {"X": "VDDL"},
         "function": {"X": "A & !ISO"},
+        "clamp": {"ISO": 1},
         "frame": "iso",
         "devices": {
             # ISO inverter
@@ -134,6 +135,7 @@ def cell(name):
         "inputs": dict(topology["inputs"]),
         "outputs": dict(topology["outputs"]),
         "function": dict(topology["function"]),
+        "clamp": dict(topology.get("clamp", {})),
         "frame": topology["frame"],
         "devices": devices,
     }

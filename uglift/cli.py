@@ -108,6 +108,10 @@ def main(argv=None):
     m.add_argument("--lib", required=True)
     m.add_argument("--cells", nargs="*", default=sorted(cells.CELLS) + sorted(cells.ARRAYS))
     m.add_argument("--out", default="build")
+    r = commands.add_parser("liberty", help="write Liberty again from the saved characterisation")
+    r.add_argument("--k", type=int, required=True)
+    r.add_argument("--out", default="build")
+    r.add_argument("--to", help="folder of the Liberty files (default OUT/kK/lib)")
     v = commands.add_parser("views", help="copy built LEF, Liberty and Verilog over the committed views")
     v.add_argument("--k", type=int, required=True)
     v.add_argument("--out", default="build")
@@ -117,9 +121,15 @@ def main(argv=None):
             build(args.k, args.cells, args.out, args.kit, args.layers)
         elif args.command == "verilog":
             models(args.cells, args.lib, args.out)
+        elif args.command == "liberty":
+            from uglift.characterise.__main__ import rewrite
+            from uglift.characterise.ngspice import corners
+            for path in rewrite(args.k, list(corners()), args.out,
+                                args.to or Path(args.out) / f"k{args.k}" / "lib"):
+                print(f"wrote {path}")
         else:
             views(args.k, args.out)
-    except (LayoutError, KeyError, ValueError) as error:
+    except (LayoutError, KeyError, ValueError, RuntimeError, OSError) as error:
         print(f"uglift: error: {error.args[0]}", file=sys.stderr)
         return 2
     return 0

@@ -35,6 +35,28 @@ def reporter(label, print_lock):
     return report
 
 
+def write_liberty(k, corner_name, data, out, folder):
+    """Liberty of one corner and pitch from characterised data."""
+    areas = {entry["name"]: area(out / f"k{k}" / "lef" / f"{entry['name']}.lef") for entry in data}
+    name = f"uglift_k{k}_{corner_name}"
+    path = Path(folder) / f"{name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(liberty.library(name, data, areas, GENERATOR))
+    return path
+
+
+def rewrite(k, corner_names, out, folder):
+    """Liberty again from the data a characterisation left in OUT."""
+    paths = []
+    for corner_name in corner_names:
+        saved = Path(out) / f"k{k}" / "characterise" / f"{corner_name}.json"
+        if not saved.is_file():
+            raise CharacterisationError(f"{saved} is missing: characterise first")
+        data = json.loads(saved.read_text())
+        paths.append(write_liberty(k, corner_name, data, Path(out), folder))
+    return paths
+
+
 def characterise(k, corner, names, out, print_lock):
     """One session: returns the Liberty path."""
     label = f"k{k} {corner['name']}"
@@ -53,12 +75,7 @@ def characterise(k, corner, names, out, print_lock):
     results = ngspice.results(text, session.expected)
     data = [tables.cell(session, results, name) for name in names]
     (folder.parent / f"{corner['name']}.json").write_text(json.dumps(data, indent=1))
-
-    areas = {name: area(out / f"k{k}" / "lef" / f"{name}.lef") for name in names}
-    name = f"uglift_k{k}_{corner['name']}"
-    path = out / f"k{k}" / "lib" / f"{name}.lib"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty.library(name, data, areas, GENERATOR))
+    path = write_liberty(k, corner["name"], data, out, out / f"k{k}" / "lib")
     worst = max(entry["lone"]["delay_s"] for entry in data)
     with print_lock:
         print(f"{label}: wrote {path} (a bit with still neighbours differs by {worst * 1e12:.2f} ps at most)",

@@ -1,0 +1,270 @@
+# ==============================================================
+# deck.py  Stress and static-current testbenches of one cell
+# ==============================================================
+"""Testbenches that hold every input state of a cell for 10 us.
+
+The stress bench drives each VDDL-domain input through the kit's
+sg13g2_buf_2 on VDDL and each VDDH-domain input through a thick-oxide
+inverter on VDDH, loads each output with the load of its drive class,
+and takes every input through both edges in every state of the other
+inputs.  The static bench sets the same states from ideal sources,
+adds the clamped states with the data inputs at VDDL / 2, and averages
+the current of every supply over the last microsecond of each hold."""
+
+import itertools
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from uglift import cells
+from uglift.analysis import stress
+from uglift.characterise import compare
+from uglift.characterise.plan import plan as cell_plan
+from uglift.characterise.session import clean
+from uglift.views.liberty import condition
+
+HOLD_S = 10e-6          # every input state
+RAMP_S = 100e-12        # ideal edge into a driver, 0 % to 100 %
+AVERAGE_S = 1e-6        # static: end of each hold
+STEP_S = 10e-9          # print step and largest time step
+
+# A breakpoint every COMB_STEP_S for COMB_WINDOW_S after each input edge
+# forces the time steps that resolve the overshoot peaks.  The default
+# step control missed them by up to 20 mV against a run with 1 ps steps.
+COMB_STEP_S = 2e-12
+COMB_WINDOW_S = 5e-9
+
+STRESS_OPTIONS = "reltol=1e-4 method=gear"
+STATIC_OPTIONS = "reltol=1e-4 abstol=1e-15 method=gear"
+
+# load of each drive class, on every output
+LOAD_F = {1: 10e-15, 2: 20e-15, 4: 40e-15, 8: 80e-15}
+
+# the bench's own inverter for VDDH-domain inputs, sized as lsup_x1's
+# output stage
+HV_DRIVER = "uglift_bench_hv_inv"
+HV_DRIVER_TEXT = f"""\
+.subckt {HV_DRIVER} Y A VDD VSS
+XP Y A VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XN Y A VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+.ends {HV_DRIVER}"""
+
+SUPPLY_NODES = {"VDDL": "vddl", "VDDH": "vddh", "VSS": "vss"}
+MID = 0.5               # clamped data inputs, share of their supply
+
+
+class BenchError(RuntimeError):
+    """A cell or corner the benches cannot drive."""
+
+
+@dataclass
+class Bench:
+    cell: str
+    kind: str                       # stress or static
+    text: str
+    states: list                    # input values of each hold, MID for half
+    labels: list                    # Liberty-style condition of each hold
+    connections: dict               # port -> bench node
+    stop: float
+    measures: dict = field(default_factory=dict)   # result key -> (hold, what)
+
+
+# --------------------------------------------------------------
+# states
+# --------------------------------------------------------------
+
+def tour(inputs):
+    """States from all low back to all low that move every input up and
+    down once in every state of the other inputs.
+
+    It is an Euler circuit of the input cube with both directions of
+    each edge, so each hold differs from the last in one input."""
+    inputs = list(inputs)
+    count = len(inputs)
+    if count == 0:
+        raise BenchError("a cell with no input has no states")
+    if count > 10:
+        raise BenchError(f"{count} inputs make {count * 2 ** count} edges, too many to hold")
+    unused = {state: [state ^ (1 << bit) for bit in reversed(range(count))]
+              for state in range(2 ** count)}
+    stack, circuit = [0], []
+    while stack:
+        state = stack[-1]
+        if unused[state]:
+            stack.append(unused[state].pop())
+        else:
+            circuit.append(stack.pop())
+    circuit.reverse()
+    return [{pin: (state >> bit) & 1 for bit, pin in enumerate(inputs)} for state in circuit]
+
+
+def clamps(name, plan):
+    """The clamped states of a slice: its enable input at the value that
+    fixes the output, every other input at half its supply."""
+    if name not in cells.CELLS:
+        return []
+    states = []
+    for pin, value in cells.cell(name)["clamp"].items():
+        others = [other for other in plan.inputs if other != pin]
+        fixed = {tuple(plan.output_value(output, {**dict(zip(others, combination)), pin: value})
+                       for output in plan.outputs)
+                 for combination in itertools.product((0, 1), repeat=len(others))}
+        if len(fixed) != 1:
+            raise BenchError(f"{name}: {pin} at {value} does not clamp the outputs")
+        states.append({**{other: MID for other in others}, pin: value})
+    return states
+
+
+def label(state):
+    """Condition of a hold, with half-supply inputs named mid."""
+    logic = {pin: value for pin, value in state.items() if value in (0, 1)}
+    mids = [f"{pin} mid" for pin, value in state.items() if value not in (0, 1)]
+    return " & ".join(([condition(logic)] if logic else []) + mids)
+
+
+# --------------------------------------------------------------
+# deck text
+# --------------------------------------------------------------
+
+def drive_class(name):
+    """Drive strength of a cell from its name (lsup_x1 -> 1)."""
+    for word in name.split("_"):
+        if word.startswith("x") and word[1:].isdigit():
+            return int(word[1:])
+    raise BenchError(f"{name}: no drive class in the name")
+
+
+def pwl(states, pin, high, inverted=False):
+    """Source text that holds each state's value of PIN for HOLD_S."""
+    def level(value):
+        share = 1 - value if inverted and value in (0, 1) else value
+        return f"{share * high:.6g}"
+
+    points = [(0.0, level(states[0][pin]))]
+    for index in range(1, len(states)):
+        old, new = states[index - 1][pin], states[index][pin]
+        if old == new:
+            continue
+        start = index * HOLD_S
+        points += [(start, level(old)), (start + RAMP_S, level(new))]
+    text = " ".join(f"{when:.12g} {value}" for when, value in points)
+    return f"dc {points[0][1]} pwl({text})"
+
+
+def comb(edges):
+    """A source that only sets breakpoints after each edge."""
+    count = int(round(COMB_WINDOW_S / COMB_STEP_S))
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge + step * COMB_STEP_S:.12g} {(step % 2) * 1e-3:g}"
+                   for step in range(count + 1)]
+    return [f"vcomb comb 0 pwl({' '.join(points)})", "rcomb comb 0 1k"]
+
+
+def ports_of(netlist, cell):
+    """Port order of CELL in a netlist file."""
+    table = stress.subcircuits(Path(netlist).read_text())
+    if cell.lower() not in table:
+        raise BenchError(f"{netlist}: no .subckt {cell}")
+    return table[cell.lower()]["ports"]
+
+
+def build(kind, cell, netlist, header, levels):
+    """The deck of one bench.
+
+    HEADER is the text of model, temperature and parameter lines and
+    LEVELS the supply voltages by name (VDDL, VDDH)."""
+    if kind not in ("stress", "static"):
+        raise BenchError(f"unknown bench kind '{kind}'")
+    plan = cell_plan(cell)
+    ports = ports_of(netlist, cell)
+    if sorted(ports) != sorted(plan.ports):
+        raise BenchError(f"{cell}: netlist ports {ports} differ from the cell table's {plan.ports}")
+    connections = {port: SUPPLY_NODES.get(port, clean(port).lower()) for port in ports}
+    levels = {"VDDL": float(levels["VDDL"]), "VDDH": float(levels["VDDH"]), "VSS": 0.0}
+
+    if kind == "stress":
+        states = tour(plan.inputs)
+    else:
+        states = [dict(state) for state in plan.states] + clamps(cell, plan)
+    stop = len(states) * HOLD_S
+
+    body = [f"* device under test", f"xdut {' '.join(connections[port] for port in ports)} {cell}"]
+    for supply in plan.supplies:
+        body.append(f"v{connections[supply]} {connections[supply]} 0 dc {levels[supply]:g}")
+
+    # inputs
+    body.append("* inputs")
+    if kind == "stress":
+        body += [f"vdrvl drvl 0 dc {levels['VDDL']:g}", f"vdrvh drvh 0 dc {levels['VDDH']:g}"]
+    for pin, supply in plan.inputs.items():
+        node = connections[pin]
+        if kind == "static":
+            body.append(f"vin_{node} {node} 0 {pwl(states, pin, levels[supply])}")
+        elif supply == "VDDL":
+            body += [f"vin_{node} in_{node} 0 {pwl(states, pin, levels[supply])}",
+                     f"xdrv_{node} {node} in_{node} drvl 0 {compare.DRIVER}"]
+        elif supply == "VDDH":
+            body += [f"vin_{node} in_{node} 0 {pwl(states, pin, levels[supply], inverted=True)}",
+                     f"xdrv_{node} {node} in_{node} drvh 0 {HV_DRIVER}"]
+        else:
+            raise BenchError(f"{cell}: input {pin} in no known domain ({supply})")
+
+    # loads
+    if kind == "stress":
+        load = LOAD_F.get(drive_class(cell.split("_col")[0]))
+        if load is None:
+            raise BenchError(f"{cell}: no load for its drive class")
+        body.append("* loads")
+        for pin in plan.outputs:
+            body.append(f"cload_{connections[pin]} {connections[pin]} 0 {load:g}")
+
+    bench = Bench(cell, kind, "", states, [label(state) for state in states], connections, stop)
+    control = ["set num_threads=1"]
+    if kind == "stress":
+        found = stress.devices(Path(netlist).read_text(), cell, "xdut", connections)
+        body.append("* breakpoints after every edge")
+        body += comb([index * HOLD_S for index in range(1, len(states))])
+        body += stress.save_lines(found)
+        control += ["set filetype=binary", f"option {STRESS_OPTIONS}",
+                    f"tran {STEP_S:g} {stop:.9g}", "write stress.raw"]
+    else:
+        control += [f"option {STATIC_OPTIONS}", f"tran {STEP_S:g} {stop:.9g}"]
+        sources = [(supply, f"v{connections[supply]}") for supply in plan.supplies]
+        sources += [(pin, f"vin_{connections[pin]}") for pin in plan.inputs]
+        for index in range(len(states)):
+            end = (index + 1) * HOLD_S
+            window = f"from={end - AVERAGE_S:.9g} to={end:.9g}"
+            for pin, name in sources:
+                key = f"i_{index}_{clean(pin).lower()}"
+                control.append(f"meas tran {key} avg i({name}) {window}")
+                bench.measures[key] = (index, pin)
+            for pin in plan.outputs:
+                key = f"o_{index}_{clean(pin).lower()}"
+                control.append(f"meas tran {key} find v({connections[pin]}) at={end:.9g}")
+                bench.measures[key] = (index, pin)
+        control += [f"echo RESULT {key} $&{key}" for key in bench.measures]
+    control.append("quit")
+
+    drivers = []
+    if kind == "stress":
+        drivers = ["* input drivers", compare.driver_subckt(), HV_DRIVER_TEXT]
+    bench.text = "\n".join([
+        f"* uglift {kind} bench of {cell}",
+        "* ==============================================================",
+        f"* {kind}_{cell}.sp  {kind.capitalize()} bench, written by python -m uglift.benches",
+        "* ==============================================================",
+        "",
+        header.rstrip(),
+        "",
+        f".include {Path(netlist).resolve()}",
+        *drivers,
+        "",
+        *body,
+        "",
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+    return bench

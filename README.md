@@ -12,8 +12,9 @@ generator's geometry. Each cell is then extracted by `signoff extract` and
 characterised in ngspice, one session per corner and pitch, which writes the
 Liberty of each corner. The Verilog models take their path delays from the
 typical Liberty of the dense pitch. The datasheet of the library is
-[doc/spec.rst](doc/spec.rst), and the comparison with the kit's own cells is
-[doc/comparison_kit.rst](doc/comparison_kit.rst).
+[doc/spec.rst](doc/spec.rst), the comparison with the kit's own cells is
+[doc/comparison_kit.rst](doc/comparison_kit.rst), and the leakage of every
+state is in [doc/leakage.rst](doc/leakage.rst).
 
 ## Set-up
 
@@ -34,7 +35,9 @@ no uv runs from PATH and none is given as `UV=`, it first installs uv into
 
     make                 # build and characterise the dense pitch (k = 10) and sign it off
     make test            # every test, and the sign-off at both pitches (k = 10 and 20)
-    make characterise    # extract, characterise both pitches, write Liberty and Verilog
+    make characterise    # extract, characterise both pitches, write Liberty and Verilog,
+                         # and check Liberty leakage against the leakage table
+    make leakage         # rewrite doc/leakage.rst after characterise
     make views           # copy the built LEF, Liberty and Verilog over the committed views
     make compare         # the comparison with sg13g2_LevelUp and sg13g2_and2_1 at k = 10
 
@@ -43,6 +46,10 @@ it needs. Generated files land in `build/`. Only small views are committed:
 `lef/kK/CELL.lef`, `lib/kK/uglift_kK_CORNER.lib` and `verilog/CELL.v`, each
 with a line that names its generator. `make compare` is not part of `make
 test`; it rewrites `doc/comparison_kit.rst`.
+
+The stress and static-current benches are commands that `signoff run` calls
+once for each corner (`python -m uglift.benches stress|static CELL`). They can
+be run by hand with `--netlist`, `--header`, `--dir`, `--vdd` and `--vddh`.
 
 ## Sign-off
 
@@ -57,11 +64,12 @@ locked specification and is never edited.
 
 | Tool | Used for |
 |---|---|
-| ngspice | characterisation, the comparison bench, and the sign-off's logic and arcs checks |
+| ngspice | characterisation, the stress, static and leakage benches, the comparison bench, and the sign-off's logic and arcs checks |
 | xschem | netlisting the hand-drawn schematics |
 | Magic | extraction for LVS and parasitics, inside signoff |
 | Netgen | LVS, inside signoff |
 | KLayout | the kit's DRC deck, `klayout.db` when ihp-gdsfactory is missing, and the LVS step of klayout-pex |
+| spicelib | reading the binary raw files of the stress benches |
 | klayout-pex | a second extraction of lsup_x1's wiring capacitance, in the tests |
 | signoff | sign-off of every cell at both pitches |
 

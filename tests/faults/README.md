@@ -7,6 +7,9 @@ copy of the project, never to the project itself.
 | Patch | Applied by | Must fail |
 |---|---|---|
 | iso_rails_unswapped.patch | tests/test_planted.py | the abutment check of chan_col8 |
+| latch_gate.patch | `[[fault]]` latch_gate | spec row static_lsup_x1 |
+| vddh_merged.patch | `[[fault]]` vddh_merged | lvs of lsup_x1 |
+| leakage_copied.patch | `[[fault]]` leakage_copied | arcs item lsup_x1/tt/leakage/A |
 
-The faults of the specification are not planted yet and stand on
-`signoff/pending` under `unbuilt:`.
+The ladder-tap and enable-swap faults of the specification need cells that
+are not built yet, and stand on `signoff/pending` under `unbuilt:`.
