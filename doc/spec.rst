@@ -548,9 +548,11 @@ others, starting and ending with all inputs low, and each state is held for
    ============ ========
 
 The transient uses Gear integration at reltol 1e-4, with a breakpoint every
-2 ps for 5 ns after each input edge. With the default step control, peaks
-came out up to 20 mV low against a run with 1 ps steps throughout. With the
-breakpoints they agree with that run within 0.3 mV (lsup_x1 at tt).
+5 ps for 4 ns after each input edge. With the default step control, peaks
+came out up to 20 mV low against a run of lsup_x1 at tt with 1 ps steps
+throughout, and breakpoints every 2 ps for 5 ns brought them within 0.3 mV of
+it. The settings in use give the figures of all three slices at tt and ss
+within 0.8 mV of breakpoints every 1 ps for 5 ns, in a third of the time.
 
 The stress checker (``uglift.analysis.stress``) reads the binary raw file,
 classes every transistor of the extracted netlist by its model, and takes
