@@ -547,8 +547,8 @@ others, starting and ending with all inputs low, and each state is held for
    x4           40 fF
    ============ ========
 
-The transient uses Gear integration at reltol 1e-4, with a breakpoint every
-5 ps for 4 ns after each input edge. With the default step control, peaks
+The transient uses Gear integration at reltol 1e-4 and steps of at most
+100 ns, with a breakpoint every 5 ps for 4 ns after each input edge. With the default step control, peaks
 came out up to 20 mV low against a run of lsup_x1 at tt with 1 ps steps
 throughout, and breakpoints every 2 ps for 5 ns brought them within 0.3 mV of
 it. The settings in use give the figures of all three slices at tt and ss
@@ -575,7 +575,7 @@ microsecond. idd_max_na is the largest of these currents.
 The worst device of each class is given below, from ``python -m
 uglift.benches stress CELL`` on the netlists of ``signoff extract``, which is
 the command of the stress benches of both sign-off runs. The figures at
-k = 20 are those at k = 10 within 0.5 mV.
+k = 20 are those at k = 10 within 0.5 mV. They are rounded to 1 mV.
 
 .. table:: Worst device per class at k = 10
 
@@ -593,8 +593,8 @@ k = 20 are those at k = 10 within 0.5 mV.
    lsdn_x1      tt     3.499 V     hv     MNH \|Vgd\|, A overshoots VDDH by
                                           0.199 V from the bench's driver
    lsdn_x1      ss     1.554 V     lv     MPO \|Vgs\|, an kicked to -0.474 V
-   lsdn_x1      ss     3.244 V     hv     MNH \|Vgd\|, within the rating
-   iso_lo_x1    tt     1.416 V     lv     MNB \|Vds\|, ns kicked to -0.216 V as A
+   lsdn_x1      ss     3.243 V     hv     MNH \|Vgd\|, within the rating
+   iso_lo_x1    tt     1.415 V     lv     MNB \|Vds\|, ns kicked to -0.215 V as A
                                           falls with ISO high
    iso_lo_x1    ss     1.267 V     lv     MNB \|Vds\|, ns kicked to -0.187 V
    ============ ====== =========== ====== =========================================

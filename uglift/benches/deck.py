@@ -25,7 +25,7 @@ from uglift.views.liberty import condition
 HOLD_S = 10e-6          # every input state
 RAMP_S = 100e-12        # ideal edge into a driver, 0 % to 100 %
 AVERAGE_S = 1e-6        # static: end of each hold
-STEP_S = 10e-9          # print step and largest time step
+STEP_S = 100e-9         # print step and largest time step
 
 # A breakpoint every COMB_STEP_S for COMB_WINDOW_S after each input edge
 # forces the time steps that resolve the overshoot peaks.  The default
