@@ -116,6 +116,32 @@ def test_nwell_span(tmp_path, top, count):
     assert all("NWell" in problem for problem in found)
 
 
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_metal2_at_a_side_edge(tmp_path, side):
+    # a Metal2 stub that reaches the shared edge from one side only
+    touched = frame()
+    if side == "left":
+        touched.rect("m2", WIDTH - 200, 5000, WIDTH, 5200)
+        found = problems(pair(tmp_path, frame(), touched))
+    else:
+        touched.rect("m2", 0, 5000, 200, 5200)
+        found = problems(pair(tmp_path, touched))
+    assert len(found) == 1
+    assert "x = 4.800, Metal2" in found[0] and "5.000-5.200" in found[0]
+
+
+def test_label_fault_of_a_middle_frame_is_reported_once(tmp_path):
+    middle = frame()
+    middle.labels = [label for label in middle.labels if label[1] != "VSS"]
+    path = array(tmp_path / "row.gds", (frame(), 0, 0), (middle, WIDTH, 0), (frame(), 2 * WIDTH, 0))
+    found = problems(path)
+    faults = [problem for problem in found if "has no label" in problem]
+    assert len(faults) == 1 and "on (4.800, 0.000) has no label" in faults[0]
+
+    # the VSS / unlabelled mismatch stands at both edges of the middle frame
+    assert sum("unlabelled" in problem for problem in found) == 2
+
+
 # --------------------------------------------------------------
 # horizontal edges
 # --------------------------------------------------------------
@@ -145,6 +171,25 @@ def _not_gds(tmp_path):
     return path
 
 
+def _l_shaped(tmp_path):
+    """A pair whose right frame has an L-shaped prBoundary."""
+    import klayout.db as db
+
+    from uglift.layout import layers
+
+    path = pair(tmp_path, frame(boundary=False))
+    layout = db.Layout()
+    layout.read(str(path))
+    _, numbers = layers.layer_map("own")
+    index = layout.layer(*layers.number("boundary", numbers))
+    points = [db.Point(*point) for point in ((WIDTH, 0), (2 * WIDTH, 0), (2 * WIDTH, HEIGHT // 2),
+                                              (WIDTH + 480, HEIGHT // 2), (WIDTH + 480, HEIGHT),
+                                              (WIDTH, HEIGHT))]
+    layout.top_cell().shapes(index).insert(db.Polygon(points))
+    layout.write(str(path))
+    return path
+
+
 ERRORS = {
     "missing": lambda tmp_path: tmp_path / "missing.gds",
     "not gds": _not_gds,
@@ -152,12 +197,20 @@ ERRORS = {
     "overlap": lambda tmp_path: array(tmp_path / "overlap.gds", (frame(), 0, 0), (frame(), WIDTH - 480, 0)),
     "one frame": lambda tmp_path: array(tmp_path / "one.gds", (frame(), 0, 0)),
     "no edge": lambda tmp_path: array(tmp_path / "gap.gds", (frame(), 0, 0), (frame(), WIDTH + 480, 0)),
+    "two groups": lambda tmp_path: array(tmp_path / "groups.gds", (frame(), 0, 0), (frame(), WIDTH, 0),
+                                         (frame(), 3 * WIDTH, 0), (frame(), 4 * WIDTH, 0)),
+    "l-shape": _l_shaped,
+}
+
+MESSAGES = {
+    "two groups": "2 groups that share no edge",
+    "l-shape": "is not a rectangle",
 }
 
 
 @pytest.mark.parametrize("case", ERRORS)
 def test_error(tmp_path, case):
-    with pytest.raises(AbutmentError):
+    with pytest.raises(AbutmentError, match=MESSAGES.get(case)):
         abutment.check(ERRORS[case](tmp_path), "own")
 
 

@@ -131,6 +131,64 @@ def test_largest_of_nothing_fails():
         run.largest([])
 
 
+def test_static_report_lists_supplies_and_outputs():
+    rows = [dict(hold("!A", VDDL=20e-12, VDDH=1e-12, VSS=-21e-12), outputs={"X": 0.0}),
+            dict(hold("A", VDDL=30e-12, VDDH=2e-12, VSS=-40e-12), outputs={"X": 3.3})]
+    lines = run.static_report(rows)
+    assert lines == [
+        "hold !A: VDDL 20.000 pA, VDDH 1.000 pA, VSS -21.000 pA; X 0.000 V",
+        "hold A: VDDL 30.000 pA, VDDH 2.000 pA, VSS -40.000 pA; X 3.300 V",
+        "largest: VSS in hold A",
+        "idd_max_na = 0.04",
+    ]
+
+
+# --------------------------------------------------------------
+# deck text
+# --------------------------------------------------------------
+
+NETLIST = """\
+.subckt lsup_x1 A X VDDL VDDH VSS
+XM1 X A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends lsup_x1
+.subckt lsdn_x1 A X VDDL VDDH VSS
+XM1 X A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends lsdn_x1
+"""
+BENCH_LEVELS = {"VDDL": 1.08, "VDDH": 3.0}
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    return path
+
+
+def test_static_windows_close_each_hold(netlist):
+    bench = deck.build("static", "lsup_x1", netlist, "* header", BENCH_LEVELS)
+    assert len(bench.states) == 2
+    windows = re.findall(r"^meas tran i_(\d+)_(\w+) avg i\(\S+\) from=(\S+) to=(\S+)$",
+                         bench.text, re.MULTILINE)
+    assert len(windows) == 2 * 4          # VDDL, VDDH, VSS and A in each hold
+    for index, _, start, end in windows:
+        close = (int(index) + 1) * HOLD
+        assert float(end) == pytest.approx(close, rel=1e-9)
+        assert float(start) == pytest.approx(close - deck.AVERAGE_S, rel=1e-9)
+    finds = re.findall(r"^meas tran o_(\d+)_x find v\(x\) at=(\S+)$", bench.text, re.MULTILINE)
+    assert [(int(index), float(at)) for index, at in finds] == [
+        (0, pytest.approx(HOLD)), (1, pytest.approx(2 * HOLD))]
+
+
+def test_stress_drivers_take_the_supply_of_the_input_domain(netlist):
+    text = deck.build("stress", "lsup_x1", netlist, "* header", BENCH_LEVELS).text
+    assert "vdrvl drvl 0 dc 1.08" in text.splitlines()
+    assert "vdrvh drvh 0 dc 3" in text.splitlines()
+    assert "xdrv_a a in_a drvl 0 sg13g2_buf_2" in text.splitlines()
+    text = deck.build("stress", "lsdn_x1", netlist, "* header", BENCH_LEVELS).text
+    assert f"xdrv_a a in_a drvh 0 {deck.HV_DRIVER}" in text.splitlines()
+
+
 # --------------------------------------------------------------
 # leakage power of a hold
 # --------------------------------------------------------------
@@ -167,7 +225,8 @@ def liberty(*groups):
 
 
 def table(*rows):
-    return {"lsup_x1": [{"label": label, "logic": True, "power": {"VDDH": picowatts * 1e-12}}
+    return {"lsup_x1": [{"label": label, "state": {"A": int(label == "A")}, "logic": True,
+                         "power": {"VDDH": picowatts * 1e-12}}
                         for label, picowatts in rows]}
 
 
@@ -250,6 +309,106 @@ def test_document_with_another_line_count_fails():
     fresh = "\n".join(lines[:4] + lines[5:]) + "\n"
     assert leakage.check_document(DOCUMENT, fresh)
     assert leakage.check_document(fresh, DOCUMENT)
+
+
+# --------------------------------------------------------------
+# leakage document and largest difference
+# --------------------------------------------------------------
+
+def hold_rows(low, high):
+    """Holds of lsup_x1 with VDDL powers LOW (A low) and HIGH (A high), in pW."""
+    return [{"label": "!A", "state": {"A": 0}, "logic": True,
+             "power": {"VDDL": low * 1e-12, "VDDH": 1.5e-12}},
+            {"label": "A", "state": {"A": 1}, "logic": True,
+             "power": {"VDDL": high * 1e-12, "VDDH": 1.1e-12}}]
+
+
+def document_rows(text):
+    """(cell, state, supply) -> figures of each table row of a document."""
+    rows = {}
+    for line in text.splitlines():
+        words = re.split(r"\s{2,}", line.strip())
+        if len(words) >= 4 and words[0] == "lsup_x1":
+            rows[tuple(words[:3])] = words[3:]
+    return rows
+
+
+def test_document_puts_each_state_on_its_own_row():
+    result = {10: {"lsup_x1": {25: hold_rows(27.71, 63.97), 125: hold_rows(836.8, 3155)}}}
+    rows = document_rows(leakage.document(result, [10], ["lsup_x1"]))
+    assert rows[("lsup_x1", "!A", "VDDL")] == ["27.71", "836.8"]
+    assert rows[("lsup_x1", "A", "VDDL")] == ["63.97", "3155"]
+    assert rows[("lsup_x1", "A", "VDDH")] == ["1.1", "1.1"]
+
+
+@pytest.mark.parametrize("first, second", [(101.0, 103.0), (103.0, 101.0)])
+def test_largest_difference_takes_the_larger_share(first, second):
+    text = liberty(group("!A", "VDDH", first), group("A", "VDDH", second))
+    share, name, state, supply = leakage.largest_difference(text, table(("!A", 100.0), ("A", 100.0)))
+    assert share == pytest.approx(0.03, rel=1e-9)
+    assert (name, state, supply) == ("lsup_x1", "!A" if first > second else "A", "VDDH")
+
+
+def test_largest_difference_skips_figures_under_the_floor():
+    text = liberty(group("!A", "VDDH", 0.002), group("A", "VDDH", 101.0))
+    found = leakage.largest_difference(text, table(("!A", 0.001), ("A", 100.0)))
+    assert found[0] == pytest.approx(0.01, rel=1e-9) and found[2] == "A"
+
+
+def liberty_of(rows, labels=("!A", "A")):
+    """Liberty groups of two holds, each under the label given."""
+    return liberty(*[group(label, supply, round(row["power"][supply] * 1e12, 3))
+                     for label, row in zip(labels, rows) for supply in ("VDDL", "VDDH")])
+
+
+def test_check_command_compares_liberty_and_document(monkeypatch, tmp_path, capsys):
+    rows = hold_rows(27.71, 63.97)
+    result = {10: {"lsup_x1": {25: rows, 125: hold_rows(836.8, 3155)}}}
+    monkeypatch.setattr(leakage, "table", lambda pitches, names, out, jobs: result)
+    monkeypatch.chdir(tmp_path)
+    lib = tmp_path / "build" / "k10" / "lib" / "uglift_k10_tt.lib"
+    lib.parent.mkdir(parents=True)
+    (tmp_path / "doc").mkdir()
+    document = tmp_path / "doc" / "leakage.rst"
+    command = ["--k", "10", "--cells", "lsup_x1", "--check"]
+
+    lib.write_text(liberty_of(rows))
+    assert leakage.main(command + ["--doc", str(document)]) == 0
+    assert leakage.main(command) == 0
+
+    # the document a figure off, then missing
+    document.write_text(document.read_text().replace("63.97", "66.12"))
+    assert leakage.main(command) == 1
+    assert "doc/leakage.rst: line" in capsys.readouterr().err
+    document.unlink()
+    assert leakage.main(command) == 1
+    assert "doc/leakage.rst is missing" in capsys.readouterr().err
+
+    # Liberty with the figures of the two states exchanged
+    assert leakage.main(command + ["--doc", str(document)]) == 0
+    lib.write_text(liberty_of(rows, labels=("A", "!A")))
+    assert leakage.main(command) == 1
+    assert "A on VDDL: Liberty 27.71 pW, table 63.97 pW" in capsys.readouterr().err
+
+
+# The table's rows against the Liberty of the same build: a second
+# simulation (bench hold against operating point) that also fails when
+# the rows of A low and A high are exchanged.
+def test_measured_rows_agree_with_the_built_liberty(tmp_path):
+    build = ROOT / "build" / "k10"
+    needed = [build / "extracted" / "lsup_x1.spice", build / "lib" / "uglift_k10_tt.lib"]
+    for path in needed:
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; CI extracts and characterises before pytest")
+    (tmp_path / "k10").mkdir()
+    (tmp_path / "k10" / "extracted").symlink_to(build / "extracted")
+    rows = leakage.measure(10, "lsup_x1", 25, tmp_path)
+    text = needed[1].read_text()
+    assert leakage.check_liberty(text, {"lsup_x1": rows}) == []
+
+    exchanged = [dict(rows[0], power=rows[1]["power"]), dict(rows[1], power=rows[0]["power"])]
+    exchanged += rows[2:]
+    assert leakage.check_liberty(text, {"lsup_x1": exchanged})
 
 
 # --------------------------------------------------------------

@@ -204,3 +204,11 @@ def test_slot_leakage_takes_own_state(first, second):
     assert tables.slot_leakage(rows, {"A": 1}) == second
     assert tables.slot_leakage(rows, {"A": 2}) == pytest.approx((first + second) / 2,
                                                                 rel=1e-9, abs=0)
+
+
+def test_cell_data_keeps_inputs_and_outputs_apart():
+    data = tables.cell(fake_session(), fake_results(), "lsup_x1")
+    assert data["inputs"] == {"A": "VDDL"}
+    assert data["outputs"] == {"X": "VDDH"}
+    assert data["supplies"] == ["VDDL", "VDDH", "VSS"]
+    assert [(arc["input"], arc["output"]) for arc in data["arcs"]] == [("A", "X")]

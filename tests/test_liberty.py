@@ -121,3 +121,60 @@ def test_writer_refuses_mixed_grids():
     second["loads"] = LOADS[:2]
     with pytest.raises(liberty.LibertyError, match="another grid"):
         liberty.library("mixed", [first, second], {"lsup_x1": 1, "lsdn_x1": 1}, "a test")
+
+
+# --------------------------------------------------------------
+# library header, tables and conditions
+# --------------------------------------------------------------
+
+def test_nominal_voltage_is_the_core_supply(library):
+    text = library.read_text()
+    assert "nom_voltage : 1.2;" in text
+    assert "voltage_map (VDDL, 1.2);" in text and "voltage_map (VDDH, 3.3);" in text
+
+
+def test_every_row_of_a_table_is_written(library):
+    found = liberty.delays(library, "lsup_x1")[("A", "X")]
+    for edge, base in (("rise", 400e-12), ("fall", 600e-12)):
+        wanted = [[value * 1e9 for value in line] for line in grid(base)]
+        assert len(found[edge]) == len(SLEWS)
+        for written, expected in zip(found[edge], wanted):
+            assert written == pytest.approx(expected, rel=1e-6)
+
+
+def test_bus_type_of_eight_bits(library):
+    text = library.read_text()
+    block = text[text.index("type (bus8)"):]
+    block = block[:block.index("}")]
+    assert "bit_width : 8;" in block
+    assert "bit_from : 7;" in block and "bit_to : 0;" in block
+
+
+def test_input_transition_limit_in_ns(library):
+    text = library.read_text()
+    lsup = text[text.index("cell (lsup_x1)"):text.index("cell (lsdn_x1)")]
+    assert "max_transition : 1;" in lsup
+    assert "default_max_transition : 1;" in text
+
+
+@pytest.mark.parametrize("when, condition", [
+    ("!ISO", "ISO == 1'b0"),
+    ("A", "A == 1'b1"),
+    ("A & !EN", "A == 1'b1 && EN == 1'b0"),
+])
+def test_sdf_condition(when, condition):
+    assert liberty.sdf(when) == condition
+
+
+def test_conditional_arc_carries_its_sdf_condition(library):
+    text = library.read_text()
+    iso = text[text.index("cell (iso_lo_x1)"):text.index("cell (chan_col8)")]
+    assert "sdf_cond : \"ISO == 1'b0\";" in iso
+    assert "sdf_cond : \"A == 1'b1\";" in iso
+
+
+def test_mixed_domain_cell_is_refused():
+    cell = data("lsup_x1")
+    cell["inputs"] = {"A": "VDDL", "B": "VDDH"}
+    with pytest.raises(liberty.LibertyError, match="lsup_x1: inputs in"):
+        liberty.kind_of(cell)

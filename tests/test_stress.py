@@ -157,6 +157,7 @@ def test_larger_device_wins(tmp_path, header, cell, first, second):
     ("lv", {"d": 0.05, "g": 1.30, "s": 0.05, "b": 0.00}, "gb"),
     ("hv", {"d": 1.25, "g": 1.30, "s": 0.00, "b": 0.00}, "gs"),
     ("hv", {"d": 1.30, "g": 1.25, "s": 0.00, "b": 0.00}, "ds"),
+    ("hv", {"d": 0.00, "g": 1.30, "s": 0.05, "b": 0.00}, "gd"),
 ])
 def test_larger_quantity_wins(tmp_path, header, model, levels, quantity):
     result = judge(tmp_path, header, f"stress_{model}_nmos",
@@ -164,6 +165,27 @@ def test_larger_quantity_wins(tmp_path, header, model, levels, quantity):
     worst = result[model]
     assert worst.quantity == quantity
     assert abs(worst.value - 1.30) < EXACT_V
+
+
+# --------------------------------------------------------------
+# subcircuits and saved nodes
+# --------------------------------------------------------------
+
+NESTED = {"top": "t", "bottom": "0", "gate": "g"}
+
+
+def test_nested_subcircuit_maps_its_ports():
+    found = stress.devices(DEVICES.read_text(), "stress_nested", "xdut", NESTED)
+    assert [(device.name, device.nodes) for device in found] == [
+        ("xu.x1", {"d": "t", "g": "g", "s": "xdut.mid", "b": "0"}),
+        ("xl.x1", {"d": "xdut.mid", "g": "g", "s": "0", "b": "0"}),
+    ]
+    assert found[0].nets == {"d": "d", "g": "g", "s": "s", "b": "b"}
+
+
+def test_save_lines_name_every_node_but_ground():
+    found = stress.devices(DEVICES.read_text(), "stress_nested", "xdut", NESTED)
+    assert stress.save_lines(found) == [".save v(g) v(t) v(xdut.mid)"]
 
 
 # --------------------------------------------------------------

@@ -178,3 +178,13 @@ def test_unnamed_net_without_match(tmp_path):
     kpex = _kpex().replace("VDDH VDDH sg13_lv_pmos", "VDDH VDDH sg13_hv_pmos", 1)
     with pytest.raises(WiringError, match=r"kpex net \$3 has no Magic counterpart"):
         _compare(tmp_path, kpex=kpex)
+
+
+def test_report_marks_the_row_outside_the_band(tmp_path):
+    # X at twice the Magic figure, the other nets at 0.76 of it
+    kpex = "\n".join("Cext_4 VSS X 1.2f" if line.startswith("Cext_4") else line
+                     for line in _kpex(0.76).splitlines())
+    report = _compare(tmp_path, kpex=kpex)
+    marked = [line.split()[0] for line in report.lines()[2:] if line.endswith("outside band")]
+    assert marked == ["X"]
+    assert not report.passed

@@ -60,3 +60,10 @@ X1 n g p b sg13_lv_nmos w=1u l=0.13u
 .subckt stress_small_nmos d g s b
 X1 d g s b sg13_lv_nmos w=0.15u l=0.13u
 .ends stress_small_nmos
+
+* two devices one level down, with an inner net and port names that
+* differ from the nets that the instances connect
+.subckt stress_nested top bottom gate
+XU top gate mid bottom stress_lv_nmos
+XL mid gate bottom bottom stress_lv_nmos
+.ends stress_nested

@@ -172,6 +172,20 @@ def _edges(frames):
     return edges
 
 
+def _groups(frames, edges):
+    """Frames joined through shared edges, as lists."""
+    group = {frame: index for index, frame in enumerate(frames)}
+    for edge in edges:
+        old, new = group[edge.second], group[edge.first]
+        for frame, label in group.items():
+            if label == old:
+                group[frame] = new
+    found = {}
+    for frame in frames:
+        found.setdefault(group[frame], []).append(frame)
+    return list(found.values())
+
+
 def _box(polygon):
     box = polygon.bbox()
     return (box.left, box.bottom, box.right, box.top)
@@ -197,9 +211,10 @@ def _spans(polygon, edge):
 
 
 def _side(array, short, frame, edge, labelled):
-    """(net, start, end) items of one frame at the edge, and label faults."""
+    """(net, start, end) items of one frame at the edge, and label faults
+    as (piece number, spans, fault)."""
     items, faults = [], []
-    for polygon, nets in array.frame_pieces(short, frame, labelled):
+    for number, (polygon, nets) in enumerate(array.frame_pieces(short, frame, labelled)):
         spans = _spans(polygon, edge)
         if not spans:
             continue
@@ -207,10 +222,10 @@ def _side(array, short, frame, edge, labelled):
             net = None
         elif not nets:
             net = UNLABELLED
-            faults.append((spans, "has no label"))
+            faults.append((number, spans, "has no label"))
         elif len(nets) > 1:
             net = "+".join(nets)
-            faults.append((spans, f"has labels of {len(nets)} nets ({', '.join(nets)})"))
+            faults.append((number, spans, f"has labels of {len(nets)} nets ({', '.join(nets)})"))
         else:
             net = nets[0]
         items += [(net, start, end) for start, end in spans]
@@ -233,7 +248,9 @@ def _clusters(first, second):
     return clusters
 
 
-def _compare(array, short, name, edge, labelled, dbu):
+def _compare(array, short, name, edge, labelled, dbu, reported):
+    """Problems at one edge.  A label fault of a piece is reported at the
+    first edge it reaches and recorded in REPORTED."""
     head = (f"{_corner(edge.first, dbu)} and {_corner(edge.second, dbu)}, "
             f"{'x' if edge.vertical else 'y'} = {_um(edge.at, dbu)}, {name}: ")
     problems = []
@@ -241,7 +258,10 @@ def _compare(array, short, name, edge, labelled, dbu):
     for frame in (edge.first, edge.second):
         items, faults = _side(array, short, frame, edge, labelled)
         sides.append(items)
-        for spans, fault in faults:
+        for number, spans, fault in faults:
+            if (short, frame, number) in reported:
+                continue
+            reported.add((short, frame, number))
             where = ", ".join(_span(start, end, dbu) for start, end in spans)
             problems.append(head + f"piece at {where} on {_corner(frame, dbu)} {fault}")
 
@@ -299,16 +319,19 @@ def check(path, source="auto"):
     edges = _edges(frames)
     if not edges:
         raise AbutmentError(f"{len(frames)} frames and no shared edge, so not an array")
+    groups = _groups(frames, edges)
+    if len(groups) > 1:
+        corners = ", ".join(_corner(group[0], dbu) for group in groups)
+        raise AbutmentError(f"the frames fall into {len(groups)} groups that share no edge, "
+                            f"so not one array (first frames at {corners})")
 
     report = Report(path.stem, frames, edges)
+    reported = set()
     for edge in edges:
         for short, name in METALS.items():
-            report.problems += _compare(array, short, name, edge, True, dbu)
-        for short, name in BANDS.items():
-            report.problems += _compare(array, short, name, edge, False, dbu)
-        if not edge.vertical:
-            for short, name in SIGNALS.items():
-                report.problems += _compare(array, short, name, edge, False, dbu)
+            report.problems += _compare(array, short, name, edge, True, dbu, reported)
+        for short, name in {**BANDS, **SIGNALS}.items():
+            report.problems += _compare(array, short, name, edge, False, dbu, reported)
     return report
 
 
