@@ -94,7 +94,7 @@ characterise: $(VENV)/.stamp
 	@$(call stage,characterise)
 	for k in $(PITCHES); do
 	  $(SIGNOFF) extract $(CONFIG) -D k=$$k --to build/k$$k/extracted \
-	    $$($(PY) -c 'from uglift import cells; print(*cells.CELLS, *cells.ARRAYS)')
+	    $$($(PY) -m uglift.cli library)
 	done
 	$(PY) -m uglift.characterise --k $(PITCHES) --jobs $(JOBS)
 	$(PY) -m uglift.cli verilog --lib $(TIMING_LIB)

@@ -267,3 +267,33 @@ copies of the k = 10 netlists through the same bench.
        1.174 V, and 1.183 V with the swap, at a cost of 15 ps to 21 ps. It
        adds a device to the iso layout, which is not drawn yet.
      - stress_lv_ss_iso_lo_x1, pending with its figure.
+
+4 Review of the array set and the CI budget
+===========================================
+
+After the first three cells and four arrays were built and measured, a review
+of the plan recomputed the CI budget from a clean 2-core run. Its findings on
+the iso frame and the mixed column are taken with the issues of those parts.
+
+.. list-table:: Findings of the fourth review
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - A clean 2-core run of 5acb183 took 32 minutes, most of it in the logic
+       and arcs checks of the arrays. Scaled to the release set of cells and
+       arrays it comes to about 50 minutes, over the 45-minute line.
+     - serious
+     - lsup_x1_col8 and iso_lo_x1_col8, whose junctions chan_col8 already
+       holds, leave the signed-off set. Every build still assembles them and
+       checks their abutment. No check, cell or pitch is left out, and each
+       landing gives its 2-core figure.
+     - the stage table of ``.ci/run`` on 2 cores, and the row
+       ``budget:ci_two_cores`` while the figure is above 45 minutes;
+       ``tests/test_column.py`` holds the signed-off set to the sign-off
+       configuration.

@@ -154,17 +154,22 @@ single pins. A pin that meets a pin of the row above becomes an internal net
 without a label. The array's schematic is written from the slice schematics,
 never from the layout.
 
-.. table:: Arrays
+The arrays below are signed off as cells. Each shows a junction of slices that
+no other signed-off array shows.
 
-   ================ ======================== ======================================
-   Array            Rows, from the bottom    Pins
-   ================ ======================== ======================================
-   lsup_x1_col8     eight lsup_x1            A[7:0], X[7:0], VDDL, VDDH, VSS
-   lsdn_x1_col8     eight lsdn_x1            A[7:0], X[7:0], VDDL, VDDH, VSS
-   iso_lo_x1_col8   eight iso_lo_x1          A[7:0], ISO[7:0], X[7:0], VDDL, VDDH, VSS
-   chan_col8        eight lsup_x1, then      A[7:0], ISO[7:0], X[7:0], VDDL, VDDH, VSS
-                    eight iso_lo_x1
-   ================ ======================== ======================================
+.. table:: Signed-off arrays
+
+   ================ ======================== ========================================== ======================================
+   Array            Rows, from the bottom    Junctions                                  Pins
+   ================ ======================== ========================================== ======================================
+   lsdn_x1_col8     eight lsdn_x1            lsdn beside lsdn                           A[7:0], X[7:0], VDDL, VDDH, VSS
+   chan_col8        eight lsup_x1, then      lsup beside lsup, iso beside iso, the iso  A[7:0], ISO[7:0], X[7:0], VDDL, VDDH, VSS
+                    eight iso_lo_x1          row on the shifter row
+   ================ ======================== ========================================== ======================================
+
+Every build also assembles lsup_x1_col8 and iso_lo_x1_col8 into
+``build/kK/columns`` and checks their abutment, but they are not extracted,
+characterised or signed off, because chan_col8 holds both of their junctions.
 
 In chan_col8, iso X[i] meets lsup A[i] on one track at the shared VDDL rail,
 and X[i] = A[i] & !ISO[i] in the VDDH domain. Its two VSS rails and its two
@@ -172,9 +177,12 @@ VDDH straps are separate pieces, which the block above joins.
 
 Every build reads each array back from its GDS and compares, across every
 shared edge between two frames, the net and the span of each Metal1 rail and
-Metal3 strap, the span of each NWell and ThickGateOx band, and, across a shared
-top or bottom edge, the x span of each Metal2 pin. A rail that changes height
-at an edge fails the check even where both sides carry the same net.
+Metal3 strap, and the span of each NWell and ThickGateOx band and of any Metal2
+that reaches the edge. A rail that changes height at an edge fails the check
+even where both sides carry the same net. Frames that fall into two groups
+with no shared edge between them, or a prBoundary that is not a rectangle,
+stop the check, and a rail without a label is reported once, at the first edge
+it reaches.
 
 Arrays are timed as cells with bus pins, because a block that places an
 array needs its arcs for timing. Their Liberty has one bus group for each
@@ -348,16 +356,12 @@ comparison.
    lsup_x1          10     4.80          10.92          52.42
    lsdn_x1          10     4.80          10.92          52.42
    iso_lo_x1        10     4.80          10.92          52.42
-   lsup_x1_col8     10     38.40         10.92          419.33
    lsdn_x1_col8     10     38.40         10.92          419.33
-   iso_lo_x1_col8   10     38.40         10.92          419.33
    chan_col8        10     38.40         21.84          838.66
    lsup_x1          20     9.60          10.92          104.83
    lsdn_x1          20     9.60          10.92          104.83
    iso_lo_x1        20     9.60          10.92          104.83
-   lsup_x1_col8     20     76.80         10.92          838.66
    lsdn_x1_col8     20     76.80         10.92          838.66
-   iso_lo_x1_col8   20     76.80         10.92          838.66
    chan_col8        20     76.80         21.84          1677.31
    sg13g2_LevelUp          4.75          20.04          95.19
    ================ ====== ============= ============== ===========
@@ -365,12 +369,12 @@ comparison.
 7 Timing and power views
 ========================
 
-Every cell and array is characterised on the netlist that ``signoff extract``
-writes from its layout (Magic, capacitance only), which is the netlist the
-sign-off simulates. One ngspice session runs for each corner and pitch, with
-one thread, and holds every cell of the library in one circuit with supplies,
-inputs and loads of its own, so the kit's models are loaded once. The four
-sessions run in parallel. ``make characterise`` runs the extraction, the
+Every cell and signed-off array is characterised on the netlist that ``signoff
+extract`` writes from its layout (Magic, capacitance only), which is the
+netlist the sign-off simulates. One ngspice session runs for each corner and
+pitch, with one thread, and holds every cell of the library in one circuit with
+supplies, inputs and loads of its own, so the kit's models are loaded once. The
+four sessions run in parallel. ``make characterise`` runs the extraction, the
 sessions and the Verilog writer.
 
 Each input is a straight ramp between its rails, with the input transition
@@ -425,12 +429,12 @@ bus held all low or all high.
 7.1 Liberty
 -----------
 
-``lib/kK/uglift_kK_CORNER.lib`` holds every cell and array of pitch k at one
-corner, in the kit's units (ns, pF, V, uA, pW, and pJ for internal energy),
-with voltage_map and pg_pin groups for VDDL, VDDH and VSS. Every signal pin
-names its related_power_pin and related_ground_pin, and every output its
-power_down_function. leakage_power is given for each input state and each of
-VDDL and VDDH as related_pg_pin, and cell_leakage_power is the mean over the
+``lib/kK/uglift_kK_CORNER.lib`` holds every cell and signed-off array of pitch
+k at one corner, in the kit's units (ns, pF, V, uA, pW, and pJ for internal
+energy), with voltage_map and pg_pin groups for VDDL, VDDH and VSS. Every
+signal pin names its related_power_pin and related_ground_pin, and every output
+its power_down_function. leakage_power is given for each input state and each
+of VDDL and VDDH as related_pg_pin, and cell_leakage_power is the mean over the
 states. The cell attributes follow the domains of the pins.
 
 .. table:: Liberty attributes
@@ -631,15 +635,14 @@ output high and its A side has no path.
 8.4 Leakage table
 -----------------
 
-The uglift leakage table gives the leakage power of every cell and array in
-each state and supply at the typical corner, at 25 C and 125 C. The same
-command checks every leakage_power of the typical Liberty against its 25 C
+The uglift leakage table gives the leakage power of every cell and signed-off
+array in each state and supply at the typical corner, at 25 C and 125 C. The
+same command checks every leakage_power of the typical Liberty against its 25 C
 column within 2 % or 0.01 pW, and the characterisation stage of CI runs that
-check. The Liberty takes leakage from an operating point and the table from
-the end of a 10 us hold, so the check is also a second simulation of the
-static current. They agree within 0.02 % but for the state of iso_lo_x1 with A
-low and ISO high (1.7 %), whose NAND node is still settling at the end of the
-hold.
+check. The Liberty takes leakage from an operating point and the table from the
+end of a 10 us hold, so the check is also a second simulation of the static
+current. They agree within 0.02 % but for the state of iso_lo_x1 with A low and
+ISO high (1.7 %), whose NAND node is still settling at the end of the hold.
 
 9 Sign-off
 ==========

@@ -4,10 +4,12 @@
 
 import shutil
 import subprocess
+import tomllib
+from pathlib import Path
 
 import pytest
 
-from uglift import cells, schematic
+from uglift import cells, cli, schematic
 from uglift.layout import LayoutError, column
 from uglift.views import lef, verilog
 
@@ -212,3 +214,21 @@ def test_lef_bus_pins(built, tmp_path):
         assert abstract["uses"][f"A[{bit}]"] == abstract["uses"][f"X[{bit}]"] == "SIGNAL"
     assert {net: abstract["uses"][net] for net in SUPPLIES} == {
         "VDDL": "POWER", "VDDH": "POWER", "VSS": "GROUND"}
+
+
+# --------------------------------------------------------------
+# signed-off set
+# --------------------------------------------------------------
+
+def test_signoff_configuration_lists_the_library():
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "uglift.toml").read_text())
+    assert config["library"]["cells"] == cells.LIBRARY
+    assert "lsup_x1_col8" not in cells.LIBRARY and "chan_col8" in cells.LIBRARY
+
+
+def test_build_keeps_unsigned_arrays_apart(tmp_path, capsys):
+    cli.build(10, ["lsup_x1", "lsup_x1_col8"], tmp_path)
+    assert "abutment lsup_x1_col8: 8 frames, 7 shared edges, no problem" in capsys.readouterr().out
+    assert sorted(path.name for path in (tmp_path / "k10" / "lef").iterdir()) == ["lsup_x1.lef"]
+    assert sorted(path.name for path in (tmp_path / "k10" / "columns").iterdir()) == [
+        "lsup_x1_col8.gds", "lsup_x1_col8.lef", "lsup_x1_col8.spice"]

@@ -147,17 +147,24 @@ def cell(name):
 
 # Rows are listed from the bottom edge up.  A join names the pin of a
 # lower row that meets a pin of the row above on one track, and the
-# internal net that the two become.
+# internal net that the two become.  Every build assembles every array
+# and checks its abutment, but only a signed array is extracted,
+# characterised and signed off: lsup_x1_col8 and iso_lo_x1_col8 show no
+# junction that chan_col8 does not.
 ARRAYS = {
-    "lsup_x1_col8":   {"rows": ["lsup_x1"], "count": 8, "joins": []},
-    "lsdn_x1_col8":   {"rows": ["lsdn_x1"], "count": 8, "joins": []},
-    "iso_lo_x1_col8": {"rows": ["iso_lo_x1"], "count": 8, "joins": []},
+    "lsup_x1_col8":   {"rows": ["lsup_x1"], "count": 8, "joins": [], "signed": False},
+    "lsdn_x1_col8":   {"rows": ["lsdn_x1"], "count": 8, "joins": [], "signed": True},
+    "iso_lo_x1_col8": {"rows": ["iso_lo_x1"], "count": 8, "joins": [], "signed": False},
     "chan_col8": {
         "rows": ["lsup_x1", "iso_lo_x1"],
         "count": 8,
         "joins": [(("lsup_x1", "A"), ("iso_lo_x1", "X"), "xi")],
+        "signed": True,
     },
 }
+
+# cells and arrays of the signed-off library
+LIBRARY = list(CELLS) + [name for name, entry in ARRAYS.items() if entry["signed"]]
 
 SUPPLIES = ["VDDL", "VDDH", "VSS"]
 

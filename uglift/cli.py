@@ -37,19 +37,29 @@ def build(k, names, out, kit=tech.KIT, layers="auto"):
         raise LayoutError(f"unknown cell or array: {', '.join(unknown)}")
 
     # Slices come first, because an array is assembled from their netlists.
+    # Arrays outside the signed-off library land in columns/, apart from
+    # the views that signoff reads.
     slices = [name for name in names if name in cells.CELLS]
     arrays = [name for name in names if name in cells.ARRAYS]
     schematics = out / f"k{k}" / "schematic"
+    written = {}
     for name in slices + arrays:
+        if name in cells.LIBRARY:
+            gds = out / f"k{k}" / "gds" / f"{name}.gds"
+            abstract = out / f"k{k}" / "lef" / f"{name}.lef"
+            netlist_dir = schematics
+        else:
+            gds, abstract = (out / f"k{k}" / "columns" / f"{name}{suffix}" for suffix in (".gds", ".lef"))
+            netlist_dir = gds.parent
         if name in cells.ARRAYS:
             geometry = column.build(name, k)
-            column.netlist(name, schematics)
+            column.netlist(name, schematics, to=netlist_dir)
         else:
             geometry = build_layout(name, k)
             schematic.netlist(name, schematics)
-        gds = out / f"k{k}" / "gds" / f"{name}.gds"
         used = write_gds(geometry, gds, layers)
-        lef.write(geometry, out / f"k{k}" / "lef" / f"{name}.lef")
+        lef.write(geometry, abstract)
+        written[name] = gds
         width, height = geometry.size
         print(f"{name:14s} k={k:<3d} {width / 1000:6.2f} x {height / 1000:6.2f} um  "
               f"{width * height / 1e6:8.2f} um2  layers: {used}", flush=True)
@@ -58,7 +68,7 @@ def build(k, names, out, kit=tech.KIT, layers="auto"):
     failed = []
     for name in arrays:
         try:
-            report = abutment.check(out / f"k{k}" / "gds" / f"{name}.gds", used)
+            report = abutment.check(written[name], used)
         except abutment.AbutmentError as error:
             raise LayoutError(f"abutment of {name} not checked: {error}") from None
         for line in report.lines():
@@ -106,12 +116,13 @@ def main(argv=None):
     b.add_argument("--layers", choices=["auto", "kit", "own"], default="auto")
     m = commands.add_parser("verilog", help="write Verilog with delays from a Liberty file")
     m.add_argument("--lib", required=True)
-    m.add_argument("--cells", nargs="*", default=sorted(cells.CELLS) + sorted(cells.ARRAYS))
+    m.add_argument("--cells", nargs="*", default=list(cells.LIBRARY))
     m.add_argument("--out", default="build")
     r = commands.add_parser("liberty", help="write Liberty again from the saved characterisation")
     r.add_argument("--k", type=int, required=True)
     r.add_argument("--out", default="build")
     r.add_argument("--to", help="folder of the Liberty files (default OUT/kK/lib)")
+    commands.add_parser("library", help="print the cells and arrays that are signed off")
     v = commands.add_parser("views", help="copy built LEF, Liberty and Verilog over the committed views")
     v.add_argument("--k", type=int, required=True)
     v.add_argument("--out", default="build")
@@ -119,6 +130,8 @@ def main(argv=None):
     try:
         if args.command == "build":
             build(args.k, args.cells, args.out, args.kit, args.layers)
+        elif args.command == "library":
+            print(*cells.LIBRARY)
         elif args.command == "verilog":
             models(args.cells, args.lib, args.out)
         elif args.command == "liberty":

@@ -88,8 +88,9 @@ def _subckt(path, name):
     raise LayoutError(f"{path} has no complete .subckt {name}")
 
 
-def netlist(name, schematic_dir):
-    """Write schematic_dir/<array>.spice from the slice netlists beside it."""
+def netlist(name, schematic_dir, to=None):
+    """Write <array>.spice from the slice netlists in schematic_dir, into
+    TO or beside the slices."""
     try:
         array = cells.array(name)
     except KeyError as error:
@@ -110,6 +111,7 @@ def netlist(name, schematic_dir):
             lines.append(f"x{table['name']}_{bit} " + " ".join(nets) + f" {table['name']}")
     lines += [".ends", ""]
 
-    path = schematic_dir / f"{name}.spice"
+    path = Path(to or schematic_dir) / f"{name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
     return path
