@@ -69,7 +69,7 @@ cells, and their rails, wells, oxide band and VDDH strap run through.
    VDDH strap        Metal3         4.90 to 5.70       0.80 um wide, 4.90 um from the bottom
                                                        edge and 5.22 um from the top edge
    VDDL NWell band   NWell          8.66 to 10.92      full width, holds every VDDL PMOS
-   VDDL zone         ThickGateOx    8.78 to 10.62      x from 0.78 to 2.50 at k = 10, drawn
+   VDDL zone         ThickGateOx    8.78 to 10.62      x from 1.02 to 2.74 at k = 10, drawn
                                                        only by a cell that uses it
    VDDL rail         Metal1         10.44 to 10.92     full width, ntap1 beside the PMOS
    ================= ============== ================== =====================================
@@ -80,7 +80,7 @@ at least 0.27 um inside the left and right edges (0.62 um for P+ Activ in the
 VDDH band), so any two frames abut clean.
 
 The VDDL zone holds a thick-oxide PMOS whose source and body are on VDDL, the
-input PMOS of lsdn. It lies 0.78 um inside the left edge, 2.30 um inside the
+input PMOS of lsdn. It lies 1.02 um inside the left edge, 2.06 um inside the
 right edge and 0.30 um under the top edge, so a neighbour's thin devices keep
 their ThickGateOx spacing (TGO.b, TGO.d) and two zones of neighbours keep
 TGO.f. A wider pitch moves the zone with the cell's contents (section 3.3).
@@ -111,26 +111,29 @@ that mixes frames keeps the strap continuous.
 3.3 Pin tracks
 --------------
 
-Signal pins are on Metal2, on a track whose centre is at (t + 0.5) x 0.48 um.
+Signal pins are on Metal2, centred on one of the kit's Metal2 tracks, whose
+pitch is 0.48 um at offset 0, so track t lies at x = t x 0.48 um from the
+slice origin. A slice whose origin is on the CoreSite grid therefore has every
+pin on a routing track.
 A VDDL-domain input enters at the top edge, where the core is, and its output
 leaves at the bottom edge on the same track, so an iso slice placed above
 meets the shifter's A on one track. lsdn runs the other way. A wider pitch
 moves a cell's contents by (k - 10) / 2 whole tracks, rounded down, so its pins
-stay on tracks.
+stay on tracks at any k.
 
 .. table:: Pin tracks
 
    =========== ====== ====== ============ =======================
    Cell        Pitch  Track  x (um)       Pins
    =========== ====== ====== ============ =======================
-   lsup_x1     dense  7      3.60         A (top), X (bottom)
-   lsup_x1     wide   12     6.00         A (top), X (bottom)
-   lsdn_x1     dense  7      3.60         A (bottom), X (top)
-   lsdn_x1     wide   12     6.00         A (bottom), X (top)
-   iso_lo_x1   dense  7      3.60         A (top), X (bottom)
-   iso_lo_x1   dense  8      4.08         ISO (top)
-   iso_lo_x1   wide   12     6.00         A (top), X (bottom)
-   iso_lo_x1   wide   13     6.48         ISO (top)
+   lsup_x1     dense  8      3.84         A (top), X (bottom)
+   lsup_x1     wide   13     6.24         A (top), X (bottom)
+   lsdn_x1     dense  8      3.84         A (bottom), X (top)
+   lsdn_x1     wide   13     6.24         A (bottom), X (top)
+   iso_lo_x1   dense  8      3.84         A (top), X (bottom)
+   iso_lo_x1   dense  9      4.32         ISO (top)
+   iso_lo_x1   wide   13     6.24         A (top), X (bottom)
+   iso_lo_x1   wide   14     6.72         ISO (top)
    =========== ====== ====== ============ =======================
 
 3.4 Mixed columns
@@ -187,6 +190,49 @@ it reaches.
 Arrays are timed as cells with bus pins, because a block that places an
 array needs its arcs for timing. Their Liberty has one bus group for each
 slice pin, with the arcs of every bit (section 7).
+
+3.6 Abstracts
+-------------
+
+The LEF abstract of every cell and array (``lef/kK/CELL.lef``) is written from
+the generator's geometry, and a place-and-route tool reads it unedited. Each
+signal pin is its Metal2 pin shape on its track. Every piece of supply metal,
+from the rails and the VDDH strap down to the Metal1 and Metal2 that join them
+to the devices and ties, is written as a shape of its supply's pin, and the
+rest of the metal as obstruction. Where the layout keeps two pieces of one
+supply apart, the piece nearer the bottom edge is the pin of the supply's own
+name and the other is a pin of its own, named with a suffix, that names the
+first in MUSTJOIN. In chan_col8 the VSS rail of the iso row (VSS.2) and its
+VDDH strap (VDDH.2) are such pins, because the layout does not join them to
+the shifter row's VSS rail and VDDH strap. The block that places the array
+must join them. OpenROAD reads the MUSTJOIN statement but keeps no relation
+from it, so its global connection must name the suffixed pins, for instance
+with the pin pattern ``^VSS(\.2)?$``. Its power-grid check then reports a
+suffixed piece that the grid does not reach.
+
+Tracks must come from the kit's technology LEF (Metal2 pitch 0.48 um at
+offset 0). The ihp-sg13g2 platform of OpenROAD-flow-scripts makes its Metal2
+tracks at an x pitch of 0.42 um in ``make_tracks.tcl``, on which most pins of a
+slice lie off track.
+
+Inputs carry ANTENNAGATEAREA and outputs ANTENNADIFFAREA, both at the pin's
+layer, from the GatPoly over Activ and the diffusion that the generator's
+geometry connects to the pin. The areas of the slices are given below, and
+an array's bits carry the areas of their slices.
+
+.. table:: Antenna areas (um2)
+
+   =========== ====== ================= =================
+   Cell        Pin    ANTENNAGATEAREA   ANTENNADIFFAREA
+   =========== ====== ================= =================
+   lsup_x1     A      1.0950
+   lsup_x1     X                        1.0200
+   lsdn_x1     A      0.8000
+   lsdn_x1     X                        0.5100
+   iso_lo_x1   A      0.2262
+   iso_lo_x1   ISO    0.2262
+   iso_lo_x1   X                        0.6324
+   =========== ====== ================= =================
 
 4 Supplies and corners
 ======================
@@ -502,14 +548,14 @@ The output edge names the column.
    ============ === ========== ======== ======== ======== ========
    Cell         k   Arc        tt rise  tt fall  ss rise  ss fall
    ============ === ========== ======== ======== ======== ========
-   lsup_x1      10  A to X     433      626      989      1188
+   lsup_x1      10  A to X     431      621      981      1177
    lsdn_x1      10  A to X     120      575      183      940
    iso_lo_x1    10  A to X     135      122      201      173
-   iso_lo_x1    10  ISO to X   173      146      257      216
-   lsup_x1      20  A to X     433      626      989      1189
+   iso_lo_x1    10  ISO to X   172      146      256      215
+   lsup_x1      20  A to X     431      621      981      1177
    lsdn_x1      20  A to X     121      576      183      941
    iso_lo_x1    20  A to X     135      122      201      173
-   iso_lo_x1    20  ISO to X   173      146      257      216
+   iso_lo_x1    20  ISO to X   172      146      256      215
    ============ === ========== ======== ======== ======== ========
 
 Pin capacitance and leakage at k = 10 are given below, from the same run.
@@ -521,10 +567,10 @@ and highest input state.
    ============ ================== =================== ===================
    Cell         Pin capacitance    Leakage at tt       Leakage at ss
    ============ ================== =================== ===================
-   lsup_x1      A 8.83 fF          29.3 to 65.0 pW     252 to 509 pW
+   lsup_x1      A 8.82 fF          29.3 to 65.0 pW     252 to 509 pW
    lsdn_x1      A 5.57 fF          27.7 to 64.0 pW     81.6 to 425 pW
-   iso_lo_x1    A 4.76 fF,         147 to 220 pW       725 to 1114 pW
-                ISO 4.43 fF
+   iso_lo_x1    A 4.63 fF,         147 to 220 pW       725 to 1114 pW
+                ISO 4.46 fF
    ============ ================== =================== ===================
 
 8 Stress, static current and leakage
@@ -588,19 +634,19 @@ k = 20 are those at k = 10 within 0.5 mV. They are rounded to 1 mV.
    ============ ====== =========== ====== =========================================
    lsup_x1      tt     1.274 V     lv     MPI \|Vds\|, an dips to -0.074 V as A
                                           falls
-   lsup_x1      tt     3.724 V     hv     MP2 \|Vds\|, q dips to -0.424 V as A
+   lsup_x1      tt     3.716 V     hv     MP2 \|Vds\|, q dips to -0.416 V as A
                                           rises and MN2 releases it
    lsup_x1      ss     1.152 V     lv     MPI \|Vds\|, within the rating
-   lsup_x1      ss     3.364 V     hv     MP2 \|Vds\|, q dips to -0.364 V
+   lsup_x1      ss     3.356 V     hv     MP2 \|Vds\|, q dips to -0.356 V
    lsdn_x1      tt     1.714 V     lv     MPO \|Vgs\|, an kicked to -0.514 V by
                                           the 3.3 V edge of A through MNH and MPH
    lsdn_x1      tt     3.499 V     hv     MNH \|Vgd\|, A overshoots VDDH by
                                           0.199 V from the bench's driver
    lsdn_x1      ss     1.554 V     lv     MPO \|Vgs\|, an kicked to -0.474 V
    lsdn_x1      ss     3.243 V     hv     MNH \|Vgd\|, within the rating
-   iso_lo_x1    tt     1.415 V     lv     MNB \|Vds\|, ns kicked to -0.215 V as A
+   iso_lo_x1    tt     1.417 V     lv     MNB \|Vds\|, ns kicked to -0.217 V as A
                                           falls with ISO high
-   iso_lo_x1    ss     1.267 V     lv     MNB \|Vds\|, ns kicked to -0.187 V
+   iso_lo_x1    ss     1.268 V     lv     MNB \|Vds\|, ns kicked to -0.188 V
    ============ ====== =========== ====== =========================================
 
 Three ss rows miss their rating (stress_hv_ss_lsup_x1, stress_lv_ss_lsdn_x1

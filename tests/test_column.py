@@ -232,3 +232,10 @@ def test_build_keeps_unsigned_arrays_apart(tmp_path, capsys):
     assert sorted(path.name for path in (tmp_path / "k10" / "lef").iterdir()) == ["lsup_x1.lef"]
     assert sorted(path.name for path in (tmp_path / "k10" / "columns").iterdir()) == [
         "lsup_x1_col8.gds", "lsup_x1_col8.lef", "lsup_x1_col8.spice"]
+
+
+def test_build_of_gds_and_schematic_alone(tmp_path):
+    cli.build(10, ["lsup_x1"], tmp_path, views=("gds", "schematic"))
+    assert (tmp_path / "k10" / "gds" / "lsup_x1.gds").is_file()
+    assert (tmp_path / "k10" / "schematic" / "lsup_x1.spice").is_file()
+    assert not (tmp_path / "k10" / "lef").exists()

@@ -5,8 +5,8 @@
 import klayout.db as db
 import pytest
 
-from uglift import cells
-from uglift.layout import LayoutError, build
+from uglift import cells, tech
+from uglift.layout import LayoutError, build, column, connect
 from uglift.layout.geometry import write_gds
 from uglift.views import lef
 
@@ -69,9 +69,22 @@ def test_pins_on_labelled_metal(views):
 
     assert list(abstract["pins"]) == table["ports"]
     for net, layers in abstract["pins"].items():
-        assert set(layers) == labels[net], net
+        assert labels[net] <= set(layers), net
         for layer, boxes in layers.items():
             assert (_region(boxes) - drawn[layer]).is_empty(), f"{net} pin off {layer}"
+
+
+def test_supply_metal_is_pin_metal(views):
+    abstract, _, _, _ = views
+
+    # An obstruction that touches supply pin metal would be supply metal
+    # left out of the pin.
+    for layer in METALS:
+        obs = _region(abstract["obs"].get(layer, []))
+        for net in ("VDDL", "VDDH", "VSS"):
+            pins = _region(abstract["pins"][net].get(layer, []))
+            assert obs.interacting(pins.sized(1)).is_empty(), f"{net} metal on {layer} in OBS"
+    assert set(abstract["pins"]["VDDH"]) == {"Metal1", "Metal2", "Metal3"}
 
 
 def test_directions(views):
@@ -108,7 +121,7 @@ def test_port_without_pin(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("RECT 3.500 0.000", "RECT 3.500 0.0x0"),
+    ("RECT 3.740 0.000", "RECT 3.740 0.0x0"),
     ("  END X\n", ""),
     ("END LIBRARY\n", ""),
     ("CLASS BLOCK ;", "CLASS BLOCK"),
@@ -121,4 +134,62 @@ def test_garbled_file(tmp_path, old, new):
     path.write_text(text.replace(old, new, 1))
 
     with pytest.raises(lef.LefError):
+        lef.read(path)
+
+
+# --------------------------------------------------------------
+# tracks, joined supplies and antenna areas
+# --------------------------------------------------------------
+
+@pytest.mark.parametrize("k", [10, 13, 20])
+def test_pin_centres_on_the_kit_tracks(tmp_path, k):
+    names = cells.LIBRARY if k in (10, 20) else list(cells.CELLS)
+    for name in names:
+        geometry = column.build(name, k) if name in cells.ARRAYS else build(name, k)
+        abstract = lef.read(lef.write(geometry, tmp_path / f"{name}.lef"))
+        for net, layers in abstract["pins"].items():
+            if abstract["uses"][net] != "SIGNAL":
+                continue
+            for x0, _, x1, _ in layers["Metal2"]:
+                assert (x0 + x1) % (2 * tech.TRACK) == 0, f"{name} k={k} {net} at {(x0 + x1) / 2} nm"
+
+
+# signoff's lef check takes a MUSTJOIN pin for a port of its own name, so
+# this test stands in for it on such pins (signoff/pending).
+@pytest.mark.parametrize("k", [10, 20])
+def test_pieces_kept_apart_are_joined_pins(tmp_path, k):
+    geometry = column.build("chan_col8", k)
+    abstract = lef.read(lef.write(geometry, tmp_path / "chan_col8.lef"))
+    assert abstract["mustjoin"] == {"VSS.2": "VSS", "VDDH.2": "VDDH"}
+    height = abstract["size"][1]
+    assert min(box[1] for box in abstract["pins"]["VSS"]["Metal1"]) == 0
+    assert max(box[3] for box in abstract["pins"]["VSS.2"]["Metal1"]) == height
+
+    # each pin is exactly the metal of one piece of its supply
+    pieces = {}
+    for net in connect.nets(geometry):
+        if net.name in ("VSS", "VDDH"):
+            metal = {layer: _region(net.boxes(short)) for short, layer in
+                     (("m1", "Metal1"), ("m2", "Metal2"), ("m3", "Metal3"), ("m4", "Metal4"))}
+            pieces.setdefault(net.name, []).append(metal)
+    for pin, supply in (("VSS", "VSS"), ("VSS.2", "VSS"), ("VDDH", "VDDH"), ("VDDH.2", "VDDH")):
+        assert supply in cells.array("chan_col8")["ports"]
+        shapes = {layer: _region(boxes) for layer, boxes in abstract["pins"][pin].items()}
+        matches = [piece for piece in pieces[supply]
+                   if all((piece[layer] ^ shapes.get(layer, db.Region())).is_empty() for layer in piece)]
+        assert len(matches) == 1, pin
+    assert len(pieces["VSS"]) == 2 and len(pieces["VDDH"]) == 2
+
+
+def test_antenna_areas_read_back(views):
+    abstract, _, _, _ = views
+    assert abstract["antenna"] == {"A": ("ANTENNAGATEAREA", pytest.approx(1.095), "Metal2"),
+                                   "X": ("ANTENNADIFFAREA", pytest.approx(1.02), "Metal2")}
+
+
+def test_antenna_area_without_layer_fails(tmp_path):
+    path = tmp_path / "lsup_x1.lef"
+    lef.write(build("lsup_x1", 10), path)
+    path.write_text(path.read_text().replace("1.0950 LAYER Metal2", "1.0950 DIFF Metal2"))
+    with pytest.raises(lef.LefError, match="names no LAYER"):
         lef.read(path)

@@ -24,7 +24,10 @@ def check_kit(kit):
         raise LayoutError(f"kit {kit} is not installed under PDK_ROOT ({root})")
 
 
-def build(k, names, out, kit=tech.KIT, layers="auto"):
+VIEWS = ("gds", "schematic", "lef")
+
+
+def build(k, names, out, kit=tech.KIT, layers="auto", views=VIEWS):
     from uglift import schematic
     from uglift.analysis import abutment
     from uglift.layout import column
@@ -53,12 +56,15 @@ def build(k, names, out, kit=tech.KIT, layers="auto"):
             netlist_dir = gds.parent
         if name in cells.ARRAYS:
             geometry = column.build(name, k)
-            column.netlist(name, schematics, to=netlist_dir)
+            if "schematic" in views:
+                column.netlist(name, schematics, to=netlist_dir)
         else:
             geometry = build_layout(name, k)
-            schematic.netlist(name, schematics)
+            if "schematic" in views:
+                schematic.netlist(name, schematics)
         used = write_gds(geometry, gds, layers)
-        lef.write(geometry, abstract)
+        if "lef" in views:
+            lef.write(geometry, abstract)
         written[name] = gds
         width, height = geometry.size
         print(f"{name:14s} k={k:<3d} {width / 1000:6.2f} x {height / 1000:6.2f} um  "
@@ -114,6 +120,8 @@ def main(argv=None):
     b.add_argument("--out", default="build")
     b.add_argument("--kit", default=tech.KIT)
     b.add_argument("--layers", choices=["auto", "kit", "own"], default="auto")
+    b.add_argument("--views", nargs="+", choices=VIEWS, default=list(VIEWS),
+                   help="views to write besides the GDS, which every build writes")
     m = commands.add_parser("verilog", help="write Verilog with delays from a Liberty file")
     m.add_argument("--lib", required=True)
     m.add_argument("--cells", nargs="*", default=list(cells.LIBRARY))
@@ -129,7 +137,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "build":
-            build(args.k, args.cells, args.out, args.kit, args.layers)
+            build(args.k, args.cells, args.out, args.kit, args.layers, args.views)
         elif args.command == "library":
             print(*cells.LIBRARY)
         elif args.command == "verilog":

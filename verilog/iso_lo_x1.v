@@ -16,7 +16,7 @@ module iso_lo_x1 (A, ISO, X, VDDL, VDDH, VSS);
     specify
         // cell_rise and cell_fall at input transition 0.1 ns, load 0.01 pF
         (A => X) = (0.135, 0.122);
-        (ISO => X) = (0.173, 0.146);
+        (ISO => X) = (0.172, 0.146);
     endspecify
 endmodule
 

@@ -49,10 +49,11 @@ class Frame:
         return _offset(self.k)
 
     def track(self, index):
-        """Centre x of a Metal2 track."""
-        if not 0 <= index < self.k:
-            raise devices.LayoutError(f"track {index} is outside a pitch of k = {self.k}")
-        return index * tech.TRACK + tech.TRACK // 2
+        """Centre x of a Metal2 track of the kit, which lies on the slice's
+        left edge for index 0."""
+        if not 0 < index < self.k:
+            raise devices.LayoutError(f"track {index} is not inside a pitch of k = {self.k}")
+        return index * tech.TRACK
 
     def moved_track(self, index):
         """Centre x of a track given at the least pitch, moved with the contents."""
@@ -68,16 +69,17 @@ HEIGHT = 26 * tech.ROW_GRID
 LEAST_K = 10
 
 # Band positions, equal at every pitch.  The VDDL ThickGateOx zone holds
-# a thick PMOS whose source and body are on VDDL.  It stays 0.78 um
-# inside the left edge and 0.30 um under the top edge, so neighbours'
-# thin devices and oxide keep their TGO.b, TGO.d and TGO.f spacing.
+# a thick PMOS whose source and body are on VDDL.  It stays 1.02 um
+# inside the left edge, 2.06 um inside the right edge and 0.30 um under
+# the top edge, so neighbours' thin devices and oxide keep their TGO.b,
+# TGO.d and TGO.f spacing.
 FRAMES = {
     "shifter": {
         "rails": ("VSS", "VDDL"),
         "tgo": (660, 6860),
         "hv_nwell": (3620, 6860),
         "lv_nwell": (8660, HEIGHT),
-        "lv_tgo": (780, 8780, 2500, 10620),
+        "lv_tgo": (1020, 8780, 2740, 10620),
     },
     "iso": {
         "rails": ("VDDL", "VSS"),

@@ -25,8 +25,8 @@ R = tech.RULES
 
 # Tracks at the least pitch.  A wider pitch moves them by whole tracks.
 TRACKS = {
-    "pin": 7,       # A at the top edge and X at the bottom edge
-    "ISO": 8,       # ISO at the top edge
+    "pin": 8,       # A at the top edge and X at the bottom edge
+    "ISO": 9,       # ISO at the top edge
 }
 LEAST_K = 10
 

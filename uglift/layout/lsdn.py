@@ -25,24 +25,24 @@ R = tech.RULES
 
 # Tracks at the least pitch.  A wider pitch moves them by whole tracks.
 TRACKS = {
-    "an": 2,        # input inverter output up to the output gates
-    "VDDH": 3,      # VDDH tie up to the strap
-    "A_high": 4,    # input up to the thick PMOS gate
-    "VSS": 5,       # output NMOS source down to the rail
-    "pin": 7,       # A at the bottom edge and X at the top edge
+    "an": 3,        # input inverter output up to the output gates
+    "VDDH": 4,      # VDDH tie up to the strap
+    "A_high": 5,    # input up to the thick PMOS gate
+    "VSS": 6,       # output NMOS source down to the rail
+    "pin": 8,       # A at the bottom edge and X at the top edge
 }
 LEAST_K = 10
 
-INPUT_N_X = 1050        # thick NMOS Activ left edge
+INPUT_N_X = 1290        # thick NMOS Activ left edge
 INPUT_N_Y = 1000
-VDDH_TIE = (620, 5120, 4180, 5420)
-OUTPUT_X = 2770         # thin output pair Activ left edge
+VDDH_TIE = (860, 5120, 4180, 5420)
+OUTPUT_X = 3010         # thin output pair Activ left edge
 OUTPUT_N_Y = 7200
 OUTPUT_P_Y = 8970
 OUTPUT_GATE_Y = 8200
-INPUT_P_X = 1050        # thick PMOS Activ left edge, in the VDDL zone
+INPUT_P_X = 1290        # thick PMOS Activ left edge, in the VDDL zone
 INPUT_P_Y = 9280
-VDDL_TIE = (3940, 10380, 4530, 10680)
+VDDL_TIE = (4180, 10260, 4530, 10680)
 A_HIGH_VIA_Y = 8900     # under the thick PMOS gate pad, clear of its source
 VIA_HALF = R["V1.a"] // 2 + R["V1.c"]
 M1_AREA_LENGTH = 430    # a lone via pad this long meets M1.d

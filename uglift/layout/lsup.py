@@ -24,11 +24,11 @@ R = tech.RULES
 
 # Tracks at the least pitch.  A wider pitch moves them by whole tracks.
 TRACKS = {
-    "VSS": 1,       # input NMOS source down to the rail
-    "an": 2,        # inverter output down to the pull-down gate
-    "VDDH": 3,      # latch source up to the VDDH tie and strap
-    "A_low": 4,     # input down to the pull-down gate
-    "pin": 7,       # A at the top edge and X at the bottom edge
+    "VSS": 2,       # input NMOS source down to the rail
+    "an": 3,        # inverter output down to the pull-down gate
+    "VDDH": 4,      # latch source up to the VDDH tie and strap
+    "A_low": 5,     # input down to the pull-down gate
+    "pin": 8,       # A at the top edge and X at the bottom edge
 }
 LEAST_K = 10
 
@@ -40,7 +40,7 @@ INPUT_N_Y = 7200        # bottom of the input NMOS Activ
 INPUT_P_Y = 8970        # bottom of the input PMOS Activ
 INPUT_GATE_Y = 8200     # input poly contact between them
 
-PAIR_X = 280            # pull-down pair Activ left edge
+PAIR_X = 520            # pull-down pair Activ left edge
 LATCH_X = 650           # latch pair Activ left edge
 TIE_HEIGHT = 300
 M1_AREA_LENGTH = 430    # a 0.21 um via pad this long meets M1.d
