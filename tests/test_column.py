@@ -46,8 +46,8 @@ def test_joined_rows_ports():
     array = cells.array("chan_col8")
 
     assert array["ports"] == bits("A") + bits("ISO") + bits("X") + SUPPLIES
-    assert array["internal"] == ["xi"]
-    assert array["nets"][0]["A"] == array["nets"][1]["X"] == "xi"
+    assert array["internal"] == bits("xi")
+    assert array["nets"][0][5]["A"] == array["nets"][1][5]["X"] == "xi[5]"
 
 
 def test_unknown_array():
@@ -113,10 +113,10 @@ def test_netlist_ports_and_instances(netlists, name):
     ports, instances = schematic.read_subckt(netlists[name], name)
 
     assert ports == array["ports"]
-    for row in array["rows"]:
-        found = [instance for instance in instances.values() if instance["model"] == row["name"]]
-        assert len(found) == 8, row["name"]
-        assert schematic.compare_with_table(row["name"], netlists[name]) == []
+    for row in array["grid"]:
+        found = [instance for instance in instances.values() if instance["model"] == row[0]["name"]]
+        assert len(found) == 8, row[0]["name"]
+        assert schematic.compare_with_table(row[0]["name"], netlists[name]) == []
 
 
 def test_netlist_joins_rows(netlists):

@@ -136,6 +136,7 @@ def cell(name):
         "outputs": dict(topology["outputs"]),
         "function": dict(topology["function"]),
         "clamp": dict(topology.get("clamp", {})),
+        "shared": list(topology.get("shared", [])),
         "frame": topology["frame"],
         "devices": devices,
     }
@@ -145,19 +146,19 @@ def cell(name):
 # arrays
 # --------------------------------------------------------------
 
-# Rows are listed from the bottom edge up.  A join names the pin of a
-# lower row that meets a pin of the row above on one track, and the
+# Rows are listed from the bottom edge up, each as its slices from left
+# to right, and every row holds as many slices.  A join names the pin of
+# a lower row that meets a pin of the row above on one track, and the
 # internal net that the two become.  Every build assembles every array
 # and checks its abutment, but only a signed array is extracted,
 # characterised and signed off: lsup_x1_col8 and iso_lo_x1_col8 show no
 # junction that chan_col8 does not.
 ARRAYS = {
-    "lsup_x1_col8":   {"rows": ["lsup_x1"], "count": 8, "joins": [], "signed": False},
-    "lsdn_x1_col8":   {"rows": ["lsdn_x1"], "count": 8, "joins": [], "signed": True},
-    "iso_lo_x1_col8": {"rows": ["iso_lo_x1"], "count": 8, "joins": [], "signed": False},
+    "lsup_x1_col8":   {"rows": [["lsup_x1"] * 8], "joins": [], "signed": False},
+    "lsdn_x1_col8":   {"rows": [["lsdn_x1"] * 8], "joins": [], "signed": True},
+    "iso_lo_x1_col8": {"rows": [["iso_lo_x1"] * 8], "joins": [], "signed": False},
     "chan_col8": {
-        "rows": ["lsup_x1", "iso_lo_x1"],
-        "count": 8,
+        "rows": [["lsup_x1"] * 8, ["iso_lo_x1"] * 8],
         "joins": [(("lsup_x1", "A"), ("iso_lo_x1", "X"), "xi")],
         "signed": True,
     },
@@ -170,51 +171,94 @@ SUPPLIES = ["VDDL", "VDDH", "VSS"]
 
 
 def array(name):
-    """Return an array's rows, bus ports and the net of every slice pin.
+    """An array's slices, bit ports and the net of every slice pin.
 
-    ``nets[row][port]`` is the array net of a slice port, a bus name for
-    signals and the supply itself for supplies.  Ports list the signal
-    buses from the top row down, then the supplies."""
+    A position of the rows that holds a signal pin in any row is a
+    channel, and its pins carry the channel's index as their bit.
+    ``nets[row][position][port]`` is the array net of a slice port: a bit
+    of a bus, an internal bit, a net that the row shares (a slice's
+    ``shared`` ports, such as bias taps) or a supply.  Ports list the
+    buses from the top row down, bit by bit, then the supplies."""
     if name not in ARRAYS:
         known = ", ".join(sorted(ARRAYS))
         raise KeyError(f"unknown array '{name}' (known arrays: {known})")
     entry = ARRAYS[name]
-    rows = [cell(slice_name) for slice_name in entry["rows"]]
+    rows = entry["rows"]
+    if not rows or not rows[0]:
+        raise KeyError(f"{name}: an array needs at least one slice")
+    if len({len(row) for row in rows}) != 1:
+        raise KeyError(f"{name}: its rows hold {sorted(len(row) for row in rows)} slices, "
+                       f"not one count")
+    grid = [[cell(slice_name) for slice_name in row] for row in rows]
+    positions = len(rows[0])
+
     joined = {}
     for (lower, lower_pin), (upper, upper_pin), net in entry["joins"]:
         for slice_name, pin in ((lower, lower_pin), (upper, upper_pin)):
-            if slice_name not in entry["rows"]:
-                raise KeyError(f"{name}: join names {slice_name}, which is not a row")
+            if not any(slice_name in row for row in rows):
+                raise KeyError(f"{name}: join names {slice_name}, which is not in a row")
             joined[(slice_name, pin)] = net
 
+    channels = [position for position in range(positions)
+                if any(row[position]["inputs"] or row[position]["outputs"] for row in grid)]
+    index = {position: bit for bit, position in enumerate(channels)}
+
     nets = []
-    ports, inputs, outputs = [], {}, {}
-    for row in reversed(rows):
-        names = {}
-        for port in row["ports"]:
-            if port in SUPPLIES:
-                names[port] = port
-            elif (row["name"], port) in joined:
-                names[port] = joined[(row["name"], port)]
-            else:
-                if port in ports:
-                    raise KeyError(f"{name}: two rows leave port {port} unjoined")
-                ports.append(port)
-                names[port] = port
-                if port in row["inputs"]:
-                    inputs[port] = row["inputs"][port]
+    buses, inputs, outputs = [], {}, {}
+    internal, shared = set(), set()
+    for row in grid:
+        names = []
+        for position, table in enumerate(row):
+            found = {}
+            for port in table["ports"]:
+                if port in SUPPLIES:
+                    found[port] = port
+                elif port in table["shared"]:
+                    found[port] = port
+                    shared.add(port)
+                elif (table["name"], port) in joined:
+                    found[port] = f"{joined[(table['name'], port)]}[{index[position]}]"
+                    internal.add(found[port])
                 else:
-                    outputs[port] = row["outputs"][port]
-        nets.insert(0, names)
-    supplies = [net for net in SUPPLIES if any(net in row["ports"] for row in rows)]
+                    found[port] = f"{port}[{index[position]}]"
+            names.append(found)
+        nets.append(names)
+
+    # buses from the top row down, each bit once
+    ports = {}
+    for row, names in zip(reversed(grid), reversed(nets)):
+        for table, found in zip(row, names):
+            for port in table["inputs"] | table["outputs"]:
+                net = found[port]
+                if net in internal:
+                    continue
+                bus = port
+                domain = table["inputs"].get(port) or table["outputs"][port]
+                side = inputs if port in table["inputs"] else outputs
+                if side.setdefault(bus, domain) != domain:
+                    raise KeyError(f"{name}: bus {bus} is in two domains")
+                if bus not in buses:
+                    buses.append(bus)
+                if net in ports:
+                    raise KeyError(f"{name}: two slices drive or take {net}")
+                ports[net] = bus
+    bits = [net for bus in buses for net in sorted(
+        (net for net, owner in ports.items() if owner == bus), key=lambda net: int(net.split("[")[1][:-1]))]
+    for bus in buses:
+        if bus in inputs and bus in outputs:
+            raise KeyError(f"{name}: bus {bus} is both an input and an output")
+    supplies = [net for net in SUPPLIES if any(net in table["ports"] for row in grid for table in row)]
     return {
         "name": name,
-        "rows": rows,
-        "count": entry["count"],
+        "grid": grid,
         "nets": nets,
-        "internal": sorted(set(joined.values())),
-        "buses": ports,
-        "ports": [f"{port}[{bit}]" for port in ports for bit in range(entry["count"])] + supplies,
+        "positions": positions,
+        "channels": channels,
+        "count": len(channels),
+        "internal": sorted(internal) + sorted(shared),
+        "buses": buses,
+        "widths": {bus: sum(1 for owner in ports.values() if owner == bus) for bus in buses},
+        "ports": bits + supplies,
         "inputs": inputs,
         "outputs": outputs,
         "supplies": supplies,

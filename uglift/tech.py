@@ -65,6 +65,9 @@ RULES = {
     "NW.a": 620, "NW.b": 620, "NW.b1": 1800,
     "NW.c": 310, "NW.c1": 620, "NW.d": 310, "NW.d1": 620,
     "NW.e": 240, "NW.e1": 620, "NW.f": 240,
+    # nBuLay and the isolated PWell over it
+    "NBL.a": 1000, "NBL.b": 1500, "NBL.c": 3200, "NBL.d": 2200, "NBL.e": 1000, "NBL.f": 500,
+    "nmosi.b": 1240, "nmosi.c": 390, "nmosi.d": 620,
     # Cont
     "Cnt.a": 160, "Cnt.b": 180, "Cnt.c": 70, "Cnt.d": 70,
     "Cnt.e": 140, "Cnt.f": 110, "Cnt.g1": 90, "Cnt.g2": 90,

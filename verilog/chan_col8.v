@@ -13,8 +13,22 @@ module chan_col8 (A, ISO, X, VDDL, VDDH, VSS);
 
     wire   [7:0] xi;
 
-    assign xi = A & ~ISO;
-    assign X = xi;
+    assign xi[0] = A[0] & ~ISO[0];
+    assign xi[1] = A[1] & ~ISO[1];
+    assign xi[2] = A[2] & ~ISO[2];
+    assign xi[3] = A[3] & ~ISO[3];
+    assign xi[4] = A[4] & ~ISO[4];
+    assign xi[5] = A[5] & ~ISO[5];
+    assign xi[6] = A[6] & ~ISO[6];
+    assign xi[7] = A[7] & ~ISO[7];
+    assign X[0] = xi[0];
+    assign X[1] = xi[1];
+    assign X[2] = xi[2];
+    assign X[3] = xi[3];
+    assign X[4] = xi[4];
+    assign X[5] = xi[5];
+    assign X[6] = xi[6];
+    assign X[7] = xi[7];
 
     specify
         // cell_rise and cell_fall at input transition 0.1 ns, load 0.01 pF

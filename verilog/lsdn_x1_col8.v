@@ -10,7 +10,14 @@ module lsdn_x1_col8 (A, X, VDDL, VDDH, VSS);
     inout  VDDH;
     inout  VSS;
 
-    assign X = A;
+    assign X[0] = A[0];
+    assign X[1] = A[1];
+    assign X[2] = A[2];
+    assign X[3] = A[3];
+    assign X[4] = A[4];
+    assign X[5] = A[5];
+    assign X[6] = A[6];
+    assign X[7] = A[7];
 
     specify
         // cell_rise and cell_fall at input transition 0.1 ns, load 0.01 pF

@@ -252,15 +252,14 @@ def slice_plan(name):
 def array_plan(name):
     """Plan of an array, bit by bit, with internal nets composed away."""
     table = cells.array(name)
-    width = table["count"]
     drivers = {}
-    for row, nets in zip(table["rows"], table["nets"]):
-        for output in row["outputs"]:
-            for bit in range(width):
-                rename = {pin: f"{nets[pin]}[{bit}]" for pin in row["inputs"]}
-                drivers[f"{nets[output]}[{bit}]"] = substitute(row["function"][output], rename)
+    for tables, rows in zip(table["grid"], table["nets"]):
+        for row, nets in zip(tables, rows):
+            for output in row["outputs"]:
+                rename = {pin: nets[pin] for pin in row["inputs"]}
+                drivers[nets[output]] = substitute(row["function"][output], rename)
 
-    internal = {f"{net}[{bit}]" for net in table["internal"] for bit in range(width)}
+    internal = set(table["internal"])
 
     def resolve(text, depth=0):
         if depth > len(drivers):
@@ -274,14 +273,13 @@ def array_plan(name):
         return substitute(text, mapping)
 
     inputs, outputs, functions = {}, {}, {}
-    for bus in table["buses"]:
-        for bit in range(width):
-            pin = f"{bus}[{bit}]"
-            if bus in table["inputs"]:
-                inputs[pin] = table["inputs"][bus]
-            else:
-                outputs[pin] = table["outputs"][bus]
-                functions[pin] = resolve(drivers[pin])
+    for pin in table["ports"]:
+        bus = pin.split("[")[0]
+        if bus in table["inputs"]:
+            inputs[pin] = table["inputs"][bus]
+        elif bus in table["outputs"]:
+            outputs[pin] = table["outputs"][bus]
+            functions[pin] = resolve(drivers[pin])
     arcs = arcs_of(functions, inputs)
 
     # leakage: each input bus all low or all high
@@ -289,7 +287,7 @@ def array_plan(name):
     for combination in itertools.product((0, 1), repeat=len(table["inputs"])):
         level = dict(zip([bus for bus in table["buses"] if bus in table["inputs"]], combination))
         states.append({pin: level[pin.split("[")[0]] for pin in inputs})
-    buses = {bus: width for bus in table["buses"]}
+    buses = dict(table["widths"])
     return Plan(name, table["ports"], inputs, outputs, table["supplies"], functions, buses,
                 arcs, states, schedule(inputs, arcs, "all"),
                 schedule(inputs, arcs, "alternate"))

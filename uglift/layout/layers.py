@@ -40,6 +40,7 @@ SHORT = {
     "cont": "Contdrawing",
     "psd": "pSDdrawing",
     "nwell": "NWelldrawing",
+    "nbulay": "nBuLaydrawing",
     "tgo": "ThickGateOxdrawing",
     "m1": "Metal1drawing",
     "m1.pin": "Metal1pin",

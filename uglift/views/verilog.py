@@ -106,7 +106,6 @@ def model(name, timing=None):
 def array_model(name, timing=None):
     """Verilog text of an array: one bus per slice pin, rows as assigns."""
     array = cells.array(name)
-    width = array["count"]
     lines = [
         header(timing),
         "`timescale 1ns/1ps",
@@ -116,20 +115,24 @@ def array_model(name, timing=None):
     ]
     for bus in array["buses"]:
         direction = "input" if bus in array["inputs"] else "output"
-        lines.append(f"    {direction:6s} [{width - 1}:0] {bus};")
+        lines.append(f"    {direction:6s} [{array['widths'][bus] - 1}:0] {bus};")
     lines += [f"    inout  {supply};" for supply in array["supplies"]]
-    if array["internal"]:
+    wires = {}
+    for net in array["internal"]:
+        if "[" in net:
+            bus, bit = net[:-1].split("[")
+            wires[bus] = max(wires.get(bus, 0), int(bit) + 1)
+    if wires:
         lines.append("")
-        lines += [f"    wire   [{width - 1}:0] {net};" for net in array["internal"]]
+        lines += [f"    wire   [{width - 1}:0] {bus};" for bus, width in wires.items()]
     lines.append("")
 
-    # rows from the top edge down
-    for row in reversed(range(len(array["rows"]))):
-        table = array["rows"][row]
-        nets = array["nets"][row]
-        for output in table["outputs"]:
-            text = expression(table["function"][output], table["inputs"], nets)
-            lines.append(f"    assign {nets[output]} = {text};")
+    # rows from the top edge down, bit by bit
+    for tables, rows in zip(reversed(array["grid"]), reversed(array["nets"])):
+        for table, nets in zip(tables, rows):
+            for output in table["outputs"]:
+                text = expression(table["function"][output], table["inputs"], nets)
+                lines.append(f"    assign {nets[output]} = {text};")
     lines += specify(timing)
     lines += ["endmodule", "", "`default_nettype wire"]
     return "\n".join(lines) + "\n"
