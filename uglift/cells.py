@@ -287,6 +287,11 @@ ARRAYS = {
         "joins": [(("lsup_x1", "A"), ("iso_lo_x1", "X"), "xi")],
         "signed": True,
     },
+    "lsstk_n2_col8": {
+        "rows": [["lsstk_bias_n2"] + ["lsstk_n2"] * 8],
+        "joins": [],
+        "signed": True,
+    },
 }
 
 # cells and arrays of the signed-off library
