@@ -125,6 +125,7 @@ def fake_session():
     grid.slews, grid.loads = [0.1], [0.01]
     grid.plans = {"lsup_x1": plan.plan("lsup_x1")}
     grid.levels = {"VDDL": 1.2, "VDDH": 3.3, "VSS": 0.0}
+    grid.settle_ns = session.SETTLE_NS
     return grid
 
 

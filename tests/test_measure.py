@@ -195,6 +195,7 @@ def lone_session():
     fake.slews, fake.loads = [0.1, 1.0], [0.01, 0.1]
     fake.plans = {ARRAY: plan.plan(ARRAY)}
     fake.levels = {"VDDL": VDDL, "VDDH": VDDH, "VSS": 0.0}
+    fake.settle_ns = session.SETTLE_NS
     return fake
 
 

@@ -79,6 +79,19 @@ TOPOLOGIES = {
         "function": {"XH": "A"},
         "shared": ["VP1", "VN1", "VP2", "VN2"],
         "frame": "stack",
+        "pairs": 2,
+        # Taps as shares of VDDH, where lsstk_bias_n2 puts them, for the
+        # benches and sign-off of a slice on its own.  XH falls past VN2
+        # within nanoseconds and then creeps towards VP2 for microseconds,
+        # so VN2 is its low rail for timing and a low XH may lie anywhere
+        # down to VP2.  The slow rise of XH into the largest load sets the
+        # settling time.
+        "taps": {"VP1": 0.290, "VN1": 0.403, "VP2": 0.626, "VN2": 0.714},
+        "low": {"XH": "VN2"},
+        "floor": {"XH": "VP2"},
+        "settle_ns": 2000,
+        "stack": ["MN1A", "MP1A", "MN2A", "MP2A", "MPLA", "MPLC", "MPKA",
+                  "MN1B", "MP1B", "MN2B", "MP2B", "MPLB", "MPLD", "MPKB"],
         "devices": {
             # input inverter, its output loaded against the kick of A
             "MPI": ("sg13_lv_pmos", "AN", "A", "VDDL", "VDDL"),
@@ -122,6 +135,11 @@ TOPOLOGIES = {
         "function": {},
         "shared": ["VP1", "VN1", "VP2", "VN2"],
         "frame": "stack",
+        "pairs": 2,
+        # the taps it makes, nominally; no bench holds them
+        "taps": {"VP1": 0.290, "VN1": 0.403, "VP2": 0.626, "VN2": 0.714},
+        "makes_taps": True,
+        "stack": ["MD1", "MD2", "MD3", "MD4", "MD5", "MD6", "MD7", "MD8", "MD9", "MD10"],
         "devices": {
             # diode chain from VSS up to VDDH, each in its own NWell
             "MD1": ("sg13_lv_pmos", "VSS", "VSS", "J1", "J1"),
@@ -262,6 +280,13 @@ def cell(name):
         "function": dict(topology["function"]),
         "clamp": dict(topology.get("clamp", {})),
         "shared": list(topology.get("shared", [])),
+        "taps": dict(topology.get("taps", {})),
+        "makes_taps": topology.get("makes_taps", False),
+        "low": dict(topology.get("low", {})),
+        "floor": dict(topology.get("floor", {})),
+        "settle_ns": topology.get("settle_ns"),
+        "pairs": topology.get("pairs"),
+        "stack": list(topology.get("stack", [])),
         "frame": topology["frame"],
         "devices": devices,
     }
@@ -308,7 +333,8 @@ def array(name):
     ``nets[row][position][port]`` is the array net of a slice port: a bit
     of a bus, an internal bit, a net that the row shares (a slice's
     ``shared`` ports, such as bias taps) or a supply.  Ports list the
-    buses from the top row down, bit by bit, then the supplies."""
+    buses from the top row down, bit by bit, then the shared nets and the
+    supplies."""
     if name not in ARRAYS:
         known = ", ".join(sorted(ARRAYS))
         raise KeyError(f"unknown array '{name}' (known arrays: {known})")
@@ -374,6 +400,8 @@ def array(name):
                 ports[net] = bus
     bits = [net for bus in buses for net in sorted(
         (net for net, owner in ports.items() if owner == bus), key=lambda net: int(net.split("[")[1][:-1]))]
+    taps = [net for table in grid[0] for net in table["shared"]]
+    taps = sorted(set(taps), key=taps.index)
     for bus in buses:
         if bus in inputs and bus in outputs:
             raise KeyError(f"{name}: bus {bus} is both an input and an output")
@@ -385,10 +413,11 @@ def array(name):
         "positions": positions,
         "channels": channels,
         "count": len(channels),
-        "internal": sorted(internal) + sorted(shared),
+        "internal": sorted(internal),
+        "taps": taps,
         "buses": buses,
         "widths": {bus: sum(1 for owner in ports.values() if owner == bus) for bus in buses},
-        "ports": bits + supplies,
+        "ports": bits + taps + supplies,
         "inputs": inputs,
         "outputs": outputs,
         "supplies": supplies,

@@ -30,6 +30,10 @@ QUANTITIES = {
     "lv": ("gs", "ds", "gd", "gb"),
     "hv": ("gs", "ds", "gd"),
 }
+
+# A group of devices judged apart (the stacked pairs and latch of a
+# stacked shifter) takes the rating and quantities of its class.
+GROUP_RATINGS = {"stack": "lv"}
 TERMINALS = ("d", "g", "s", "b")
 
 # elements that carry no rating
@@ -62,7 +66,7 @@ class Worst:
     rating: float = field(init=False)
 
     def __post_init__(self):
-        self.rating = RATINGS[self.kind]
+        self.rating = RATINGS[GROUP_RATINGS.get(self.kind, self.kind)]
 
     @property
     def excess(self):
@@ -252,10 +256,17 @@ def binary_size(path):
 # worst devices
 # --------------------------------------------------------------
 
-def worst(found, time, waves):
-    """The worst device of each class, the first found on a tie."""
+def worst(found, time, waves, groups=None):
+    """The worst device of each class, the first found on a tie, and of
+    each group of GROUPS ({label: device names})."""
     result = {}
     for device in found:
+        kinds = [device.kind] + [label for label, names in (groups or {}).items()
+                                 if device.name in names]
+        for label in kinds[1:]:
+            if GROUP_RATINGS[label] != device.kind:
+                raise StressError(f"{device.name} ({device.model}) is in group {label}, "
+                                  f"which takes {GROUP_RATINGS[label]} devices only")
         for quantity in QUANTITIES[device.kind]:
             first, second = quantity
             values = np.abs(waves[device.nodes[first]] - waves[device.nodes[second]])
@@ -263,21 +274,23 @@ def worst(found, time, waves):
             value = float(values[index])
             if not math.isfinite(value):
                 raise StressError(f"{device.name}: V{quantity} is not finite")
-            best = result.get(device.kind)
-            if best is None or value > best.value:
-                levels = {terminal: float(waves[device.nodes[terminal]][index])
-                          for terminal in TERMINALS}
-                result[device.kind] = Worst(device.kind, device, quantity, value,
-                                            float(time[index]), levels)
+            for label in kinds:
+                best = result.get(label)
+                if best is None or value > best.value:
+                    levels = {terminal: float(waves[device.nodes[terminal]][index])
+                              for terminal in TERMINALS}
+                    result[label] = Worst(label, device, quantity, value,
+                                          float(time[index]), levels)
     return result
 
 
-def check(netlist, raw, cell, instance, connections):
-    """Worst device of each class of CELL in one run."""
+def check(netlist, raw, cell, instance, connections, groups=None):
+    """Worst device of each class of CELL in one run, and of each group of
+    devices that GROUPS(found) names."""
     text = Path(netlist).read_text()
     found = devices(text, cell, instance, connections)
     time, waves = read(raw, [node for device in found for node in device.nodes.values()])
-    return worst(found, time, waves), found
+    return worst(found, time, waves, groups(found) if groups else None), found
 
 
 def schematic_names(found, table):
@@ -296,8 +309,54 @@ def schematic_names(found, table):
     return names
 
 
+def array_names(found, array):
+    """Schematic name and position of every device of a flat array
+    netlist, where its nets place it in one slice.
+
+    Inner nets read x<cell>_<position>_<net>, and a bit or shared net of
+    the array stands for the slice port it joins.  In a netlist that
+    keeps the slices as subcircuits, the instance x<cell>_<position>
+    leads the device's name and its nets are the slice's own."""
+    ports = {}
+    for tables, rows in zip(array["grid"], array["nets"]):
+        for position, (table, nets) in enumerate(zip(tables, rows)):
+            for port, net in nets.items():
+                if "[" in net:
+                    ports.setdefault(net, []).append((position, port))
+    inner = re.compile(r"^x(\w+?)_(\d+)_(.+)$")
+    names = {}
+    instance = re.compile(r"^x(\w+?)_(\d+)\.")
+    for device in found:
+        positions, local = set(), {}
+        match = instance.match(device.name)
+        if match:
+            positions.add(int(match.group(2)))
+            local = dict(device.nets)
+        for terminal, net in ({} if match else device.nets).items():
+            match = inner.match(net)
+            if match:
+                positions.add(int(match.group(2)))
+                local[terminal] = match.group(3)
+            elif net in ports:
+                positions.update(position for position, _ in ports[net])
+                local[terminal] = ports[net][0][1]
+            else:
+                local[terminal] = net
+        if len(positions) != 1:
+            continue
+        position = positions.pop()
+        for table in (row[position] for row in array["grid"]):
+            match = [name for name, entry in table["devices"].items()
+                     if entry["model"] == device.model and entry["g"] == local["g"]
+                     and entry["b"] == local["b"]
+                     and {entry["d"], entry["s"]} == {local["d"], local["s"]}]
+            if len(match) == 1:
+                names[device.name] = (position, table["name"], match[0])
+    return names
+
+
 def report(result, found, known=None):
-    """Printed lines: the worst of each class, then the figures."""
+    """Printed lines: the worst of each class and group, then the figures."""
     lines = []
     for kind in RATINGS:
         count = sum(1 for device in found if device.kind == kind)
@@ -305,7 +364,9 @@ def report(result, found, known=None):
             lines.append(f"{result[kind].line(known)}; {count} devices")
         else:
             lines.append(f"{kind}: no devices of this class")
-    for kind in RATINGS:
+    groups = [kind for kind in result if kind not in RATINGS]
+    lines += [result[kind].line(known) for kind in groups]
+    for kind in list(RATINGS) + groups:
         if kind in result:
             lines.append(f"{kind}_max_v = {result[kind].value:.5f}")
     return lines

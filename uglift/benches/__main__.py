@@ -11,8 +11,7 @@ import argparse
 import os
 import sys
 
-from uglift import cells
-from uglift.analysis.stress import StressError, report, schematic_names
+from uglift.analysis.stress import StressError, report
 from uglift.benches import run
 from uglift.benches.deck import BenchError
 from uglift.characterise.ngspice import SpiceError
@@ -28,7 +27,7 @@ def setting(value, variable):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uglift.benches")
-    parser.add_argument("kind", choices=["stress", "static"])
+    parser.add_argument("kind", choices=["stress", "static", "swing", "bias"])
     parser.add_argument("cell")
     parser.add_argument("--netlist")
     parser.add_argument("--header")
@@ -46,13 +45,16 @@ def main(argv=None):
                   "VDDH": float(setting(args.vddh, "SIGNOFF_VDDH"))}
         if args.kind == "stress":
             _, result, found = run.run_stress(args.cell, netlist, header, levels, folder)
-            known = {}
-            if args.cell in cells.CELLS:
-                known = schematic_names(found, cells.cell(args.cell)["devices"])
-            lines = report(result, found, known)
-        else:
+            lines = report(result, found, run.known_names(args.cell, found))
+        elif args.kind == "static":
             _, rows = run.run_static(args.cell, netlist, header, levels, folder)
             lines = run.static_report(rows)
+        elif args.kind == "swing":
+            _, rows = run.run_static(args.cell, netlist, header, levels, folder, edges=True)
+            lines = run.swing_report(args.cell, rows, levels)
+        else:
+            _, rows = run.run_static(args.cell, netlist, header, levels, folder)
+            lines = run.bias_report(rows)
     except (BenchError, StressError, SpiceError, PlanError, OSError, ValueError, KeyError) as error:
         print(f"{args.kind} {args.cell}: error: {error}", file=sys.stderr)
         return 1

@@ -128,10 +128,13 @@ def label(state):
 # --------------------------------------------------------------
 
 def drive_class(name):
-    """Drive strength of a cell from its name (lsup_x1 -> 1)."""
+    """Drive strength of a cell from its name (lsup_x1 -> 1).  A stacked
+    shifter (lsstk_n2) drives one PMOS gate, as a drive of 1."""
     for word in name.split("_"):
         if word.startswith("x") and word[1:].isdigit():
             return int(word[1:])
+    if name in cells.CELLS and cells.cell(name)["pairs"]:
+        return 1
     raise BenchError(f"{name}: no drive class in the name")
 
 
@@ -170,11 +173,32 @@ def ports_of(netlist, cell):
     return table[cell.lower()]["ports"]
 
 
-def build(kind, cell, netlist, header, levels):
+def stress_states(cell, plan):
+    """Held states of a stress bench: every edge of every input of a
+    slice, every bus of an array moving all its bits at once, and one
+    hold for a cell without inputs."""
+    if not plan.inputs:
+        return [{}]
+    if cell not in cells.ARRAYS:
+        return tour(plan.inputs)
+    buses = list(dict.fromkeys(pin.split("[")[0] for pin in plan.inputs))
+    return [{pin: state[pin.split("[")[0]] for pin in plan.inputs} for state in tour(buses)]
+
+
+def stacked(cell):
+    """A cell of the stacked family, whose benches ramp VDDH from 0 V."""
+    tables = [table for row in cells.array(cell)["grid"] for table in row] if cell in cells.ARRAYS \
+        else [cells.cell(cell)] if cell in cells.CELLS else []
+    return any(table["pairs"] for table in tables)
+
+
+def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False):
     """The deck of one bench.
 
     HEADER is the text of model, temperature and parameter lines and
-    LEVELS the supply voltages by name (VDDL, VDDH)."""
+    LEVELS the supply voltages by name (VDDL, VDDH).  RAMP_S, where
+    given, raises VDDH from 0 V over that time at the start of the first
+    hold.  EDGES gives a static bench the states of the stress bench."""
     if kind not in ("stress", "static"):
         raise BenchError(f"unknown bench kind '{kind}'")
     plan = cell_plan(cell)
@@ -184,15 +208,21 @@ def build(kind, cell, netlist, header, levels):
     connections = {port: SUPPLY_NODES.get(port, clean(port).lower()) for port in ports}
     levels = {"VDDL": float(levels["VDDL"]), "VDDH": float(levels["VDDH"]), "VSS": 0.0}
 
-    if kind == "stress":
-        states = tour(plan.inputs)
+    if kind == "stress" or edges:
+        states = stress_states(cell, plan)
     else:
         states = [dict(state) for state in plan.states] + clamps(cell, plan)
     stop = len(states) * HOLD_S
 
     body = [f"* device under test", f"xdut {' '.join(connections[port] for port in ports)} {cell}"]
     for supply in plan.supplies:
-        body.append(f"v{connections[supply]} {connections[supply]} 0 dc {levels[supply]:g}")
+        if supply == "VDDH" and ramp_s:
+            body.append(f"v{connections[supply]} {connections[supply]} 0 "
+                        f"pwl(0 0 {ramp_s:g} {levels[supply]:g})")
+        else:
+            body.append(f"v{connections[supply]} {connections[supply]} 0 dc {levels[supply]:g}")
+    for tap, share in plan.biases.items():
+        body.append(f"v{connections[tap]} {connections[tap]} 0 dc {share * levels['VDDH']:g}")
 
     # inputs
     body.append("* inputs")
@@ -225,13 +255,17 @@ def build(kind, cell, netlist, header, levels):
     if kind == "stress":
         found = stress.devices(Path(netlist).read_text(), cell, "xdut", connections)
         body.append("* breakpoints after every edge")
-        body += comb([index * HOLD_S for index in range(1, len(states))])
+        times = [index * HOLD_S for index in range(1, len(states))]
+        if ramp_s:
+            times = [0.0, ramp_s] + times
+        body += comb(times)
         body += stress.save_lines(found)
         control += ["set filetype=binary", f"option {STRESS_OPTIONS}",
                     f"tran {STEP_S:g} {stop:.9g}", "write stress.raw"]
     else:
         control += [f"option {STATIC_OPTIONS}", f"tran {STEP_S:g} {stop:.9g}"]
         sources = [(supply, f"v{connections[supply]}") for supply in plan.supplies]
+        sources += [(tap, f"v{connections[tap]}") for tap in plan.biases]
         sources += [(pin, f"vin_{connections[pin]}") for pin in plan.inputs]
         for index in range(len(states)):
             end = (index + 1) * HOLD_S

@@ -183,7 +183,9 @@ def liberty_leakage(text):
         end = starts[index + 1][0] if index + 1 < len(starts) else len(text)
         for group in GROUP.finditer(text, start, end):
             fields = dict(re.findall(r"(\w+)\s*:\s*\"?([^\";]*)\"?\s*;", group.group(1)))
-            missing = [key for key in ("when", "related_pg_pin", "value") if key not in fields]
+            # a cell without inputs has one state and no condition
+            fields.setdefault("when", "")
+            missing = [key for key in ("related_pg_pin", "value") if key not in fields]
             if missing:
                 raise LeakageError(f"{name}: a leakage_power group has no {missing[0]}")
             try:

@@ -4,6 +4,7 @@
 
 from pathlib import Path
 
+from uglift import cells
 from uglift.analysis import stress
 from uglift.benches import deck
 from uglift.characterise import ngspice
@@ -12,34 +13,80 @@ from uglift.characterise.session import clean
 NGSPICE_TIMEOUT_S = 3600
 
 
+# VDDH ramps of a stacked cell's benches, from 0 V
+RAMPS_S = (100e-9, 1e-6)
+
+
 def run_stress(cell, netlist, header, levels, folder):
-    """Worst device of each class, and the devices judged."""
-    bench = deck.build("stress", cell, netlist, header, levels)
+    """Worst device of each class, and the devices judged.
+
+    A cell of the stacked family whose taps are not held by the bench (a
+    column with its bias slice, or the bias slice) runs once for each
+    VDDH ramp, and the worst of the runs is kept; the bench returned is
+    the last one."""
     folder = Path(folder)
-    raw = folder / "stress.raw"
-    raw.unlink(missing_ok=True)
-    ngspice.run(bench.text, folder, f"stress_{cell}", timeout=NGSPICE_TIMEOUT_S)
-    result, found = stress.check(netlist, raw, cell, "xdut", bench.connections)
+    ramped = deck.stacked(cell) and not deck.cell_plan(cell).biases
+    ramps = RAMPS_S if ramped else (None,)
+    result = {}
+    for ramp in ramps:
+        bench = deck.build("stress", cell, netlist, header, levels, ramp)
+        run_folder = folder / f"ramp_{ramp * 1e9:g}ns" if ramp else folder
+        raw = run_folder / "stress.raw"
+        raw.unlink(missing_ok=True)
+        ngspice.run(bench.text, run_folder, f"stress_{cell}", timeout=NGSPICE_TIMEOUT_S)
+        found_result, found = stress.check(netlist, raw, cell, "xdut", bench.connections,
+                                           lambda devices: stack_groups(cell, devices))
+        for kind, worst in found_result.items():
+            if kind not in result or worst.value > result[kind].value:
+                result[kind] = worst
     return bench, result, found
 
 
-def run_static(cell, netlist, header, levels, folder):
+def known_names(cell, found):
+    """Schematic name of every extracted device that can be placed:
+    NAME for a slice, NAME in CELL at POSITION for an array."""
+    if cell in cells.ARRAYS:
+        return {device: f"{name} of {slice_name} {position}" for device, (position, slice_name, name)
+                in stress.array_names(found, cells.array(cell)).items()}
+    if cell in cells.CELLS:
+        return stress.schematic_names(found, cells.cell(cell)["devices"])
+    return {}
+
+
+def stack_groups(cell, found):
+    """The stacked devices of a cell, as {"stack": names}, where it has any."""
+    if cell in cells.ARRAYS:
+        placed = stress.array_names(found, cells.array(cell))
+        names = {device for device, (_, slice_name, name) in placed.items()
+                 if name in cells.cell(slice_name)["stack"]}
+    elif cell in cells.CELLS and cells.cell(cell)["stack"]:
+        placed = stress.schematic_names(found, cells.cell(cell)["devices"])
+        names = {device for device, name in placed.items() if name in cells.cell(cell)["stack"]}
+    else:
+        return {}
+    if not names:
+        raise deck.BenchError(f"{cell}: no stacked device found in the netlist")
+    return {"stack": names}
+
+
+def run_static(cell, netlist, header, levels, folder, edges=False):
     """The currents of every hold: a list of rows, one per state.
 
-    Each row holds the current into every supply pin and input pin (A,
+    Each row holds the current into every supply, tap and input pin (A,
     positive into the cell) and the voltage of every output at the end
-    of the hold."""
-    bench = deck.build("static", cell, netlist, header, levels)
+    of the hold.  With EDGES the inputs take every edge, as in the stress
+    bench, so that a held level follows an edge."""
+    bench = deck.build("static", cell, netlist, header, levels, edges=edges)
     text = ngspice.run(bench.text, folder, f"static_{cell}", timeout=NGSPICE_TIMEOUT_S)
     results = ngspice.results(text, list(bench.measures))
     plan = deck.cell_plan(cell)
     rows = []
     for index, state in enumerate(bench.states):
         current = {pin: -results[f"i_{index}_{clean(pin).lower()}"]
-                   for pin in list(plan.supplies) + list(plan.inputs)}
+                   for pin in list(plan.supplies) + list(plan.biases) + list(plan.inputs)}
         outputs = {pin: results[f"o_{index}_{clean(pin).lower()}"] for pin in plan.outputs}
         rows.append({"state": state, "label": bench.labels[index], "current": current,
-                     "outputs": outputs, "supplies": list(plan.supplies),
+                     "outputs": outputs, "supplies": list(plan.supplies) + list(plan.biases),
                      "inputs": dict(plan.inputs)})
     return bench, rows
 
@@ -68,4 +115,40 @@ def static_report(rows):
     value, where, supply = largest(rows)
     lines.append(f"largest: {supply} in hold {where}")
     lines.append(f"idd_max_na = {value * 1e9:.6g}")
+    return lines
+
+
+def swing_report(cell, rows, levels):
+    """Printed lines: the low output of every hold, then the least swing
+    below VDDH as a share of one segment (VDDH over pairs + 1)."""
+    table = cells.cell(cell)
+    if not table["pairs"]:
+        raise deck.BenchError(f"{cell}: not a stacked shifter, so it has no segment")
+    segment = levels["VDDH"] / (table["pairs"] + 1)
+    plan = deck.cell_plan(cell)
+    lines, shares = [], []
+    for row in rows:
+        for output, value in row["outputs"].items():
+            if plan.output_value(output, row["state"]) == 0:
+                share = (levels["VDDH"] - value) / segment
+                shares.append(share)
+                lines.append(f"hold {row['label']}: {output} {value:.4f} V, "
+                             f"{share:.4f} of a segment below VDDH")
+    if not shares:
+        raise deck.BenchError(f"{cell}: no hold with a low output")
+    lines.append(f"swing_frac = {min(shares):.5f}")
+    return lines
+
+
+def bias_report(rows):
+    """Printed lines: the current from VDDH of every hold, then the largest."""
+    lines, currents = [], []
+    for row in rows:
+        if "VDDH" not in row["current"]:
+            raise deck.BenchError("no VDDH current in the hold")
+        currents.append(abs(row["current"]["VDDH"]))
+        lines.append(f"hold {row['label'] or 'bias'}: VDDH {row['current']['VDDH'] * 1e9:.3f} nA")
+    if not currents:
+        raise deck.BenchError("no hold")
+    lines.append(f"idd_na = {max(currents) * 1e9:.6g}")
     return lines

@@ -13,6 +13,7 @@ from pathlib import Path
 
 from uglift import cells
 from uglift.characterise import ngspice, tables
+from uglift.characterise.plan import plan
 from uglift.characterise.session import CharacterisationError, Session
 from uglift.views import lef, liberty
 
@@ -57,9 +58,16 @@ def rewrite(k, corner_names, out, folder):
     return paths
 
 
+def groups(names):
+    """Cells by settling time, the usual one first: one session each."""
+    found = {}
+    for name in names:
+        found.setdefault(plan(name).settle_ns, []).append(name)
+    return sorted(found.items(), key=lambda item: item[0] or 0)
+
+
 def characterise(k, corner, names, out, print_lock):
-    """One session: returns the Liberty path."""
-    label = f"k{k} {corner['name']}"
+    """One session for each settling time: returns the Liberty path."""
     netlists = {}
     for name in names:
         path = out / f"k{k}" / "extracted" / f"{name}.spice"
@@ -68,13 +76,21 @@ def characterise(k, corner, names, out, print_lock):
                 f"{path} is missing: run signoff extract signoff/uglift.toml -D k={k} "
                 f"--to build/k{k}/extracted first")
         netlists[name] = path
-    session = Session(corner, netlists)
+    found = {}
+    for settle, members in groups(names):
+        suffix = f"_settle{settle:g}" if settle else ""
+        label = f"k{k} {corner['name']}{suffix}"
+        session = Session(corner, {name: netlists[name] for name in members})
+        folder = out / f"k{k}" / "characterise" / f"{corner['name']}{suffix}"
+        text = ngspice.run(session.deck(), folder, "session",
+                           progress=reporter(label, print_lock))
+        results = ngspice.results(text, session.expected)
+        found.update({name: tables.cell(session, results, name) for name in members})
+    data = [found[name] for name in names]
     folder = out / f"k{k}" / "characterise" / corner["name"]
-    text = ngspice.run(session.deck(), folder, "session",
-                       progress=reporter(label, print_lock))
-    results = ngspice.results(text, session.expected)
-    data = [tables.cell(session, results, name) for name in names]
+    folder.mkdir(parents=True, exist_ok=True)
     (folder.parent / f"{corner['name']}.json").write_text(json.dumps(data, indent=1))
+    label = f"k{k} {corner['name']}"
     path = write_liberty(k, corner["name"], data, out, out / f"k{k}" / "lib")
     worst = max(entry["lone"]["delay_s"] for entry in data)
     with print_lock:

@@ -152,6 +152,12 @@ class Plan:
     states: list = field(default_factory=list)  # leakage states, dicts of input values
     slots: list = field(default_factory=list)   # every bit of an array moves at once
     lone: list = field(default_factory=list)    # no bit beside a moving one moves
+    biases: dict = field(default_factory=dict)  # tap port -> share of VDDH it is held at
+    lows: dict = field(default_factory=dict)    # output -> (port, share of VDDH) of its low
+                                                # rail, where that is not VSS
+    floors: dict = field(default_factory=dict)  # output -> share of VDDH down to which a
+                                                # low output may sit under its low rail
+    settle_ns: float = None                     # settling time of a slot, if not the default
 
     def output_value(self, output, values):
         return evaluate(self.functions[output], values)
@@ -245,8 +251,12 @@ def slice_plan(name):
               for combination in itertools.product((0, 1), repeat=len(inputs))]
     supplies = [port for port in table["ports"] if port in cells.SUPPLIES]
     slots = schedule(inputs, arcs)
+    lows = {output: (pin, table["taps"][pin]) for output, pin in table["low"].items()}
+    floors = {output: table["taps"][pin] for output, pin in table["floor"].items()}
+    biases = {} if table["makes_taps"] else dict(table["taps"])
     return Plan(name, table["ports"], dict(inputs), dict(table["outputs"]), supplies,
-                functions, {}, arcs, states, slots, slots)
+                functions, {}, arcs, states, slots, slots, biases, lows,
+                floors, table["settle_ns"])
 
 
 def array_plan(name):
@@ -288,9 +298,20 @@ def array_plan(name):
         level = dict(zip([bus for bus in table["buses"] if bus in table["inputs"]], combination))
         states.append({pin: level[pin.split("[")[0]] for pin in inputs})
     buses = dict(table["widths"])
+
+    # An array's taps come from its own bias slice.  Each output keeps the
+    # low rail of its slice, and the array settles as its slowest slice.
+    lows, floors, settles = {}, {}, []
+    for tables, rows in zip(table["grid"], table["nets"]):
+        for row, nets in zip(tables, rows):
+            lows.update({nets[output]: (nets[low], row["taps"][low])
+                         for output, low in row["low"].items()})
+            floors.update({nets[output]: row["taps"][low] for output, low in row["floor"].items()})
+            if row["settle_ns"]:
+                settles.append(row["settle_ns"])
     return Plan(name, table["ports"], inputs, outputs, table["supplies"], functions, buses,
                 arcs, states, schedule(inputs, arcs, "all"),
-                schedule(inputs, arcs, "alternate"))
+                schedule(inputs, arcs, "alternate"), {}, lows, floors, max(settles, default=None))
 
 
 def plan(name):

@@ -109,6 +109,11 @@ class Session:
         self.slews = list(slews)
         self.loads = list(loads)
         self.plans = {name: make_plan(name) for name in self.netlists}
+        settles = {plan.settle_ns or SETTLE_NS for plan in self.plans.values()}
+        if len(settles) > 1:
+            raise CharacterisationError(f"cells of settling times {sorted(settles)} ns share "
+                                        f"a session; give each its own")
+        self.settle_ns = settles.pop() if settles else SETTLE_NS
         self.arrays = any(plan.lone != plan.slots for plan in self.plans.values())
         needed = [CAPACITANCE_POINT]
         if self.arrays:
@@ -122,6 +127,17 @@ class Session:
         self.levels = {"VDDL": corner["vdd"], "VDDH": corner["vddh"], "VSS": 0.0}
         self.expected = []
         self.counter = 0
+
+    def slot_ns(self, slew_ns):
+        """Length of one slot at an input slew, with this session's settling time."""
+        return LEAD_NS + ramp_ns(slew_ns) + self.settle_ns
+
+    def rails(self, name, output):
+        """Low and high level of an output: VSS or its own low rail, and its supply."""
+        plan = self.plans[name]
+        high = self.levels[plan.outputs[output]]
+        low = plan.lows[output][1] * self.levels["VDDH"] if output in plan.lows else 0.0
+        return low, high
 
     def points(self):
         return [(slew, load) for slew in self.slews for load in self.loads]
@@ -149,6 +165,9 @@ class Session:
             for supply in plan.supplies:
                 lines.append(f"{source('s', name, supply)} {node(name, supply)} 0 "
                              f"dc {self.levels[supply]:g}")
+            for tap, share in plan.biases.items():
+                lines.append(f"{source('b', name, tap)} {node(name, tap)} 0 "
+                             f"dc {share * self.levels['VDDH']:g}")
 
             # One source for each input: its dc value sets the leakage
             # states, and its PWL holds both runs, scaled by together
@@ -230,7 +249,7 @@ class Session:
 
     def transient(self, run, point, slew, load):
         ramp = ramp_ns(slew)
-        length = slot_ns(slew)
+        length = self.slot_ns(slew)
         # The stop time must not meet a breakpoint of the next slot's
         # edge, or ngspice takes a step of 1e-22 s there and gives up.
         stop = self.slot_count(run) * length + LEAD_NS / 2
@@ -261,7 +280,8 @@ class Session:
             rises = (slot.edge == "rise") == (arc.sense == "positive_unate")
             out_edge = "rise" if rises else "fall"
             high_in = self.levels[plan.inputs[arc.input]]
-            high_out = self.levels[plan.outputs[arc.output]]
+            low_out, high_out = self.rails(name, arc.output)
+            swing = high_out - low_out
             pin_in = f"v({node(name, arc.input)})"
             pin_out = f"v({node(name, arc.output)})"
             first, second = (SLEW_LOW, SLEW_HIGH) if rises else (SLEW_HIGH, SLEW_LOW)
@@ -270,11 +290,11 @@ class Session:
             lines += self.measure(
                 f"{arc_key}.delay",
                 f"trig {pin_in} val={high_in / 2:g} {slot.edge}=1 {window} "
-                f"targ {pin_out} val={high_out / 2:g} {out_edge}=1 {window}")
+                f"targ {pin_out} val={low_out + swing / 2:g} {out_edge}=1 {window}")
             lines += self.measure(
                 f"{arc_key}.slew",
-                f"trig {pin_out} val={first * high_out:g} {out_edge}=1 {window} "
-                f"targ {pin_out} val={second * high_out:g} {out_edge}=1 {window}")
+                f"trig {pin_out} val={low_out + first * swing:g} {out_edge}=1 {window} "
+                f"targ {pin_out} val={low_out + second * swing:g} {out_edge}=1 {window}")
             lines += self.measure(f"{arc_key}.before",
                                   f"find {pin_out} at={start + LEAD_NS / 2:.9g}n")
             lines += self.measure(f"{arc_key}.after", f"find {pin_out} at={end:.9g}n")

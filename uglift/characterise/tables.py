@@ -9,8 +9,7 @@ edge and at its new rail at the slot's end, within SETTLED of the
 swing."""
 
 from uglift.characterise.session import (CAPACITANCE_POINT, CHECK_POINT, LONE_DELAY,
-                                         LONE_ENERGY, SETTLED, CharacterisationError, clean,
-                                         slot_ns)
+                                         LONE_ENERGY, SETTLED, CharacterisationError, clean)
 
 
 def state_key(values):
@@ -57,7 +56,7 @@ def edges(session, results, name, run, point, load):
     plan = session.plans[name]
     slots = getattr(plan, run)
     slew = session.points()[point][0]
-    length = slot_ns(slew) * 1e-9
+    length = session.slot_ns(slew) * 1e-9
     rows = leakage(session, results, name)
     found = {}
     for index, slot in enumerate(slots):
@@ -72,20 +71,25 @@ def edges(session, results, name, run, point, load):
         figures = []
         for arc in slot.arcs:
             rises = (slot.edge == "rise") == (arc.sense == "positive_unate")
-            high = session.levels[plan.outputs[arc.output]]
+            low, high = session.rails(name, arc.output)
+            floor = plan.floors[arc.output] * session.levels["VDDH"] if arc.output in plan.floors else low
             before = results[f"{key}.{arc.output}.before"]
             after = results[f"{key}.{arc.output}.after"]
-            old, new = (0.0, high) if rises else (high, 0.0)
             where = f"{name} {arc.input}->{arc.output} {slot.edge} at point {point} ({run})"
-            if abs(before - old) > SETTLED * high:
-                raise CharacterisationError(f"{where}: output at {before:.3g} V before the edge")
-            if abs(after - new) > SETTLED * high:
-                raise CharacterisationError(f"{where}: output at {after:.3g} V at the slot's end")
+            for value, level, when in ((before, high if not rises else low, "before the edge"),
+                                       (after, high if rises else low, "at the slot's end")):
+                # a low output may sit anywhere from its floor up to its low rail
+                bottom = floor if level == low else level
+                tolerance = SETTLED * (high - low)
+                if not bottom - tolerance <= value <= level + tolerance:
+                    raise CharacterisationError(f"{where}: output at {value:.3g} V {when}")
             slew_out = results[f"{key}.{arc.output}.slew"]
             if slew_out <= 0:
                 raise CharacterisationError(f"{where}: output slew {slew_out:.3g} s")
+            # The load hangs on VSS, so charging it from the low rail
+            # draws C (high - low) from the supply at high.
             if rises:
-                energy -= load * 1e-12 * high ** 2
+                energy -= load * 1e-12 * (high - low) * high
             figures.append((arc, rises, {
                 "delay": results[f"{key}.{arc.output}.delay"],
                 "slew": slew_out,
@@ -155,7 +159,23 @@ def cell(session, results, name):
         "capacitance": capacitance,
         "leakage": leakage(session, results, name),
         "lone": alone,
+        "taps": tap_shares(name),
+        "lows": {output: pin for output, (pin, _) in plan.lows.items()},
     }
+
+
+def tap_shares(name):
+    """Share of VDDH of every tap port of a cell or array, from its slices."""
+    from uglift import cells
+
+    if name in cells.ARRAYS:
+        array = cells.array(name)
+        shares = {}
+        for tables in array["grid"]:
+            for table in tables:
+                shares.update(table["taps"])
+        return {tap: shares[tap] for tap in array["taps"]}
+    return dict(cells.cell(name)["taps"])
 
 
 def position(session, point):

@@ -46,9 +46,12 @@ def table(kind, template, values, scale, indent):
 # --------------------------------------------------------------
 
 def kind_of(data):
-    """Level shifter or isolation cell, and the shifter's type."""
+    """Level shifter, isolation cell or a cell with no signal pins, and
+    the shifter's type."""
     inputs = set(data["inputs"].values())
     outputs = set(data["outputs"].values())
+    if not inputs and not outputs:
+        return "bias", None
     if inputs == outputs:
         return "isolation", None
     if inputs == {"VDDL"} and outputs == {"VDDH"}:
@@ -72,9 +75,9 @@ def leakage_groups(data, indent):
     for entry in data["leakage"]:
         when = condition(entry["state"])
         for supply, power in entry["power"].items():
-            lines += [f"{pad}leakage_power () {{",
-                      f'{pad}  when : "{when}";',
-                      f"{pad}  related_pg_pin : {supply};",
+            # a cell without inputs has one state, which needs no condition
+            lines += [f"{pad}leakage_power () {{"] + ([f'{pad}  when : "{when}";'] if when else [])
+            lines += [f"{pad}  related_pg_pin : {supply};",
                       f"{pad}  value : {number(power * POWER)};",
                       f"{pad}}}"]
     return lines
@@ -100,11 +103,19 @@ def cell_lines(data, area, size):
                   f"    level_shifter_type : {shift};",
                   f"    input_voltage_range ({number(low)}, {number(low)});",
                   f"    output_voltage_range ({number(high)}, {number(high)});"]
-    else:
+    elif kind == "isolation":
         lines.append("    is_isolation_cell : true;")
     for supply in data["supplies"]:
         kind_pg = "primary_ground" if levels[supply] == 0 else "primary_power"
         lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};",
+                  f"      pg_type : {kind_pg};", "    }"]
+
+    # Bias taps are rails of their own.  An output's low rail is an
+    # internal ground, the others internal power.
+    lows = set(data.get("lows", {}).values())
+    for tap in data.get("taps", {}):
+        kind_pg = "internal_ground" if tap in lows else "internal_power"
+        lines += [f"    pg_pin ({tap}) {{", f"      voltage_name : {tap};",
                   f"      pg_type : {kind_pg};", "    }"]
     lines += leakage_groups(data, 4)
 
@@ -114,10 +125,11 @@ def cell_lines(data, area, size):
             first = pins[0]
             direction = "input" if first in data["inputs"] else "output"
             supply = data["inputs"].get(first) or data["outputs"][first]
+            ground = data.get("lows", {}).get(first, "VSS")
             lines += [f"    bus ({bus}) {{", f"      bus_type : bus{len(pins)};",
                       f"      direction : {direction};",
                       f"      related_power_pin : {supply};",
-                      "      related_ground_pin : VSS;"]
+                      f"      related_ground_pin : {ground};"]
             indent = 6
         for pin in pins:
             lines += pin_lines(data, pin, kind, enables, size, indent, in_bus=bool(bus))
@@ -160,10 +172,11 @@ def pin_lines(data, pin, kind, enables, size, indent, in_bus):
         return lines
 
     supply = data["outputs"][pin]
+    ground = data.get("lows", {}).get(pin, "VSS")
     if not in_bus:
         lines += [f"{pad}  direction : output;",
                   f"{pad}  related_power_pin : {supply};",
-                  f"{pad}  related_ground_pin : VSS;"]
+                  f"{pad}  related_ground_pin : {ground};"]
     lines += [f'{pad}  function : "{data["functions"][pin]}";',
               f'{pad}  power_down_function : "!{supply} + VSS";',
               f"{pad}  max_capacitance : {number(max(data['loads']) * CAP)};"]
@@ -221,6 +234,11 @@ def library(name, cells, areas, generator):
             raise LibertyError(f"{name}: no area for {data['name']}")
     size = f"{len(slews)}x{len(loads)}"
     widths = sorted({width for data in cells for width in data["buses"].values()})
+    taps = {}
+    for data in cells:
+        for tap, share in data.get("taps", {}).items():
+            if taps.setdefault(tap, share) != share:
+                raise LibertyError(f"{name}: tap {tap} at two shares of VDDH")
 
     lines = [
         "/* ============================================================== */",
@@ -249,6 +267,7 @@ def library(name, cells, areas, generator):
         f"  voltage_map (VDDL, {number(corner['vdd'])});",
         f"  voltage_map (VDDH, {number(corner['vddh'])});",
         "  voltage_map (VSS, 0);",
+        *[f"  voltage_map ({tap}, {number(share * corner['vddh'])});" for tap, share in taps.items()],
         "  input_threshold_pct_rise : 50;",
         "  input_threshold_pct_fall : 50;",
         "  output_threshold_pct_rise : 50;",

@@ -111,12 +111,12 @@ def array_model(name, timing=None):
         "`timescale 1ns/1ps",
         "`default_nettype none",
         "",
-        f"module {name} ({', '.join(array['buses'] + array['supplies'])});",
+        f"module {name} ({', '.join(array['buses'] + array['taps'] + array['supplies'])});",
     ]
     for bus in array["buses"]:
         direction = "input" if bus in array["inputs"] else "output"
         lines.append(f"    {direction:6s} [{array['widths'][bus] - 1}:0] {bus};")
-    lines += [f"    inout  {supply};" for supply in array["supplies"]]
+    lines += [f"    inout  {port};" for port in array["taps"] + array["supplies"]]
     wires = {}
     for net in array["internal"]:
         if "[" in net:
