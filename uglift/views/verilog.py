@@ -140,7 +140,8 @@ def array_model(name, timing=None):
 
 def write(name, path, liberty_path=None):
     """Write the model of a cell, with path delays where Liberty is given."""
-    timing = paths(liberty_path, name) if liberty_path else None
+    # a cell without outputs (a bias slice) has no path to time
+    timing = paths(liberty_path, name) if liberty_path and cells.entry(name)["outputs"] else None
     text = array_model(name, timing) if name in cells.ARRAYS else model(name, timing)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
