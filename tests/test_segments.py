@@ -47,3 +47,27 @@ def test_segment_just_under_the_latch(vddh, fails):
 def test_negative_supply_refused():
     with pytest.raises(SegmentError, match="VDDH must be positive"):
         segments.estimate(-3.3, 2)
+
+
+# --------------------------------------------------------------
+# the generator's message
+# --------------------------------------------------------------
+
+def test_generator_prints_the_estimate(capsys):
+    from uglift import cli
+
+    cli.stack_warning("lsstk_n2")
+    assert "lsstk_n2: N = 2 at VDDH = 3.3 V" in capsys.readouterr().out
+    cli.stack_warning("lsup_x1")
+    cli.stack_warning("lsstk_bias_n2")
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("pairs", [0, -2])
+def test_generator_refuses_a_stage_count(monkeypatch, pairs):
+    from uglift import cells, cli
+    from uglift.layout import LayoutError
+
+    monkeypatch.setitem(cells.TOPOLOGIES["lsstk_n2"], "pairs", pairs)
+    with pytest.raises(LayoutError, match="whole number of at least 1"):
+        cli.stack_warning("lsstk_n2")

@@ -8,7 +8,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from uglift import cells, tech
+from uglift import cells, segments, tech
 from uglift.layout import LayoutError, build as build_layout
 from uglift.layout.geometry import write_gds
 
@@ -25,6 +25,20 @@ def check_kit(kit):
 
 
 VIEWS = ("gds", "schematic", "lef")
+
+
+def stack_warning(name):
+    """Print the estimate of a stacked shifter whose stage count misses the
+    rating at the typical VDDH; refuse a stage count that can't switch."""
+    pairs = cells.cell(name)["pairs"]
+    if pairs is None or cells.cell(name)["makes_taps"]:
+        return
+    try:
+        line = segments.warning(tech.SUPPLIES["tt"]["VDDH"], pairs)
+    except segments.SegmentError as error:
+        raise LayoutError(f"{name}: {error}") from None
+    if line:
+        print(f"{name}: {line}", flush=True)
 
 
 def build(k, names, out, kit=tech.KIT, layers="auto", views=VIEWS):
@@ -59,6 +73,7 @@ def build(k, names, out, kit=tech.KIT, layers="auto", views=VIEWS):
             if "schematic" in views:
                 column.netlist(name, schematics, to=netlist_dir)
         else:
+            stack_warning(name)
             geometry = build_layout(name, k)
             if "schematic" in views:
                 schematic.netlist(name, schematics)
