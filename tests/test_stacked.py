@@ -218,3 +218,10 @@ def test_liberty_gives_taps_and_the_low_rail():
     other = dict(data, name="other", taps={"VN2": 0.7})
     with pytest.raises(liberty.LibertyError, match="two shares"):
         liberty.library("lib", [data, other], {"lsstk_n2": 1.0, "other": 1.0}, "a test")
+
+
+def test_extracted_inner_nets_match_without_case():
+    table = cells.cell("lsstk_n2")["devices"]
+    found = [device("x25", "sg13_lv_nmos", "n1a", "VN1", "m1a", "VSS"),
+             device("x26", "sg13_lv_nmos", "n1a", "VN2", "m1a", "VSS")]
+    assert stress.schematic_names(found, table) == {"x25": "MN1A"}

@@ -293,17 +293,29 @@ def check(netlist, raw, cell, instance, connections, groups=None):
     return worst(found, time, waves, groups(found) if groups else None), found
 
 
+def matching(table, model, nets):
+    """Devices of TABLE ({name: {model, d, g, s, b}}) of this model on
+    these nets, drain and source either way round.  Net names are
+    compared without case, because extraction lowers inner nets."""
+    def fold(entry):
+        return {terminal: entry[terminal].lower() for terminal in TERMINALS}
+
+    nets = fold(nets)
+    found = []
+    for name, entry in table.items():
+        wanted = fold(entry)
+        if (entry["model"] == model and wanted["g"] == nets["g"] and wanted["b"] == nets["b"]
+                and {wanted["d"], wanted["s"]} == {nets["d"], nets["s"]}):
+            found.append(name)
+    return found
+
+
 def schematic_names(found, table):
     """Schematic name of each extracted device that matches exactly one
-    device of TABLE ({name: {model, d, g, s, b}}) by model and nets,
-    drain and source either way round."""
+    device of TABLE by model and nets."""
     names = {}
     for device in found:
-        nets = device.nets
-        matches = [name for name, entry in table.items()
-                   if entry["model"] == device.model and entry["g"] == nets["g"]
-                   and entry["b"] == nets["b"]
-                   and {entry["d"], entry["s"]} == {nets["d"], nets["s"]}]
+        matches = matching(table, device.model, device.nets)
         if len(matches) == 1:
             names[device.name] = matches[0]
     return names
@@ -346,10 +358,7 @@ def array_names(found, array):
             continue
         position = positions.pop()
         for table in (row[position] for row in array["grid"]):
-            match = [name for name, entry in table["devices"].items()
-                     if entry["model"] == device.model and entry["g"] == local["g"]
-                     and entry["b"] == local["b"]
-                     and {entry["d"], entry["s"]} == {local["d"], local["s"]}]
+            match = matching(table["devices"], device.model, local)
             if len(match) == 1:
                 names[device.name] = (position, table["name"], match[0])
     return names
