@@ -42,9 +42,12 @@ not built yet is covered by its pending row until that part lands.
        taps a threshold either side of the boundary. lsstk_n2 at 3.3 V cannot
        meet 1.2 V with any taps and stays a measured miss. The ladder fault
        moves to lsstk_n3.
-     - stress_stack rows of lsstk_n2_col8 and lsstk_n3_col8 and the ladder
-       fault, pending with ``unbuilt:lsstk_n2``, ``unbuilt:lsstk_n3`` and
-       ``unbuilt:fault_ladder_tap``.
+     - the stress benches of lsstk_n2 (``stress_lv_*_lsstk_n2``, ideal
+       taps) and of lsstk_n2_col8 (``stress_stack_*_lsstk_n2_col8``, its own
+       bias slice, VDDH ramps) in the sign-off runs at k = 10 and k = 20,
+       which measure the miss and stand on the pending list with their
+       figures; lsstk_n3 and the ladder fault are pending with
+       ``unbuilt:lsstk_n3`` and ``unbuilt:fault_ladder_tap``.
    * - 3
      - At tt the supplies equal the ratings, and Miller coupling lifts a node
        above its rail on every edge (kit cells reach 1.32 V and 3.58 V with a
@@ -75,9 +78,11 @@ not built yet is covered by its pending row until that part lands.
        every segment, each shifter slice decouples its taps, the column bench
        ramps VDDH, a keeper holds the low output, and benches hold each state
        for 10 us.
-     - bias, swing and column stress rows, pending with
-       ``unbuilt:lsstk_bias_n2``, ``unbuilt:bias_bench`` and
-       ``unbuilt:swing_bench``.
+     - ``bias_lsstk_bias_n2``, ``swing_lsstk_n2`` and
+       ``stress_stack_*_lsstk_n2_col8`` (VDDH ramps of 100 ns and 1 us,
+       every slice switching) in the sign-off runs at k = 10 and k = 20.
+       The tap kick of a switching column is given in the datasheet,
+       section 8.5.
    * - 6
      - X = A & EN is symmetric, so A and EN swapped in both schematic and
        generator pass LVS, logic and a re-characterised arcs check.
@@ -181,7 +186,9 @@ cases are taken with the issue of the part they concern.
      - serious
      - A stack frame of its own, with no ThickGateOx band, whose height
        follows the well count. Stack columns never mix with shifter slices.
-     - not taken yet, pending with ``unbuilt:lsstk_n2``.
+     - drc and lvs of lsstk_n2, lsstk_bias_n2 and lsstk_n2_col8 in the
+       sign-off runs at k = 10 and k = 20; the stack frame's table in the
+       datasheet, section 3.
    * - 14
      - lsdn's thick input PMOS needs its source and body on VDDL, and the
        only NWell under ThickGateOx was the VDDH band. With its body on VDDH
@@ -297,3 +304,31 @@ the iso frame and the mixed column are taken with the issues of those parts.
        ``budget:ci_two_cores`` while the figure is above 45 minutes;
        ``tests/test_column.py`` holds the signed-off set to the sign-off
        configuration.
+
+The stacked cells, once drawn, showed one more case.
+
+.. list-table:: Findings of the stacked cells
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Each pair device of lsstk in a well tied to its own source cannot be
+       drawn at the dense pitch. The same isolated PWell sits at the same y
+       in every slice, so two neighbours' nBuLay regions face each other
+       across 4.80 um less their width. That width is at least 2.48 um plus
+       the Activ (nmosi.b), which leaves under 2.3 um where NBL.c asks for
+       3.2 um between nBuLay of different nets, and nBuLay that touches
+       joins the bodies of neighbouring channels.
+     - serious
+     - The wells are shared by every slice of a column, one band per
+       segment, each tied to a tap of its segment: the isolated PWell of MN2
+       to VN1 and the NWell of MP1, which rings it, to VP2. The bodies sit
+       within a junction's forward drop of their sources, and the stress
+       benches report \|Vgb\| with the other quantities.
+     - drc and lvs of lsstk_n2 and lsstk_n2_col8, and the stress rows of
+       lsstk_n2, in the sign-off runs at k = 10 and k = 20.

@@ -225,3 +225,44 @@ def test_extracted_inner_nets_match_without_case():
     found = [device("x25", "sg13_lv_nmos", "n1a", "VN1", "m1a", "VSS"),
              device("x26", "sg13_lv_nmos", "n1a", "VN2", "m1a", "VSS")]
     assert stress.schematic_names(found, table) == {"x25": "MN1A"}
+
+
+# --------------------------------------------------------------
+# tap kick
+# --------------------------------------------------------------
+
+def kick_waves(first, second):
+    import numpy as np
+
+    time = np.array([0.0, 0.9, 1.0, 1.1, 1.5, 2.9, 3.0, 3.1, 3.5])
+    vp1 = np.full(time.shape, 0.95)
+    vn1 = np.full(time.shape, 1.32)
+    vp1[3] -= first        # after the edge at 1.0
+    vn1[7] -= second       # after the edge at 3.0
+    vn1[0] += 0.5          # before every edge, so never counted
+    return time, {"vp1": vp1, "vn1": vn1}
+
+
+@pytest.mark.parametrize("first, second", [(0.020, 0.030), (0.030, 0.020)])
+def test_kick_takes_the_largest_move(first, second):
+    time, waves = kick_waves(first, second)
+    volts, node, edge = stress.kick(time, waves, ["vp1", "vn1"], [1.0, 3.0], 1.0)
+    assert volts == pytest.approx(max(first, second))
+    assert (node, edge) == (("vp1", 1.0) if first > second else ("vn1", 3.0))
+
+
+def test_kick_outside_the_window_is_not_counted():
+    time, waves = kick_waves(0.020, 0.030)
+    volts, _, _ = stress.kick(time, waves, ["vp1", "vn1"], [1.0, 3.0], 0.05)
+    assert volts == 0.0
+
+
+@pytest.mark.parametrize("nodes, edges, message", [
+    (["vp2"], [1.0], "node vp2 is not in the raw file"),
+    (["vp1"], [9.0], "no point before or after"),
+    (["vp1"], [], "no edge"),
+])
+def test_kick_without_its_input_fails(nodes, edges, message):
+    time, waves = kick_waves(0.02, 0.03)
+    with pytest.raises(stress.StressError, match=message):
+        stress.kick(time, waves, nodes, edges, 1.0)

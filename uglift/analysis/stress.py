@@ -284,6 +284,28 @@ def worst(found, time, waves, groups=None):
     return result
 
 
+def kick(time, waves, nodes, edges, window):
+    """The largest move of any of NODES within WINDOW after each edge,
+    from its level just before the edge: (volts, node, edge)."""
+    worst = None
+    for edge in edges:
+        inside = (time >= edge) & (time <= edge + window)
+        before = time < edge
+        if not inside.any() or not before.any():
+            raise StressError(f"the run holds no point before or after the edge at {edge:g} s")
+        for node in nodes:
+            if node not in waves:
+                raise StressError(f"node {node} is not in the raw file")
+            wave = waves[node]
+            reference = wave[before][-1]
+            value = float(np.max(np.abs(wave[inside] - reference)))
+            if worst is None or value > worst[0]:
+                worst = (value, node, edge)
+    if worst is None:
+        raise StressError("no edge or no node to measure a kick at")
+    return worst
+
+
 def check(netlist, raw, cell, instance, connections, groups=None):
     """Worst device of each class of CELL in one run, and of each group of
     devices that GROUPS(found) names."""

@@ -44,8 +44,13 @@ def main(argv=None):
         levels = {"VDDL": float(setting(args.vdd, "SIGNOFF_VDD")),
                   "VDDH": float(setting(args.vddh, "SIGNOFF_VDDH"))}
         if args.kind == "stress":
-            _, result, found = run.run_stress(args.cell, netlist, header, levels, folder)
+            bench, result, found = run.run_stress(args.cell, netlist, header, levels, folder)
             lines = report(result, found, run.known_names(args.cell, found))
+            kicked = run.tap_kick(args.cell, bench, folder)
+            if kicked:
+                volts, tap, edge = kicked
+                lines.append(f"largest tap move: {tap} after the edge at {edge * 1e6:g} us")
+                lines.append(f"tap_kick_mv = {volts * 1e3:.3f}")
         elif args.kind == "static":
             _, rows = run.run_static(args.cell, netlist, header, levels, folder)
             lines = run.static_report(rows)

@@ -16,6 +16,9 @@ NGSPICE_TIMEOUT_S = 3600
 # VDDH ramps of a stacked cell's benches, from 0 V
 RAMPS_S = (100e-9, 1e-6)
 
+# a tap's move after an input edge of a column
+KICK_WINDOW_S = 2e-6
+
 
 def run_stress(cell, netlist, header, levels, folder):
     """Worst device of each class, and the devices judged.
@@ -40,6 +43,23 @@ def run_stress(cell, netlist, header, levels, folder):
             if kind not in result or worst.value > result[kind].value:
                 result[kind] = worst
     return bench, result, found
+
+
+def tap_kick(cell, bench, folder):
+    """(volts, tap, edge) of the largest move of a tap after an input edge
+    of the last run of a column's stress bench, or None for a cell whose
+    taps are held or absent."""
+    plan = deck.cell_plan(cell)
+    taps = [port for port in plan.ports if port not in plan.supplies and port not in plan.inputs
+            and port not in plan.outputs]
+    if plan.biases or not taps:
+        return None
+    raw = Path(folder) / f"ramp_{RAMPS_S[-1] * 1e9:g}ns" / "stress.raw"
+    nodes = [bench.connections[tap] for tap in taps]
+    time, waves = stress.read(raw, nodes)
+    edges = [index * deck.HOLD_S for index in range(1, len(bench.states))]
+    volts, node, edge = stress.kick(time, waves, nodes, edges, KICK_WINDOW_S)
+    return volts, taps[nodes.index(node)], edge
 
 
 def known_names(cell, found):
