@@ -3,10 +3,11 @@
 # ==============================================================
 
 from uglift import cells
-from uglift.layout import iso, lsdn, lsup
+from uglift.layout import iso, lsdn, lsup, stack
 from uglift.layout.devices import LayoutError
 
-BUILDERS = {"lsup": lsup.build, "lsdn": lsdn.build, "iso_lo": iso.build}
+BUILDERS = {"lsup": lsup.build, "lsdn": lsdn.build, "iso_lo": iso.build,
+            "lsstk_n2": stack.build_shifter}
 
 
 def build(name, k):

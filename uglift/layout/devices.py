@@ -219,6 +219,16 @@ def via2(x, y, horizontal=True, m2_length=None, m3_length=None):
     return g
 
 
+def via3(x, y, horizontal=True, m3_length=None, m4_length=None):
+    g = Geometry("via3")
+    a = R["Vn.a"]
+    x0, y0 = snap_down(x - a // 2), snap_down(y - a // 2)
+    g.rect("via3", x0, y0, x0 + a, y0 + a)
+    _pad(g, "m3", x0, y0, a, R["Vn.c"], R["Mn.c1"], horizontal, R["Mn.a"], m3_length)
+    _pad(g, "m4", x0, y0, a, R["Vn.c"], R["Mn.c1"], horizontal, R["Mn.a"], m4_length)
+    return g
+
+
 def _pad(g, layer, x0, y0, a, side, end, horizontal, least, length):
     side = max(side, snap_up((least - a) / 2))
     end = max(end, snap_up(((length or 0) - a) / 2))

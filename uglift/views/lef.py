@@ -66,6 +66,8 @@ def port_kinds(table):
             kinds[port] = ("OUTPUT", "SIGNAL")
         elif port in SUPPLY_USE:
             kinds[port] = ("INOUT", SUPPLY_USE[port])
+        elif port in table.get("shared", []):
+            kinds[port] = ("INOUT", "ANALOG")
         else:
             raise LayoutError(f"{table['name']}: port {port} is neither a signal nor a known supply")
     return kinds
