@@ -59,7 +59,7 @@ RULES = {
     # GatPoly
     "Gat.a": 130, "Gat.b": 180, "Gat.c": 180, "Gat.d": 70,
     # pSD
-    "pSD.a": 310, "pSD.b": 310, "pSD.c": 180, "pSD.c1": 30, "pSD.d": 180,
+    "pSD.a": 310, "pSD.b": 310, "pSD.c": 180, "pSD.c1": 30, "pSD.d": 180, "pSD.d1": 30,
     "pSD.i": 300, "pSD.i1": 400, "pSD.j": 300,
     # NWell
     "NW.a": 620, "NW.b": 620, "NW.b1": 1800,

@@ -7,7 +7,7 @@ from uglift.layout import iso, lsdn, lsup, stack
 from uglift.layout.devices import LayoutError
 
 BUILDERS = {"lsup": lsup.build, "lsdn": lsdn.build, "iso_lo": iso.build,
-            "lsstk_n2": stack.build_shifter}
+            "lsstk_n2": stack.build_shifter, "lsstk_bias_n2": stack.build_bias}
 
 
 def build(name, k):

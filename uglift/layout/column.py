@@ -51,16 +51,19 @@ def build(name, k):
                 raise LayoutError(f"{name}: row {row} mixes slice heights {height} and "
                                   f"{piece.size[1]} nm")
 
-            # pins that meet inside the array lose their pin shape and label
+            # Pins that meet inside the array lose their pin shape and label.
+            # A net that the row shares keeps its labels, without pin
+            # shapes, so that its straps can be told apart at every edge.
             internal = {port for port, net in found.items() if net in array["internal"]}
             pin_boxes = {(metal + ".pin", box) for port, metal, box in piece.pins if port in internal}
+            labelled = internal - set(table["shared"])
             dx = position * width
             for layer, x0, y0, x1, y1 in piece.rects:
                 if (layer, (x0, y0, x1, y1)) in pin_boxes:
                     continue
                 g.rect(layer, x0 + dx, y0 + y, x1 + dx, y1 + y)
             for layer, text, x, y_label in piece.labels:
-                if text not in internal:
+                if text not in labelled:
                     g.labels.append((layer, found.get(text, text), x + dx, y_label + y))
             for port, metal, (x0, y0, x1, y1) in piece.pins:
                 if port not in internal:

@@ -76,19 +76,19 @@ def start(name, topology, k):
     return table, make(k)
 
 
-def draw(frame, name, vddl_tie, vddh_tie, edge=0):
+def draw(frame, name, vddl_tie, vddh_tie, strips=False):
     """Rails, ties, bands, straps and boundary of a stack frame.
 
-    With edge 0 the ThickGateOx zone, the VDDH band and the ring span the
-    slice, with the isolated PWell inside the ring.  A larger edge keeps
-    them to the right of x = edge, as plain strips, for a slice that
-    only has to meet its right-hand neighbour."""
+    The ThickGateOx zone, the VDDH band and the ring span the slice, with
+    the isolated PWell inside the ring.  With strips they are narrow
+    strips at the right edge only, for a slice that has to meet its
+    right-hand neighbour but holds wells of its own."""
     width = frame.width
-    if edge:
+    if strips:
         g = frames.draw(dataclasses.replace(frame, tgo=None, hv_nwell=None), name, vddl_tie)
-        g.rect("tgo", edge, frame.tgo[0], width, frame.tgo[1])
-        g.rect("nwell", edge, frame.hv_nwell[0], width, frame.hv_nwell[1])
-        g.rect("nwell", edge, frame.ring[0], width, frame.ring[1])
+        g.rect("tgo", width - R["TGO.f"], frame.tgo[0], width, frame.tgo[1])
+        g.rect("nwell", width - R["NW.a"], frame.hv_nwell[0], width + HV_OVERHANG, frame.hv_nwell[1])
+        g.rect("nwell", width - R["NW.a"], frame.ring[0], width, frame.ring[1])
     else:
         g = frames.draw(frame, name, vddl_tie, vddh_tie)
         g.rect("nwell", -HV_OVERHANG, frame.hv_nwell[0], width + HV_OVERHANG, frame.hv_nwell[1])
@@ -415,9 +415,9 @@ def build_shifter(name, k):
     jog(g, source_a[0], source_b[1], middle(source_a))
     land("VN2", middle(source_a))
 
-    # One pSD over the latch, MP2A/MP2B and the keepers.
-    g.rect("psd", min(mp2a.x0, lx) - R["pSD.c"], mplc.y0 - R["pSD.i"],
-           max(mp2b.x1, mplc.x1) + R["pSD.c"], mpka.y1 + R["pSD.i"])
+    # One pSD over the latch, MP2A/MP2B and the keepers, across the slice
+    # so that it merges with the neighbours' (pSD.b).
+    g.rect("psd", 0, mplc.y0 - R["pSD.i"], frame.width, mpka.y1 + R["pSD.i"])
 
     # ----------------------------------------------------------
     # tap tracks change place above the band
@@ -599,3 +599,262 @@ def build_shifter(name, k):
     cell.pin("A", "m2", pin_x - width, a_low, pin_x + width, frame.height)
     return cell
 
+
+
+
+# --------------------------------------------------------------
+# lsstk_bias_n2 floor plan
+# --------------------------------------------------------------
+
+# Wells stand against the left edge, clear of the strips that meet the
+# shifter on the right.  Each diode sits over or under its well tie,
+# with its pad towards the neighbour in the chain, so that the links
+# are short runs on one track.
+# Wells are stacked NW.b1 apart from the VN2 well up to the VDDH block,
+# and from the VP2 block, which meets the ring, up to MC2.
+BIAS_TRACKS = {"VDDH": 1, "link": 3, "VSS": 5, "VP1": 6, "VN2": 9, "VN1": 7, "VP2": 8}
+WELL_X = 0
+VN2_WELL_Y = 630
+MC2_Y = 68870               # NBL.d from the shifter's nBuLay across the edge
+TIE_GAP = R["pSD.i"] + R["pSD.d1"] + 10     # diode Activ to its tie
+NARROW = 2300                               # well of one diode 1.0 um long
+WIDE_TIE = 3360                             # VN2 tie, kept TGO.b from the oxide strip
+
+
+class _Diode:
+    def __init__(self, well, tie, tie_top, pad):
+        self.well, self.tie, self.tie_top, self.pad = well, tie, tie_top, pad
+        self.tie_y = (tie[1] + tie[3]) // 2
+        self.pad_y = pad_middle(pad)
+
+
+def build_bias(name, k):
+    table, frame = start(name, "lsstk_bias_n2", k)
+    shift = frame.offset
+    x0 = WELL_X + shift
+    g = Geometry(name)
+    wells = []
+    nodes = {key: [] for key in BIAS_TRACKS if key not in ("link", "VDDH")}
+    links = []
+
+    def track(key):
+        return frame.moved_track(BIAS_TRACKS[key])
+
+    def stack(device, pads):
+        return _stack(table, device, pads)
+
+    def to_track(key, x, y):
+        """Metal1 from x across to a via on a track at y."""
+        x1 = track(key)
+        jog(g, x, x1 + (VIA_HALF if x1 > x else -VIA_HALF), y)
+        via(g, x1, y, horizontal=True)
+        if key in nodes:
+            nodes[key].append(y)
+        return y
+
+    def tie(x1, y):
+        """A well tie from the devices' left edge to x1, its bottom at y."""
+        tap = devices.ntap1(x0 + R["NW.c"], y, x1, y + TIE_HEIGHT)
+        g.add(tap)
+        return tap.bbox("m1")
+
+    def diode(device, y0, flip=False):
+        """A diode in its own well from y0, its tie below and its pad
+        above, or the reverse when flipped."""
+        size = stack(device, ["bottom" if flip else "top"])
+        if flip:
+            dy = y0 + R["NW.c"]
+            tie_y = dy + size.finger + TIE_GAP
+            top = tie_y + TIE_HEIGHT + R["NW.e"]
+        else:
+            tie_y = y0 + R["NW.e"]
+            dy = tie_y + TIE_HEIGHT + TIE_GAP
+            top = dy + size.finger + R["NW.c"]
+        placed = Placed(g, size, x0 + R["NW.c"], dy)
+        m1 = tie(placed.x1, tie_y)
+        source, drain = placed.columns
+        pad = placed.pads[0]
+        if flip:
+            g.rect("m1", source[0], source[3], source[1], m1[1] + 10)
+            g.rect("m1", drain[0], pad[1], drain[1], drain[2])
+        else:
+            g.rect("m1", source[0], m1[3] - 10, source[1], source[2])
+            g.rect("m1", drain[0], drain[3], drain[1], pad[3])
+        g.rect("m1", pad[0], pad[1], drain[1], pad[3])
+        well = (x0, y0, x0 + NARROW, top)
+        wells.append(well)
+        return _Diode(well, m1, tie_y + TIE_HEIGHT, pad)
+
+    def height(device, flip=False):
+        """Well height of a diode."""
+        return table["devices"][device]["w"] // table["devices"][device]["nf"] + R["NW.c"] \
+            + TIE_GAP + TIE_HEIGHT + R["NW.e"]
+
+    def capacitor(device, y, pads):
+        return Placed(g, stack(device, pads), x0 + R["NW.c"], y)
+
+    def tie_to(m1, cap):
+        """The tie's Metal1 stretched over a capacitor's right column."""
+        right = cap.columns[1]
+        g.rect("m1", m1[2] - 10, m1[1], right[1], m1[3])
+        if right[2] > m1[3]:
+            g.rect("m1", right[0], m1[1], right[1], right[2])
+        else:
+            g.rect("m1", right[0], right[3], right[1], m1[3])
+
+    def column_to(m1, column):
+        """A column joined to the tie's Metal1 above or below it."""
+        if column[2] > m1[3]:
+            g.rect("m1", column[0], m1[3] - 10, column[1], column[2])
+        else:
+            g.rect("m1", column[0], column[3], column[1], m1[1] + 10)
+
+    # ----------------------------------------------------------
+    # VN2: MC4, the VN2 tie and MD7 in one well
+    # ----------------------------------------------------------
+
+    # MC4 is 3.68 um long and 3.33 um wide, so its well can't stay within
+    # 3 um in either direction and nBuLay is generated under it.  The well
+    # sits below the ThickGateOx zone and keeps NBL.c and NBL.d to the
+    # other wells and to the shifter beside the slice.
+    y0 = VN2_WELL_Y
+    mc4 = capacitor("MC4", y0 + R["NW.c"], ["top"])
+    psd = mc4.y0 - R["pSD.i"]
+    g.rect("psd", mc4.x0 - R["pSD.c"], tech.RAIL - 60, mc4.x1 + R["pSD.c"], psd + 10)
+    tie_y = mc4.pads[0][3] + R["M1.b"] + 30
+    m1 = tie(x0 + R["NW.c"] + WIDE_TIE, tie_y)
+    md7 = Placed(g, stack("MD7", ["top", "top"]), x0 + R["NW.c"], tie_y + TIE_HEIGHT + TIE_GAP)
+    wells.append((x0, y0, mc4.x1 + R["NW.c"], md7.y1 + R["NW.c"]))
+    column_to(m1, mc4.columns[0])
+    for column in (md7.columns[0], md7.columns[2]):
+        column_to(m1, column)
+    to_track("VN2", m1[2], (m1[1] + m1[3]) // 2)
+    to_track("VN2", mc4.columns[1][1], middle(mc4.columns[1]))
+
+    # VP2: MC4's gate, and MD7's gates and drain
+    pad = mc4.pads[0]
+    to_track("VP2", pad[0], pad_middle(pad))
+    first, second = md7.pads
+    column = md7.columns[1]
+    g.rect("m1", column[0], column[3], column[1], first[3])
+    g.rect("m1", first[0], first[1], second[2], first[3])
+    to_track("VP2", second[2], pad_middle(first))
+
+    # ----------------------------------------------------------
+    # VP1: MC1 under the VP1 tie and MD3
+    # ----------------------------------------------------------
+
+    y0 = wells[-1][3] + R["NW.b1"]
+    mc1 = capacitor("MC1", y0 + R["NW.c"], ["bottom"])
+    md3 = diode("MD3", mc1.y1 + TIE_GAP - R["NW.e"])
+    wells.append((x0, y0, mc1.x1 + R["NW.c"], mc1.y1 + R["NW.c"]))
+    wells.append((x0, y0, x0 + NARROW, md3.well[3]))
+    column_to(md3.tie, mc1.columns[0])
+    tie_to(md3.tie, mc1)
+    via(g, track("VP1"), md3.tie_y, horizontal=True)
+    nodes["VP1"].append(md3.tie_y)
+    to_track("VSS", mc1.pads[0][0], pad_middle(mc1.pads[0]))
+
+    # ----------------------------------------------------------
+    # the chain from VSS: MD1 and MD2 under MD3, MD8 and MD9 over VN2
+    # ----------------------------------------------------------
+
+    md2 = diode("MD2", md3.well[3] + R["NW.b1"])
+    md1 = diode("MD1", md2.well[3] + R["NW.b1"])
+    links += [(md3, md2), (md2, md1)]
+    to_track("VSS", md1.pad[2], md1.pad_y)
+
+    md8 = diode("MD8", md1.well[3] + R["NW.b1"], flip=True)
+    md9 = diode("MD9", md8.well[3] + R["NW.b1"], flip=True)
+    to_track("VN2", md8.pad[2], md8.pad_y)
+    links.append((md9, md8))
+
+    # ----------------------------------------------------------
+    # VDDH: MD10 under the VDDH tie and MC5, merged with the strip
+    # ----------------------------------------------------------
+
+    y0 = md9.well[3] + R["NW.b1"]
+    md10 = diode("MD10", y0, flip=True)
+    links.append((md10, md9))
+    mc5 = capacitor("MC5", md10.tie_top + TIE_GAP, ["top"])
+    wells.append((x0, y0, frame.width, mc5.y1 + R["NW.c"]))
+    column_to(md10.tie, mc5.columns[0])
+    tie_to(md10.tie, mc5)
+    to_track("VN2", mc5.pads[0][0], pad_middle(mc5.pads[0]))
+    vddh_x = track("VDDH")
+    via(g, vddh_x, md10.tie_y, horizontal=True)
+    strap_y = (frame.strap[0] + frame.strap[1]) // 2
+    g.add(devices.via2(vddh_x, strap_y, horizontal=False))
+    vddh = (strap_y, md10.tie_y)
+
+    # ----------------------------------------------------------
+    # J5 and VP2: MD5, then MD6 under the VP2 tie and MC3
+    # ----------------------------------------------------------
+
+    y0 = frame.ring[0]
+    md5 = diode("MD5", y0 - R["NW.b1"] - height("MD5"), flip=True)
+    to_track("VN1", md5.pad[2], md5.pad_y)
+    md6 = diode("MD6", y0, flip=True)
+    links.append((md6, md5))
+    mc3 = capacitor("MC3", md6.tie_top + TIE_GAP, ["top"])
+    wells.append((x0, y0, frame.width, mc3.y1 + R["NW.c"]))
+
+    # The block is wide enough for nBuLay to be generated under it, but
+    # the hole in the shifter beside it stops that short of the edge.
+    # Drawn nBuLay closes the gap to the ring's (NBL.b).  It keeps NBL.d
+    # from the wells above and below, and stays over 2.28 um high,
+    # because Magic takes P+ Activ over a smaller island for a pnpMPA.
+    top = mc3.y1 + R["NW.c"]
+    inset = R["NBL.d"] - R["NW.b1"] + 50
+    g.rect("nbulay", x0 + R["NBL.a"], y0 + inset, frame.width, top - inset)
+    column_to(md6.tie, mc3.columns[0])
+    tie_to(md6.tie, mc3)
+    to_track("VP2", mc3.columns[1][1], md6.tie_y)
+    to_track("VN1", mc3.pads[0][0], pad_middle(mc3.pads[0]))
+
+    # ----------------------------------------------------------
+    # VN1: MD4 under MC2, whose wide part stays 2.62 um high
+    # ----------------------------------------------------------
+
+    md4 = diode("MD4", wells[-1][3] + R["NW.b1"])
+    to_track("VP1", md4.pad[2], md4.pad_y)
+    to_track("VN1", md4.tie[2], md4.tie_y)
+    mc2 = capacitor("MC2", MC2_Y, ["top"])
+    wells.append((x0, md4.well[3] - 10, x0 + NARROW, mc2.y0))
+    wells.append((x0, mc2.y0 - R["NW.c"], mc2.x1 + R["NW.c"], mc2.y1 + R["NW.c"]))
+    g.rect("m1", mc2.columns[0][0], md4.tie[1], mc2.columns[0][1], mc2.columns[0][2])
+    to_track("VN1", mc2.columns[1][0], middle(mc2.columns[1]))
+    to_track("VP1", mc2.pads[0][0], pad_middle(mc2.pads[0]))
+
+    # ----------------------------------------------------------
+    # wells, Metal2 and the tap straps
+    # ----------------------------------------------------------
+
+    for box in wells:
+        g.rect("nwell", *box)
+    via(g, track("VSS"), tech.RAIL // 2, horizontal=True)
+    nodes["VSS"].append(tech.RAIL // 2)
+    for net, y0, y1 in frame.taps:
+        y = (y0 + y1) // 2
+        stacked_via(g, track(net), y, top="m4")
+        nodes[net].append(y)
+    # A link runs from the pad of one diode to the tie of the next in
+    # the chain; the via stands upright on a pad row, clear of the
+    # drain column.
+    runs = [(key, min(ys), max(ys)) for key, ys in nodes.items()] + [("VDDH", *vddh)]
+    for gated, tied in links:
+        via(g, track("link"), gated.pad_y)
+        via(g, track("link"), tied.tie_y, horizontal=True)
+        runs.append(("link", *sorted((gated.pad_y, tied.tie_y))))
+    for key, y0, y1 in runs:
+        devices.m2_wire(g, track(key), y0 - VIA_HALF + 45, y1 + VIA_HALF - 45)
+
+    # ----------------------------------------------------------
+    # frame
+    # ----------------------------------------------------------
+
+    vddl_tie = (VDDL_TIE_X[0] + shift, frame.height - R["NW.e"] - TIE_HEIGHT,
+                frame.width - VDDL_TIE_X[0], frame.height - R["NW.e"])
+    cell = draw(frame, name, vddl_tie, None, strips=True)
+    cell.add(g)
+    return cell
