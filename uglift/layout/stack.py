@@ -16,6 +16,12 @@ VDDL band with MPI.  The hv capacitors share one ThickGateOx zone,
 which reaches both side edges because two insets would face each other
 closer than TGO.e.  Metal2 runs only on the kit's tracks, and the tap
 straps on Metal4 run over the devices.
+
+lsstk_bias_n2 stacks the wells of its diodes against the left edge, from
+the VN2 well under the ThickGateOx zone up to the VN1 well under the
+VDDL band, and meets the shifter beside it with narrow strips of the
+oxide zone, the VDDH band and the ring at its right edge.  The VDDH and
+VP2 wells are blocks of those strips.
 """
 
 import dataclasses
@@ -116,10 +122,11 @@ VIA_HALF = R["V1.a"] // 2 + R["V1.c1"]  # half length of a via pad along its wir
 PAD = R["V1.a"] // 2 + R["V1.c"]        # half width of a via pad
 M1_AREA_LENGTH = 430                    # a 0.21 um via pad this long meets M1.d
 M2_AREA_LENGTH = 720                    # and this long, Mn.d
+M1_AREA_STUB = 250                      # Metal1 added to a lone contact pad for M1.d
 TIE_HEIGHT = 300
 
 
-class Placed:
+class _Placed:
     """A stack placed at (x, y): its columns, gates and pads in cell terms."""
 
     def __init__(self, g, stack, x, y):
@@ -132,15 +139,15 @@ class Placed:
         self.pads = [devices.move_box(p, x, y) if p else None for p in stack.pads]
 
 
-def middle(column):
+def _middle(column):
     return (column[2] + column[3]) // 2
 
 
-def pad_middle(pad):
+def _pad_middle(pad):
     return (pad[1] + pad[3]) // 2
 
 
-def chain(name, left, right):
+def _chain(name, left, right):
     """Two single-finger stacks of equal width sharing their middle column."""
     if left.finger != right.finger:
         raise LayoutError(f"{name}: a chain needs equal widths")
@@ -155,45 +162,44 @@ def chain(name, left, right):
     return joined
 
 
-def contact(g, x, y):
+def _contact(g, x, y):
     """A contact centred on (x, y) with its Metal1 pad, on drawn poly."""
     g.rect("cont", x - HALF, y - HALF, x + HALF, y + HALF)
     return g.rect("m1", x - HALF - R["M1.c1"], y - HALF, x + HALF + R["M1.c1"], y + HALF)
 
 
-def bar(g, gates, y0, x):
+def _bar(g, gates, y0, x):
     """A poly bar one contact high from y0, joining gates, with a contact at x."""
     x0 = min([gate[0] for gate in gates] + [x - BAR // 2])
     x1 = max([gate[1] for gate in gates] + [x + BAR // 2])
     g.rect("poly", x0, y0, x1, y0 + BAR)
-    return contact(g, x, y0 + BAR // 2)
+    return _contact(g, x, y0 + BAR // 2)
 
 
-def via(g, x, y, horizontal=False, m1_length=None):
+def _via(g, x, y, horizontal=False, m1_length=None):
     g.add(devices.via1(x, y, horizontal, m1_length))
 
 
-def jog(g, x0, x1, y, half=HALF):
+def _jog(g, x0, x1, y, half=HALF):
     """Metal1 one contact high from x0 to x1 at y, or one via pad high
     for half PAD."""
     g.rect("m1", min(x0, x1), y - half, max(x0, x1), y + half)
 
 
-def stacked_via(g, x, y, top="m3"):
-    """Via2 (and Via3 for top m4) from a Metal2 wire at (x, y)."""
+def _strap_via(g, x, y):
+    """Via2 and Via3 from a Metal2 wire at (x, y) up to a Metal4 strap."""
     g.add(devices.via2(x, y, m3_length=M2_AREA_LENGTH))
-    if top == "m4":
-        g.add(devices.via3(x, y, m3_length=M2_AREA_LENGTH))
+    g.add(devices.via3(x, y, m3_length=M2_AREA_LENGTH))
 
 
-def m3_jog(g, x0, x1, y):
+def _m3_jog(g, x0, x1, y):
     """Metal3 from one track to another at y, with its vias down."""
     for x in (x0, x1):
         g.add(devices.via2(x, y, horizontal=False))
     g.rect("m3", min(x0, x1) - VIA_HALF, y - R["Mn.a"] // 2, max(x0, x1) + VIA_HALF, y + R["Mn.a"] // 2)
 
 
-def tie_row(g, kind, x0, y0, x1, spines, drawn=True):
+def _tie_row(g, kind, x0, y0, x1, spines, drawn=True):
     """A tap row, its Metal1 stretched over the spines (x0, x1) at each
     side.  With drawn false only the Metal1 is added, for a tie that the
     frame draws."""
@@ -206,9 +212,11 @@ def tie_row(g, kind, x0, y0, x1, spines, drawn=True):
     return (x0, y0, x1, y0 + TIE_HEIGHT)
 
 
-def _stack(table, device, pads, oxide=False):
+def _stack(table, device, pads):
+    # Thick stacks sit in the frame's ThickGateOx zone, so they draw no
+    # oxide of their own.
     size = table["devices"][device]
-    return mos(device, size["model"], size["w"], size["l"], size["nf"], size["high"], pads, oxide)
+    return mos(device, size["model"], size["w"], size["l"], size["nf"], size["high"], pads, oxide=False)
 
 
 # --------------------------------------------------------------
@@ -273,9 +281,7 @@ VDDL_TIE_X = (560, 2370)
 INPUT_TIE_HEIGHT = 700          # a tie this tall meets Act.d and pSD.k
 PIN_LENGTH = 1000               # XH pin shape at the bottom edge
 
-# Bar and link at the branch chains: VDDL gates of MNRA and MNRB are
-# joined in poly under the A wire.
-VDDL_LINK_X = 2800
+VDDL_LINK_X = 2800              # poly joining the VDDL gates of MNRA and MNRB
 
 
 def build_shifter(name, k):
@@ -285,8 +291,8 @@ def build_shifter(name, k):
     def track(key):
         return frame.moved_track(TRACKS[key])
 
-    def stack(device, pads, oxide=False):
-        return _stack(table, device, pads, oxide)
+    def stack(device, pads):
+        return _stack(table, device, pads)
 
     g = Geometry(name)
     m2 = {}                 # track key: [y0, y1] of its Metal2
@@ -296,7 +302,7 @@ def build_shifter(name, k):
         span[0], span[1] = min(span[0], *ys), max(span[1], *ys)
 
     def land(key, y, horizontal=True, m1_length=None):
-        via(g, track(key), y, horizontal, m1_length)
+        _via(g, track(key), y, horizontal, m1_length)
         wire(key, y)
 
     # ----------------------------------------------------------
@@ -308,31 +314,31 @@ def build_shifter(name, k):
     # the band.  The gate pads sit in the middle and run across to the
     # tap tracks.
     cx = CAP_X + shift
-    spines = {}
+    caps, spines = {}, {}
     for group, supply in ((SUBSTRATE_CAPS, "VSS"), (VDDH_CAPS, "VDDH")):
         placed = []
         for device, net, y in group:
-            cap = Placed(g, stack(device, ["top"]), cx, y)
+            cap = caps[device] = _Placed(g, stack(device, ["top"]), cx, y)
             placed.append(cap)
             pad = cap.pads[0]
-            jog(g, pad[0], track(net), pad_middle(pad))
-            land(net, pad_middle(pad))
+            _jog(g, pad[0], track(net), _pad_middle(pad))
+            land(net, _pad_middle(pad))
         spines[supply] = [c[:2] for c in placed[0].columns]
         bottom = tech.RAIL - 10 if supply == "VSS" else placed[0].columns[0][2]
         for x0, x1 in spines[supply]:
             g.rect("m1", x0, bottom, x1, placed[-1].columns[0][3])
-    if HV_NWELL[0] - (SUBSTRATE_CAPS[-1][2] + table["devices"]["MCN2S"]["w"]) < R["NW.d1"]:
+    if frame.hv_nwell[0] - caps["MCN2S"].y1 < R["NW.d1"]:
         raise LayoutError(f"{name}: MCN2S is too close to the VDDH band")
 
     # One pSD over MCP2H and MCN2H, whose implants lie closer than pSD.b.
-    top = placed[2].y1 + R["pSD.i1"]
-    g.rect("psd", cx - R["pSD.c"], top - 10, placed[3].x1 + R["pSD.c"], placed[3].y0 - R["pSD.i"] + 10)
+    low, high = caps["MCP2H"], caps["MCN2H"]
+    g.rect("psd", cx - R["pSD.c"], low.y1 + R["pSD.i1"] - 10, high.x1 + R["pSD.c"], high.y0 - R["pSD.i"] + 10)
 
     # ties among the capacitors
-    tie_x1 = cx + placed[0].stack.width
-    tie_row(g, "p", cx, SUBSTRATE_TIE_Y, tie_x1, spines["VSS"])
-    vddh_tie = tie_row(g, "n", cx, VDDH_TIE_Y[0], tie_x1, spines["VDDH"], drawn=False)
-    tie_row(g, "n", cx, VDDH_TIE_Y[1], tie_x1, spines["VDDH"])
+    tie_x1 = high.x1
+    _tie_row(g, "p", cx, SUBSTRATE_TIE_Y, tie_x1, spines["VSS"])
+    vddh_tie = _tie_row(g, "n", cx, VDDH_TIE_Y[0], tie_x1, spines["VDDH"], drawn=False)
+    _tie_row(g, "n", cx, VDDH_TIE_Y[1], tie_x1, spines["VDDH"])
 
     # The left VDDH spine runs on into the latch, whose lowest row has
     # its VDDH column there, and both spines reach the strap.
@@ -342,8 +348,8 @@ def build_shifter(name, k):
     strap_y = (frame.strap[0] + frame.strap[1]) // 2
     for key, column in (("VDDH", left), ("M2B", right)):
         x = track(key)
-        jog(g, min(x - VIA_HALF, column[0]), max(x + VIA_HALF, column[1]), strap_y, PAD)
-        via(g, x, strap_y, horizontal=True)
+        _jog(g, min(x - VIA_HALF, column[0]), max(x + VIA_HALF, column[1]), strap_y, PAD)
+        _via(g, x, strap_y, horizontal=True)
         g.add(devices.via2(x, strap_y, horizontal=False, m2_length=M2_AREA_LENGTH))
     wire("VDDH", strap_y)
 
@@ -358,7 +364,7 @@ def build_shifter(name, k):
     rows = []
     for device, y, pads in zip(("MPLC", "MPLA", "MPLD", "MPLB"), LATCH_Y,
                                (["bottom"], [None], ["bottom"], [None])):
-        rows.append(Placed(g, stack(device, pads), lx, y))
+        rows.append(_Placed(g, stack(device, pads), lx, y))
     mplc, mpla, mpld, mplb = rows
     for lower, upper in ((mplc, mpla), (mpld, mplb)):
         low, high = lower.columns[1], upper.columns[1]
@@ -367,8 +373,8 @@ def build_shifter(name, k):
     # XH: gate pad of MPLC/MPLA across to the pin track
     pin_x = track("pin")
     pad = mplc.pads[0]
-    jog(g, pad[0], pin_x + VIA_HALF, pad_middle(pad))
-    land("pin", pad_middle(pad))
+    _jog(g, pad[0], pin_x + VIA_HALF, _pad_middle(pad))
+    land("pin", _pad_middle(pad))
 
     # XHB: MPLA drain up to the gate pad of MPLD/MPLB, its via just under
     # the pad row, clear of the MPLD column above
@@ -381,39 +387,42 @@ def build_shifter(name, k):
 
     # VDDH: MPLD source across to its track
     column = mpld.columns[0]
-    jog(g, track("VDDH") - VIA_HALF, column[1], middle(column), PAD)
-    land("VDDH", middle(column))
+    _jog(g, track("VDDH") - VIA_HALF, column[1], _middle(column), PAD)
+    land("VDDH", _middle(column))
 
     # XH: MPLB drain up over the LB column and across to the pin track
     column = mplb.columns[0]
     y = XH_JOG_Y + HALF
     g.rect("m1", column[0], column[3], column[1], y + HALF)
-    jog(g, column[0], pin_x + VIA_HALF, y)
+    _jog(g, column[0], pin_x + VIA_HALF, y)
     land("pin", y)
 
     # MP2A: M2A | VP2 | XHB, MP2B: XH | VP2 | M2B, gates joined by a bar
-    mp2a = Placed(g, stack("MP2A", [None]), MP2_X[0] + shift, MP2_Y)
-    mp2b = Placed(g, stack("MP2B", [None]), MP2_X[1] + shift, MP2_Y)
-    m1 = bar(g, mp2a.gates + mp2b.gates, MP2_Y - BAR_GAP - BAR, track("VP2"))
-    land("VP2", pad_middle(m1), m1_length=M1_AREA_LENGTH)
+    mp2a = _Placed(g, stack("MP2A", [None]), MP2_X[0] + shift, MP2_Y)
+    mp2b = _Placed(g, stack("MP2B", [None]), MP2_X[1] + shift, MP2_Y)
+    m1 = _bar(g, mp2a.gates + mp2b.gates, MP2_Y - BAR_GAP - BAR, track("VP2"))
+    land("VP2", _pad_middle(m1), m1_length=M1_AREA_LENGTH)
 
-    y = middle(mp2a.columns[0])
+    # the MP2 columns stand on their tracks
+    y = _middle(mp2a.columns[0])
     for key, column in (("M2A", mp2a.columns[0]), ("XHB", mp2a.columns[1]),
                         ("pin", mp2b.columns[0]), ("M2B", mp2b.columns[1])):
+        if not column[0] <= track(key) <= column[1]:
+            raise LayoutError(f"{name}: an MP2 column is off the {key} track")
         land(key, y, horizontal=False)
 
     # keepers: XHB | XHB | VN2 and VN2 | XH | XH, each drain joined to
     # its gate pad and to the MP2 column below
-    mpka = Placed(g, stack("MPKA", ["top"]), KEEPER_X[0] + shift, KEEPER_Y)
-    mpkb = Placed(g, stack("MPKB", ["top"]), KEEPER_X[1] + shift, KEEPER_Y)
+    mpka = _Placed(g, stack("MPKA", ["top"]), KEEPER_X[0] + shift, KEEPER_Y)
+    mpkb = _Placed(g, stack("MPKB", ["top"]), KEEPER_X[1] + shift, KEEPER_Y)
     for keeper, drain, below in ((mpka, mpka.columns[0], mp2a.columns[1]),
                                  (mpkb, mpkb.columns[1], mp2b.columns[0])):
         pad = keeper.pads[0]
         g.rect("m1", drain[0], below[3], drain[1], pad[3])
         g.rect("m1", min(drain[0], pad[0]), pad[1], max(drain[1], pad[2]), pad[3])
     source_a, source_b = mpka.columns[1], mpkb.columns[0]
-    jog(g, source_a[0], source_b[1], middle(source_a))
-    land("VN2", middle(source_a))
+    _jog(g, source_a[0], source_b[1], _middle(source_a))
+    land("VN2", _middle(source_a))
 
     # One pSD over the latch, MP2A/MP2B and the keepers, across the slice
     # so that it merges with the neighbours' (pSD.b).
@@ -424,7 +433,7 @@ def build_shifter(name, k):
     # ----------------------------------------------------------
 
     for low, high, y in (("VP1", "VP1_up", VP1_JOG_Y), ("VP2", "VP2_up", VP2_JOG_Y)):
-        m3_jog(g, track(low), track(high), y)
+        _m3_jog(g, track(low), track(high), y)
         wire(low, y)
         wire(high, y)
 
@@ -442,25 +451,25 @@ def build_shifter(name, k):
     land("VN1", tie[1] + TIE_HEIGHT // 2)
 
     # MN2A: M2A | VN2 | N2A, MN2B: N2B | VN2 | M2B, gates joined below
-    mn2a = Placed(g, stack("MN2A", [None]), ax, MN2_Y)
-    mn2b = Placed(g, stack("MN2B", [None]), bx, MN2_Y)
-    m1 = bar(g, mn2a.gates + mn2b.gates, MN2_Y - BAR_GAP - BAR, track("VN2"))
-    land("VN2", pad_middle(m1), m1_length=M1_AREA_LENGTH)
+    mn2a = _Placed(g, stack("MN2A", [None]), ax, MN2_Y)
+    mn2b = _Placed(g, stack("MN2B", [None]), bx, MN2_Y)
+    m1 = _bar(g, mn2a.gates + mn2b.gates, MN2_Y - BAR_GAP - BAR, track("VN2"))
+    land("VN2", _pad_middle(m1), m1_length=M1_AREA_LENGTH)
 
     # M2A and M2B across to their tracks
-    y = middle(mn2a.columns[0])
-    jog(g, track("M2A") - VIA_HALF, mn2a.columns[0][1], y)
-    jog(g, mn2b.columns[1][0], track("M2B") + VIA_HALF, y)
+    y = _middle(mn2a.columns[0])
+    _jog(g, track("M2A") - VIA_HALF, mn2a.columns[0][1], y)
+    _jog(g, mn2b.columns[1][0], track("M2B") + VIA_HALF, y)
     land("M2A", y)
     land("M2B", y)
 
     # MP1A: M1A | VP1 | N2A, MP1B: N2B | VP1 | M1B over the MN2 pair
-    mp1a = Placed(g, stack("MP1A", [None]), ax, MP1_Y)
-    mp1b = Placed(g, stack("MP1B", [None]), bx, MP1_Y)
+    mp1a = _Placed(g, stack("MP1A", [None]), ax, MP1_Y)
+    mp1b = _Placed(g, stack("MP1B", [None]), bx, MP1_Y)
     for low, high in ((mn2a.columns[1], mp1a.columns[1]), (mn2b.columns[0], mp1b.columns[0])):
         g.rect("m1", low[0], low[3], low[1], high[2])
-    m1 = bar(g, mp1a.gates + mp1b.gates, mp1a.y1 + BAR_GAP, track("VP1_up"))
-    land("VP1_up", pad_middle(m1), m1_length=M1_AREA_LENGTH)
+    m1 = _bar(g, mp1a.gates + mp1b.gates, mp1a.y1 + BAR_GAP, track("VP1_up"))
+    land("VP1_up", _pad_middle(m1), m1_length=M1_AREA_LENGTH)
     g.rect("psd", mp1a.x0 - R["pSD.c"], mp1a.y0 - R["pSD.i"], mp1b.x1 + R["pSD.c"], mp1a.y1 + R["pSD.i"])
 
     # VP2 tie in the NWell part of the ring
@@ -473,46 +482,46 @@ def build_shifter(name, k):
     # ----------------------------------------------------------
 
     # MN1A: M1A | VN1 | N1A, MN1B: N1B | VN1 | M1B over the MP1 pair
-    mn1a = Placed(g, stack("MN1A", [None]), ax, MN1_Y)
-    mn1b = Placed(g, stack("MN1B", [None]), bx, MN1_Y)
+    mn1a = _Placed(g, stack("MN1A", [None]), ax, MN1_Y)
+    mn1b = _Placed(g, stack("MN1B", [None]), bx, MN1_Y)
     for low, high in ((mp1a.columns[0], mn1a.columns[0]), (mp1b.columns[1], mn1b.columns[1])):
         g.rect("m1", low[0], low[3], low[1], high[2])
-    m1 = bar(g, mn1a.gates + mn1b.gates, MN1_Y - BAR_GAP - BAR, track("VN1"))
-    g.rect("m1", m1[0], m1[1], m1[2] + 250, m1[3])
-    land("VN1", pad_middle(m1))
+    m1 = _bar(g, mn1a.gates + mn1b.gates, MN1_Y - BAR_GAP - BAR, track("VN1"))
+    g.rect("m1", m1[0], m1[1], m1[2] + M1_AREA_STUB, m1[3])
+    land("VN1", _pad_middle(m1))
 
     # branch chains: N1A | A | RA | VDDL | VSS and VSS | VDDL | RB | AN | N1B
-    chain_a = Placed(g, chain(name + "_a", stack("MN0A", ["top"]), stack("MNRA", [None])),
+    chain_a = _Placed(g, _chain(name + "_a", stack("MN0A", ["top"]), stack("MNRA", [None])),
                      CHAIN_X[0] + shift, CHAIN_Y[0])
-    chain_b = Placed(g, chain(name + "_b", stack("MNRB", [None]), stack("MN0B", ["top"])),
+    chain_b = _Placed(g, _chain(name + "_b", stack("MNRB", [None]), stack("MN0B", ["top"])),
                      CHAIN_X[1] + shift, CHAIN_Y[1])
 
     # The shared RA and RB columns are widened over the long gates to
     # meet M1.d.
     column = chain_a.columns[1]
-    g.rect("m1", column[0], column[2], column[1] + 260, column[3])
+    g.rect("m1", column[0], column[2], column[1] + M1_AREA_STUB, column[3])
     column = chain_b.columns[1]
-    g.rect("m1", column[0] - 190, column[2], column[1], column[3])
+    g.rect("m1", column[0] - M1_AREA_STUB, column[2], column[1], column[3])
 
     # N1A: MN1A source up and left to the chain
     low, high = mn1a.columns[1], chain_a.columns[0]
     y = N_JOG_Y + PAD
     g.rect("m1", low[0], low[3], low[1], y)
-    jog(g, high[0], low[1], y)
+    _jog(g, high[0], low[1], y)
     g.rect("m1", high[0], y, high[1], high[2])
 
     # N1B: MN1B drain up and right to its track, up to the chain's end
     low, high = mn1b.columns[0], chain_b.columns[2]
     g.rect("m1", low[0], low[3], low[1], y)
-    jog(g, low[0], track("N1B") + VIA_HALF, y)
+    _jog(g, low[0], track("N1B") + VIA_HALF, y)
     land("N1B", y)
-    land("N1B", middle(high), m1_length=M1_AREA_LENGTH)
+    land("N1B", _middle(high), m1_length=M1_AREA_LENGTH)
 
     # VSS: chain ends across to their track
     vss_x = track("VSS")
     for column in (chain_a.columns[2], chain_b.columns[0]):
-        y = middle(column)
-        jog(g, min(vss_x - VIA_HALF, column[0]), max(vss_x + VIA_HALF, column[1]), y)
+        y = _middle(column)
+        _jog(g, min(vss_x - VIA_HALF, column[0]), max(vss_x + VIA_HALF, column[1]), y)
         land("VSS", y)
 
     # VDDL: the two long gates joined in poly, a contact above chain B
@@ -524,26 +533,26 @@ def build_shifter(name, k):
     vddl_x = track("VDDL")
     y = chain_b.y1 + devices.PAD_GAP + HALF
     g.rect("poly", vddl_x - BAR // 2, chain_b.y1, vddl_x + BAR // 2, y + HALF + R["Cnt.d"])
-    m1 = contact(g, vddl_x, y)
-    g.rect("m1", m1[0] - 250, m1[1], m1[2], m1[3])
+    m1 = _contact(g, vddl_x, y)
+    g.rect("m1", m1[0] - M1_AREA_STUB, m1[1], m1[2], m1[3])
     land("VDDL", y, horizontal=False)
 
     # A: gate pad of MN0A across to the pin track
     pad = chain_a.pads[0]
-    jog(g, pad[0], pin_x + VIA_HALF, pad_middle(pad))
-    via(g, pin_x, pad_middle(pad), horizontal=True)
-    a_low = pad_middle(pad)
+    _jog(g, pad[0], pin_x + VIA_HALF, _pad_middle(pad))
+    _via(g, pin_x, _pad_middle(pad), horizontal=True)
+    a_low = _pad_middle(pad)
 
     # MCAN: VSS | AN | VSS, the substrate tie and MNI: VSS | A | AN in one
     # row, MPI over MNI
-    mcan = Placed(g, stack("MCAN", ["bottom"]), MCAN_X + shift, INPUT_N_Y)
-    mni = Placed(g, stack("MNI", [None]), INPUT_X + shift, INPUT_N_Y)
-    mpi = Placed(g, stack("MPI", [None]), INPUT_X + shift, INPUT_P_Y)
+    mcan = _Placed(g, stack("MCAN", ["bottom"]), MCAN_X + shift, INPUT_N_Y)
+    mni = _Placed(g, stack("MNI", [None]), INPUT_X + shift, INPUT_N_Y)
+    mpi = _Placed(g, stack("MPI", [None]), INPUT_X + shift, INPUT_P_Y)
     tie_x = SUBSTRATE_TIE_X + shift
     g.add(devices.ptap1(tie_x, INPUT_N_Y, tie_x + TIE_HEIGHT, INPUT_N_Y + INPUT_TIE_HEIGHT,
                         psd_margin=R["pSD.c1"]))
-    y = middle(mni.columns[0])
-    jog(g, mcan.columns[0][0], mni.columns[0][1], y)
+    y = _middle(mni.columns[0])
+    _jog(g, mcan.columns[0][0], mni.columns[0][1], y)
     land("VSS", y)
 
     # AN: MN0B gate pad, MCAN gate pad and MNI drain on one Metal1 run,
@@ -552,8 +561,8 @@ def build_shifter(name, k):
     pad_b, pad_c = chain_b.pads[1], mcan.pads[0]
     g.rect("m1", an_x - PAD, pad_b[1], pad_b[2], pad_b[3])
     g.rect("m1", pad_c[0], pad_c[1], an_x + PAD, pad_c[3])
-    g.rect("m1", an_x - PAD, pad_b[1], an_x + PAD, middle(mni.columns[1]))
-    g.rect("m1", an_x - PAD, middle(mni.columns[1]) - 80, mni.columns[1][1], middle(mni.columns[1]) + 80)
+    g.rect("m1", an_x - PAD, pad_b[1], an_x + PAD, _middle(mni.columns[1]))
+    g.rect("m1", an_x - PAD, _middle(mni.columns[1]) - 80, mni.columns[1][1], _middle(mni.columns[1]) + 80)
     land("AN", (pad_b[3] + pad_c[1]) // 2, horizontal=False)
 
     # input inverter: one gate from MNI up to MPI, its contact on the pin track
@@ -562,12 +571,12 @@ def build_shifter(name, k):
     gate_x = (gate[0] + gate[1]) // 2
     devices.poly_contact(g, gate_x, INPUT_GATE_Y)
     a_y = INPUT_GATE_Y + HALF
-    jog(g, gate_x - HALF - R["M1.c1"], pin_x + VIA_HALF, a_y)
-    via(g, pin_x, a_y, horizontal=True)
+    _jog(g, gate_x - HALF - R["M1.c1"], pin_x + VIA_HALF, a_y)
+    _via(g, pin_x, a_y, horizontal=True)
 
     # AN and VDDL up their tracks to MPI, VDDL up to the rail
-    land("AN", middle(mpi.columns[1]), horizontal=False, m1_length=M1_AREA_LENGTH)
-    land("VDDL", middle(mpi.columns[0]), horizontal=False)
+    land("AN", _middle(mpi.columns[1]), horizontal=False, m1_length=M1_AREA_LENGTH)
+    land("VDDL", _middle(mpi.columns[0]), horizontal=False)
     column = mpi.columns[0]
     g.rect("m1", column[0], column[3], column[1], frame.height - tech.RAIL + 10)
 
@@ -579,12 +588,12 @@ def build_shifter(name, k):
     land("VSS", tech.RAIL // 2)
     for net, y0, y1 in frame.taps:
         y = (y0 + y1) // 2
-        stacked_via(g, track(net), y, top="m4")
+        _strap_via(g, track(net), y)
         wire(net, y)
     for key, (y0, y1) in m2.items():
         if key == "pin":
             y0 = 0
-        devices.m2_wire(g, track(key), y0 - VIA_HALF + 45, y1 + VIA_HALF - 45)
+        devices.m2_wire(g, track(key), y0 - R["Mn.a"] // 2, y1 + R["Mn.a"] // 2)
 
     # ----------------------------------------------------------
     # frame and pins
@@ -600,32 +609,30 @@ def build_shifter(name, k):
     return cell
 
 
-
-
 # --------------------------------------------------------------
 # lsstk_bias_n2 floor plan
 # --------------------------------------------------------------
 
-# Wells stand against the left edge, clear of the strips that meet the
-# shifter on the right.  Each diode sits over or under its well tie,
-# with its pad towards the neighbour in the chain, so that the links
-# are short runs on one track.
-# Wells are stacked NW.b1 apart from the VN2 well up to the VDDH block,
-# and from the VP2 block, which meets the ring, up to MC2.
-BIAS_TRACKS = {"VDDH": 1, "link": 3, "VSS": 5, "VP1": 6, "VN2": 9, "VN1": 7, "VP2": 8}
+# Each diode sits over or under its well tie, with its pad towards the
+# neighbour in the chain, so that the links are short runs on one
+# track.  Wells are stacked NW.b1 apart from the VN2 well up to the VDDH
+# block, and from the VP2 block, which meets the ring, up to MC2.
+BIAS_TRACKS = {"VDDH": 1, "link": 3, "VSS": 5, "VP1": 6, "VN1": 7, "VP2": 8, "VN2": 9}
 WELL_X = 0
 VN2_WELL_Y = 630
 MC2_Y = 68870               # NBL.d from the shifter's nBuLay across the edge
 TIE_GAP = R["pSD.i"] + R["pSD.d1"] + 10     # diode Activ to its tie
 NARROW = 2300                               # well of one diode 1.0 um long
-WIDE_TIE = 3360                             # VN2 tie, kept TGO.b from the oxide strip
+VN2_TIE_WIDTH = 3360                        # kept TGO.b from the oxide strip
 
 
 class _Diode:
+    """A diode's well, the Metal1 of its tie and its gate pad."""
+
     def __init__(self, well, tie, tie_top, pad):
         self.well, self.tie, self.tie_top, self.pad = well, tie, tie_top, pad
         self.tie_y = (tie[1] + tie[3]) // 2
-        self.pad_y = pad_middle(pad)
+        self.pad_y = _pad_middle(pad)
 
 
 def build_bias(name, k):
@@ -646,8 +653,8 @@ def build_bias(name, k):
     def to_track(key, x, y):
         """Metal1 from x across to a via on a track at y."""
         x1 = track(key)
-        jog(g, x, x1 + (VIA_HALF if x1 > x else -VIA_HALF), y)
-        via(g, x1, y, horizontal=True)
+        _jog(g, x, x1 + (VIA_HALF if x1 > x else -VIA_HALF), y)
+        _via(g, x1, y, horizontal=True)
         if key in nodes:
             nodes[key].append(y)
         return y
@@ -670,7 +677,7 @@ def build_bias(name, k):
             tie_y = y0 + R["NW.e"]
             dy = tie_y + TIE_HEIGHT + TIE_GAP
             top = dy + size.finger + R["NW.c"]
-        placed = Placed(g, size, x0 + R["NW.c"], dy)
+        placed = _Placed(g, size, x0 + R["NW.c"], dy)
         m1 = tie(placed.x1, tie_y)
         source, drain = placed.columns
         pad = placed.pads[0]
@@ -685,13 +692,13 @@ def build_bias(name, k):
         wells.append(well)
         return _Diode(well, m1, tie_y + TIE_HEIGHT, pad)
 
-    def height(device, flip=False):
+    def height(device):
         """Well height of a diode."""
         return table["devices"][device]["w"] // table["devices"][device]["nf"] + R["NW.c"] \
             + TIE_GAP + TIE_HEIGHT + R["NW.e"]
 
     def capacitor(device, y, pads):
-        return Placed(g, stack(device, pads), x0 + R["NW.c"], y)
+        return _Placed(g, stack(device, pads), x0 + R["NW.c"], y)
 
     def tie_to(m1, cap):
         """The tie's Metal1 stretched over a capacitor's right column."""
@@ -719,26 +726,28 @@ def build_bias(name, k):
     # other wells and to the shifter beside the slice.
     y0 = VN2_WELL_Y
     mc4 = capacitor("MC4", y0 + R["NW.c"], ["top"])
-    psd = mc4.y0 - R["pSD.i"]
-    g.rect("psd", mc4.x0 - R["pSD.c"], tech.RAIL - 60, mc4.x1 + R["pSD.c"], psd + 10)
+
+    # MC4's pSD joins the rail tie's, which ends closer than pSD.b
+    rail_psd = (tech.RAIL + frames.TAP_HEIGHT) // 2 + R["pSD.c1"]
+    g.rect("psd", mc4.x0 - R["pSD.c"], rail_psd - 10, mc4.x1 + R["pSD.c"], mc4.y0 - R["pSD.i"] + 10)
     tie_y = mc4.pads[0][3] + R["M1.b"] + 30
-    m1 = tie(x0 + R["NW.c"] + WIDE_TIE, tie_y)
-    md7 = Placed(g, stack("MD7", ["top", "top"]), x0 + R["NW.c"], tie_y + TIE_HEIGHT + TIE_GAP)
+    m1 = tie(x0 + R["NW.c"] + VN2_TIE_WIDTH, tie_y)
+    md7 = _Placed(g, stack("MD7", ["top", "top"]), x0 + R["NW.c"], tie_y + TIE_HEIGHT + TIE_GAP)
     wells.append((x0, y0, mc4.x1 + R["NW.c"], md7.y1 + R["NW.c"]))
     column_to(m1, mc4.columns[0])
     for column in (md7.columns[0], md7.columns[2]):
         column_to(m1, column)
     to_track("VN2", m1[2], (m1[1] + m1[3]) // 2)
-    to_track("VN2", mc4.columns[1][1], middle(mc4.columns[1]))
+    to_track("VN2", mc4.columns[1][1], _middle(mc4.columns[1]))
 
     # VP2: MC4's gate, and MD7's gates and drain
     pad = mc4.pads[0]
-    to_track("VP2", pad[0], pad_middle(pad))
+    to_track("VP2", pad[0], _pad_middle(pad))
     first, second = md7.pads
     column = md7.columns[1]
     g.rect("m1", column[0], column[3], column[1], first[3])
     g.rect("m1", first[0], first[1], second[2], first[3])
-    to_track("VP2", second[2], pad_middle(first))
+    to_track("VP2", second[2], _pad_middle(first))
 
     # ----------------------------------------------------------
     # VP1: MC1 under the VP1 tie and MD3
@@ -751,9 +760,9 @@ def build_bias(name, k):
     wells.append((x0, y0, x0 + NARROW, md3.well[3]))
     column_to(md3.tie, mc1.columns[0])
     tie_to(md3.tie, mc1)
-    via(g, track("VP1"), md3.tie_y, horizontal=True)
+    _via(g, track("VP1"), md3.tie_y, horizontal=True)
     nodes["VP1"].append(md3.tie_y)
-    to_track("VSS", mc1.pads[0][0], pad_middle(mc1.pads[0]))
+    to_track("VSS", mc1.pads[0][0], _pad_middle(mc1.pads[0]))
 
     # ----------------------------------------------------------
     # the chain from VSS: MD1 and MD2 under MD3, MD8 and MD9 over VN2
@@ -780,9 +789,9 @@ def build_bias(name, k):
     wells.append((x0, y0, frame.width, mc5.y1 + R["NW.c"]))
     column_to(md10.tie, mc5.columns[0])
     tie_to(md10.tie, mc5)
-    to_track("VN2", mc5.pads[0][0], pad_middle(mc5.pads[0]))
+    to_track("VN2", mc5.pads[0][0], _pad_middle(mc5.pads[0]))
     vddh_x = track("VDDH")
-    via(g, vddh_x, md10.tie_y, horizontal=True)
+    _via(g, vddh_x, md10.tie_y, horizontal=True)
     strap_y = (frame.strap[0] + frame.strap[1]) // 2
     g.add(devices.via2(vddh_x, strap_y, horizontal=False))
     vddh = (strap_y, md10.tie_y)
@@ -810,7 +819,7 @@ def build_bias(name, k):
     column_to(md6.tie, mc3.columns[0])
     tie_to(md6.tie, mc3)
     to_track("VP2", mc3.columns[1][1], md6.tie_y)
-    to_track("VN1", mc3.pads[0][0], pad_middle(mc3.pads[0]))
+    to_track("VN1", mc3.pads[0][0], _pad_middle(mc3.pads[0]))
 
     # ----------------------------------------------------------
     # VN1: MD4 under MC2, whose wide part stays 2.62 um high
@@ -823,8 +832,8 @@ def build_bias(name, k):
     wells.append((x0, md4.well[3] - 10, x0 + NARROW, mc2.y0))
     wells.append((x0, mc2.y0 - R["NW.c"], mc2.x1 + R["NW.c"], mc2.y1 + R["NW.c"]))
     g.rect("m1", mc2.columns[0][0], md4.tie[1], mc2.columns[0][1], mc2.columns[0][2])
-    to_track("VN1", mc2.columns[1][0], middle(mc2.columns[1]))
-    to_track("VP1", mc2.pads[0][0], pad_middle(mc2.pads[0]))
+    to_track("VN1", mc2.columns[1][0], _middle(mc2.columns[1]))
+    to_track("VP1", mc2.pads[0][0], _pad_middle(mc2.pads[0]))
 
     # ----------------------------------------------------------
     # wells, Metal2 and the tap straps
@@ -832,22 +841,22 @@ def build_bias(name, k):
 
     for box in wells:
         g.rect("nwell", *box)
-    via(g, track("VSS"), tech.RAIL // 2, horizontal=True)
+    _via(g, track("VSS"), tech.RAIL // 2, horizontal=True)
     nodes["VSS"].append(tech.RAIL // 2)
     for net, y0, y1 in frame.taps:
         y = (y0 + y1) // 2
-        stacked_via(g, track(net), y, top="m4")
+        _strap_via(g, track(net), y)
         nodes[net].append(y)
     # A link runs from the pad of one diode to the tie of the next in
     # the chain; the via stands upright on a pad row, clear of the
     # drain column.
     runs = [(key, min(ys), max(ys)) for key, ys in nodes.items()] + [("VDDH", *vddh)]
     for gated, tied in links:
-        via(g, track("link"), gated.pad_y)
-        via(g, track("link"), tied.tie_y, horizontal=True)
+        _via(g, track("link"), gated.pad_y)
+        _via(g, track("link"), tied.tie_y, horizontal=True)
         runs.append(("link", *sorted((gated.pad_y, tied.tie_y))))
     for key, y0, y1 in runs:
-        devices.m2_wire(g, track(key), y0 - VIA_HALF + 45, y1 + VIA_HALF - 45)
+        devices.m2_wire(g, track(key), y0 - R["Mn.a"] // 2, y1 + R["Mn.a"] // 2)
 
     # ----------------------------------------------------------
     # frame
