@@ -46,7 +46,7 @@ TIMING_LIB := build/k10/lib/uglift_k10_tt.lib
 # a row (stage, seconds, exit code) to $(STAGE_LOG) when one is given.
 stage = trap '$(if $(STAGE_LOG),echo "$(1) $$SECONDS $$?" >> "$(STAGE_LOG)"; )echo "stage $(1): $$SECONDS s"' EXIT
 
-.PHONY: all env test pytest views characterise leakage compare clean distclean $(BUILDS) $(SIGNOFFS) $(VIEWS)
+.PHONY: all env test pytest views characterise leakage compare compare-stack clean distclean $(BUILDS) $(SIGNOFFS) $(VIEWS)
 
 # The dense pitch alone
 all: PITCHES := 10
@@ -131,6 +131,11 @@ test: env $(BUILDS) characterise pytest $(SIGNOFFS)
 compare: build-10
 	@$(call stage,compare)
 	$(PY) -m uglift.characterise.compare --k 10
+
+# lsstk_n2 beside lsup_x1, after characterise
+compare-stack:
+	@$(call stage,compare-stack)
+	$(PY) -m uglift.characterise.compare_stack --k 10
 
 # --------------------------------------------------------------
 # housekeeping

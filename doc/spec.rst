@@ -134,6 +134,8 @@ stay on tracks at any k.
    iso_lo_x1   dense  9      4.32         ISO (top)
    iso_lo_x1   wide   13     6.24         A (top), X (bottom)
    iso_lo_x1   wide   14     6.72         ISO (top)
+   lsstk_n2    dense  8      3.84         A (top), XH (bottom)
+   lsstk_n2    wide   13     6.24         A (top), XH (bottom)
    =========== ====== ====== ============ =======================
 
 3.4 Mixed columns
@@ -168,6 +170,8 @@ no other signed-off array shows.
    lsdn_x1_col8     eight lsdn_x1            lsdn beside lsdn                           A[7:0], X[7:0], VDDL, VDDH, VSS
    chan_col8        eight lsup_x1, then      lsup beside lsup, iso beside iso, the iso  A[7:0], ISO[7:0], X[7:0], VDDL, VDDH, VSS
                     eight iso_lo_x1          row on the shifter row
+   lsstk_n2_col8    lsstk_bias_n2, then      the stack frame, the bias slice beside a   A[7:0], XH[7:0], VP1, VN1, VP2, VN2,
+                    eight lsstk_n2           shifter, the shared taps                   VDDL, VDDH, VSS
    ================ ======================== ========================================== ======================================
 
 Every build also assembles lsup_x1_col8 and iso_lo_x1_col8 into
@@ -233,6 +237,49 @@ an array's bits carry the areas of their slices.
    iso_lo_x1   ISO    0.2262
    iso_lo_x1   X                        0.6324
    =========== ====== ================= =================
+
+3.7 Stack frame
+---------------
+
+lsstk_n2 and its bias slice lsstk_bias_n2 use the stack frame, which holds
+wells that the shifter frame has no room for. Its bands are shared by every
+slice of a column, one per segment of the stack, and each is tied to a bias
+tap, because a well of its own in every slice cannot be drawn at the dense
+pitch: the kit needs 3.2 um of PWell between nBuLay regions of different nets
+(NBL.c), and an isolated PWell's nBuLay reaches 1.24 um beyond its Activ
+(nmosi.b) in each slice. The frame's bands are given below, with the Metal4
+straps of the taps.
+
+.. table:: Stack frame
+
+   ================== ============== ================== =====================================
+   Net or layer       Layer          y (um)             Notes
+   ================== ============== ================== =====================================
+   Height             prBoundary     0 to 75.18         179 rows of 0.42 um
+   VSS rail           Metal1         0 to 0.48          full width, ptap1 row under it
+   VP1, VN1, VP2, VN2 Metal4         6.00 to 6.48,      full-width straps, labelled as pins
+                                     7.44 to 7.92,
+                                     8.88 to 9.36,
+                                     10.32 to 10.80
+   Decoupling oxide   ThickGateOx    4.61 to 45.33      full width, under the thick capacitors
+   VDDH NWell band    NWell          24.19 to 56.00     0.24 um past both side edges
+   VDDH strap         Metal3         40.00 to 40.80     0.80 um wide
+   Segment-1 ring     nBuLay, NWell  59.20 to 66.41     NWell on VP2, closed inside each slice
+   Isolated PWell     PWell          60.00 to 63.79     on VN1, 0.80 um inside both side edges
+   VDDL NWell band    NWell          73.50 to 75.18     holds the input PMOS
+   VDDL rail          Metal1         74.70 to 75.18     full width
+   ================== ============== ================== =====================================
+
+The VDDH band runs 0.24 um past both side edges, as the kit's standard cells'
+NWell does, because a thick PMOS capacitor 3.0 um long needs 4.92 um of NWell
+across (NW.c1). A block that places a stack column must keep other NWell that
+far from its left and right edges. The thick capacitors share one ThickGateOx
+zone that reaches both side edges, because two zones inset from the edges
+would face each other closer than TGO.e allows. A stack column never mixes
+with shifter slices along x. The bias slice carries the oxide zone, the VDDH
+band and the ring as strips at its right edge, so that the first shifter beside
+it abuts clean, and stacks the private wells of its diodes against its left
+edge.
 
 4 Supplies and corners
 ======================
@@ -386,13 +433,139 @@ whose gate is A, so A may float at any level while clamped.
    MPO    sg13_lv_pmos  1.12      0.13      output inverter
    ====== ============= ========= ========= ============================
 
-6.4 Areas
+6.4 lsstk_n2
+------------
+
+lsstk_n2 is the non-high-swing shifter of A Low Voltage to High Voltage Level
+Shifter Circuit for MEMS Application (Section IV, Fig. 6), rebuilt with sg13_lv
+devices only. Each of two branches runs from an input NMOS through two
+drain-connected pairs to a cross-coupled latch on VDDH, so the stack spans
+three segments of VDDH / 3. Pair i takes the taps of its own segment, VN(i)
+for its NMOS and VP(i) for its PMOS, a threshold either side of the segment
+boundary. XH follows A and swings between VDDH and about a segment below it,
+to drive the gate of a high-side PMOS. Branch B takes AN from the cell's input
+inverter and drives XH, and branch A takes A and drives XHB. A diode-connected
+PMOS from VN2 keeps each low output from sinking under the lowest safe level
+while a state lasts, and each slice decouples its taps to both rails in the
+ratio of their share of VDDH, so that a VDDH ramp leaves them where the bias
+slice puts them.
+
+The isolated PWell of MN2 is tied to VN1 and the NWell of MP1, which rings
+it, to VP2, as bands shared by the whole column (section 3.7). No placement of
+the four taps holds every device within 1.2 V at 3.3 V or at 3.0 V, and the
+cell's stress rows stand on the pending list with their figures (section 8.5).
+The generator prints its own estimate of the worst stacked device when it
+builds the cell, (VDDH + N x 0.5 V) / (N + 1), 1.43 V for N = 2 at 3.3 V, and
+the least N that holds, 3. It refuses N below 1 and a VDDH whose segments
+fall under the 0.6 V that the latch needs to switch.
+
+.. table:: lsstk_n2 pins
+
+   ===== ========= ======= ======================== ==================
+   Pin   Direction Domain  Layer                    Edge
+   ===== ========= ======= ======================== ==================
+   A     input     VDDL    Metal2                   top
+   XH    output    VDDH    Metal2                   bottom
+   VP1,  bias              Metal4 straps            none
+   VN1,
+   VP2,
+   VN2
+   VDDL  supply            Metal1 rail              top
+   VDDH  supply            Metal3 strap             none
+   VSS   ground            Metal1 rail              bottom
+   ===== ========= ======= ======================== ==================
+
+A slice on its own takes its taps at the shares of VDDH where the bias slice
+puts them, as below. In a column the bias slice makes them.
+
+.. table:: Taps
+
+   ====== ================ ============ ============
+   Tap    Share of VDDH    tt (V)       ss (V)
+   ====== ================ ============ ============
+   VP1    0.290            0.957        0.870
+   VN1    0.403            1.330        1.209
+   VP2    0.626            2.066        1.878
+   VN2    0.714            2.356        2.142
+   ====== ================ ============ ============
+
+.. table:: lsstk_n2 devices
+
+   ====== ============= ========= ========= ================================
+   Name   Model         W (um)    L (um)    Role
+   ====== ============= ========= ========= ================================
+   MPI    sg13_lv_pmos  0.60      0.13      input inverter
+   MNI    sg13_lv_nmos  0.30      0.13      input inverter
+   MCAN   sg13_lv_nmos  1.00      1.00      load on AN
+   MNRA   sg13_lv_nmos  0.30      2.00      input current limit, branch A
+   MN0A   sg13_lv_nmos  0.30      0.13      input, gate A
+   MN1A   sg13_lv_nmos  2.00      0.13      pair 1 NMOS, gate VN1
+   MP1A   sg13_lv_pmos  2.00      0.13      pair 1 PMOS, gate VP1
+   MN2A   sg13_lv_nmos  2.00      0.13      pair 2 NMOS, gate VN2
+   MP2A   sg13_lv_pmos  2.00      0.13      pair 2 PMOS, gate VP2
+   MPLA   sg13_lv_pmos  0.30      2.00      latch, in series with MPLC
+   MPLC   sg13_lv_pmos  0.30      2.00      latch, gate XH
+   MPKA   sg13_lv_pmos  0.30      0.13      keeper of XHB, from VN2
+   MNRB   sg13_lv_nmos  0.30      2.00      input current limit, branch B
+   MN0B   sg13_lv_nmos  0.30      0.13      input, gate AN
+   MN1B   sg13_lv_nmos  2.00      0.13      pair 1 NMOS, gate VN1
+   MP1B   sg13_lv_pmos  2.00      0.13      pair 1 PMOS, gate VP1
+   MN2B   sg13_lv_nmos  2.00      0.13      pair 2 NMOS, gate VN2
+   MP2B   sg13_lv_pmos  2.00      0.13      pair 2 PMOS, gate VP2
+   MPLB   sg13_lv_pmos  0.30      2.00      latch, in series with MPLD
+   MPLD   sg13_lv_pmos  0.30      2.00      latch, gate XHB
+   MPKB   sg13_lv_pmos  0.30      0.13      keeper of XH, from VN2
+   MCP1S  sg13_lv_nmos  2.28      3.00      VP1 to VSS
+   MCP1H  sg13_hv_pmos  2.67      3.00      VP1 to VDDH
+   MCN1S  sg13_hv_nmos  9.50      3.00      VN1 to VSS
+   MCN1H  sg13_hv_pmos  5.53      3.00      VN1 to VDDH
+   MCP2S  sg13_hv_nmos  4.51      3.00      VP2 to VSS
+   MCP2H  sg13_hv_pmos  9.77      3.00      VP2 to VDDH
+   MCN2S  sg13_hv_nmos  2.67      3.00      VN2 to VSS
+   MCN2H  sg13_lv_pmos  2.89      3.00      VN2 to VDDH
+   ====== ============= ========= ========= ================================
+
+6.5 lsstk_bias_n2
+-----------------
+
+lsstk_bias_n2 makes the taps of a column from VDDH with a chain of ten
+diode-connected sg13_lv PMOS, each in an NWell of its own tied to its source,
+and spans each segment of the chain with a PMOS capacitor in the NWell of its
+upper node. Its current is the standby current of the column's taps. It has
+no signal pins and stands first in a column, at x = 0.
+
+.. table:: lsstk_bias_n2 devices
+
+   ====== ============= ========= ========= ================================
+   Name   Model         W (um)    L (um)    Role
+   ====== ============= ========= ========= ================================
+   MD1    sg13_lv_pmos  2.72      1.00      diode
+   MD2    sg13_lv_pmos  2.72      1.00      diode
+   MD3    sg13_lv_pmos  2.72      1.00      diode
+   MD4    sg13_lv_pmos  0.78      1.00      diode
+   MD5    sg13_lv_pmos  0.87      1.00      diode
+   MD6    sg13_lv_pmos  0.87      1.00      diode
+   MD7    sg13_lv_pmos  5.68      1.00      diode
+   MD8    sg13_lv_pmos  3.04      1.00      diode
+   MD9    sg13_lv_pmos  3.04      1.00      diode
+   MD10   sg13_lv_pmos  3.04      1.00      diode
+   MC1    sg13_lv_pmos  1.00      2.50      VSS to VP1
+   MC2    sg13_lv_pmos  2.00      3.00      VP1 to VN1
+   MC3    sg13_lv_pmos  1.30      2.50      VN1 to VP2
+   MC4    sg13_lv_pmos  3.33      3.00      VP2 to VN2
+   MC5    sg13_lv_pmos  1.00      2.50      VN2 to VDDH
+   ====== ============= ========= ========= ================================
+
+6.6 Areas
 ---------
 
 The areas below are the figures CELL.area_um2 of the sign-off runs ``signoff
 run signoff/uglift.toml -D k=10`` and ``signoff run signoff/uglift.toml -D
-k=20``. The kit's sg13g2_LevelUp, measured on its GDS, is given for
-comparison.
+k=20``, but for the cells of the stack frame, whose boundary is given. Their
+figure in the sign-off runs includes the VDDH NWell that overhangs both side
+edges (397.48, 378.91 and 3270.16 um2 at k = 10 for lsstk_n2, lsstk_bias_n2
+and lsstk_n2_col8). The kit's sg13g2_LevelUp, measured on its GDS, is given
+for comparison.
 
 .. table:: Areas
 
@@ -409,6 +582,12 @@ comparison.
    iso_lo_x1        20     9.60          10.92          104.83
    lsdn_x1_col8     20     76.80         10.92          838.66
    chan_col8        20     76.80         21.84          1677.31
+   lsstk_n2         10     4.80          75.18          360.86
+   lsstk_bias_n2    10     4.80          75.18          360.86
+   lsstk_n2_col8    10     43.20         75.18          3247.78
+   lsstk_n2         20     9.60          75.18          721.73
+   lsstk_bias_n2    20     9.60          75.18          721.73
+   lsstk_n2_col8    20     86.40         75.18          6495.55
    sg13g2_LevelUp          4.75          20.04          95.19
    ================ ====== ============= ============== ===========
 
@@ -472,6 +651,25 @@ run plus that offset, within 1 % or 1 ps of delay and 5 % of the drawn energy,
 or the characterisation fails. An array's leakage is tabled for each input
 bus held all low or all high.
 
+The stacked shifter settles slowly. XH falls past VN2 within nanoseconds
+but rises through its weak latch for tens of nanoseconds, and for hundreds
+into the largest load, so its cells take a session of their own whose slots
+settle for 2000 ns instead of 4 ns. That session's largest time step is
+2 ns, a thousandth of the settling time. Against a session at 0.25 ns, the
+run of lsstk_n2 at tt and k = 10 gave every delay, transition and energy
+within 0.22 %, in a fifth of the time. XH is a reduced swing, and its low
+rail for timing is VN2: delays are taken at the middle of VN2 to VDDH and
+transitions between 20 % and 80 % of it. After its fall XH creeps on towards
+VP2 for microseconds, so a low XH counts as settled anywhere from VP2 up to
+VN2, within 10 % of the swing either side.
+
+lsstk_n2_col8 has no Liberty of its own. Its channels share the taps, and a
+channel that rises alone is 1.9 % slower than when all eight rise together,
+at 1.0 ns and 0.1 pF at tt, against the 1 % within which the characteriser
+holds a bit with still neighbours to the shared run. lsstk_n2 gives a
+channel's timing, and in the sign-off the column's stress bench stands in
+for its logic and arcs (``signoff/pending``).
+
 7.1 Liberty
 -----------
 
@@ -481,7 +679,11 @@ energy), with voltage_map and pg_pin groups for VDDL, VDDH and VSS. Every
 signal pin names its related_power_pin and related_ground_pin, and every output
 its power_down_function. leakage_power is given for each input state and each
 of VDDL and VDDH as related_pg_pin, and cell_leakage_power is the mean over the
-states. The cell attributes follow the domains of the pins.
+states. The cell attributes follow the domains of the pins. The taps of
+lsstk_n2 are pg_pins of their own with a voltage_map at their share of VDDH:
+VN2, the low rail of XH and its related_ground_pin, is an internal_ground,
+and VP1, VN1 and VP2 are internal_power. lsstk_bias_n2 has pg_pins and
+leakage only.
 
 .. table:: Liberty attributes
 
@@ -556,6 +758,8 @@ The output edge names the column.
    lsdn_x1      20  A to X     121      576      183      941
    iso_lo_x1    20  A to X     135      122      201      173
    iso_lo_x1    20  ISO to X   172      146      256      215
+   lsstk_n2     10  A to XH    67626    1563     118640   3065
+   lsstk_n2     20  A to XH    67641    1564     118670   3066
    ============ === ========== ======== ======== ======== ========
 
 Pin capacitance and leakage at k = 10 are given below, from the same run.
@@ -571,6 +775,7 @@ and highest input state.
    lsdn_x1      A 5.57 fF          27.7 to 64.0 pW     81.6 to 425 pW
    iso_lo_x1    A 4.63 fF,         147 to 220 pW       725 to 1114 pW
                 ISO 4.46 fF
+   lsstk_n2     A 4.34 fF          2305 to 2892 pW     4135 to 4201 pW
    ============ ================== =================== ===================
 
 8 Stress, static current and leakage
@@ -689,6 +894,52 @@ check. The Liberty takes leakage from an operating point and the table from the
 end of a 10 us hold, so the check is also a second simulation of the static
 current. They agree within 0.02 % but for the state of iso_lo_x1 with A low and
 ISO high (1.7 %), whose NAND node is still settling at the end of the hold.
+
+8.5 Stacked cells
+-----------------
+
+The stress bench of lsstk_n2 holds its taps at their shares of VDDH (section
+6.4) and drives A through the kit's sg13g2_buf_2 as for every slice. The
+bench of lsstk_bias_n2 and that of the column lsstk_n2_col8 hold no tap: each
+runs twice, with VDDH ramped from 0 V in 100 ns and in 1 us while A is held
+low, and keeps the worst of the two runs. In the column all eight channels
+take the same input edges, and stack_max_v is the worst of the stacked
+devices (the pairs, the latches, the keepers and the bias diodes). The static
+bench of lsstk_n2 holds each state for 100 us, because after A rises its
+inner nodes take tens of microseconds to reach their DC levels: at the end of
+10 us, VDDH still drew 1474 pW against 1324 pW in the DC state. The swing
+bench takes A low, high and low again from ideal sources with 10 us holds,
+and swing_frac is the least distance of a low XH below VDDH, as a share of
+VDDH / 3. The bias bench gives the current that the bias slice draws from
+VDDH.
+
+The figures of the sign-off run at k = 10 are given below. At k = 20 those of
+the slices agree within 1 mV, 0.1 nA and 0.001 of a segment, and the column's
+worst stacked device is 1.435 V at tt and 1.305 V at ss. The bias slice's
+worst device sees 1.097 V at tt and 0.990 V at ss, within its rating.
+
+.. table:: Stacked cells at k = 10
+
+   =================================== ============== ============== ===========
+   Figure                              tt             ss             Limit
+   =================================== ============== ============== ===========
+   lsstk_n2, worst thin device         1.428 V, MN1A  1.291 V, MN2B  1.2 V
+   lsstk_n2_col8, worst stacked device 1.440 V, MPKB  1.331 V, MPKB  1.2 V
+   lsstk_n2, static current            2.40 nA        1.95 nA        10 nA
+   lsstk_n2, swing                     0.971          0.997          at least 0.8
+   lsstk_bias_n2, current from VDDH    108.6 nA       126.5 nA       500 nA
+   lsstk_n2_col8, largest tap move     57.9 mV, VN2   52.9 mV, VN2
+   =================================== ============== ============== ===========
+
+Every stress figure misses its rating, as design-review finding 2 expects of
+N = 2 at these supplies, and stands on the pending list. On the slice, MN1A
+carries N1A pulled half a volt under VN1 while M1A still sits at the level of
+the high state just after A rises. In the column, the keeper of channel 7 sees
+1.44 V from gate to body at the end of the 100 ns ramp, because XH still lags
+VDDH there. The taps move by 58 mV when all eight channels switch, against
+the 20 mV that the design aims at: each slice carries half the decoupling that
+a schematic study found for 20 mV, to keep the frame at 75.18 um. The
+comparison of lsstk_n2 with lsup_x1 is in doc/comparison_lsstk.rst.
 
 9 Sign-off
 ==========

@@ -4,7 +4,8 @@
 
 import pytest
 
-from uglift import segments
+from uglift import cells, cli, segments
+from uglift.layout import LayoutError
 from uglift.segments import SegmentError
 
 
@@ -54,8 +55,6 @@ def test_negative_supply_refused():
 # --------------------------------------------------------------
 
 def test_generator_prints_the_estimate(capsys):
-    from uglift import cli
-
     cli.stack_warning("lsstk_n2")
     assert "lsstk_n2: N = 2 at VDDH = 3.3 V" in capsys.readouterr().out
     cli.stack_warning("lsup_x1")
@@ -65,9 +64,6 @@ def test_generator_prints_the_estimate(capsys):
 
 @pytest.mark.parametrize("pairs", [0, -2])
 def test_generator_refuses_a_stage_count(monkeypatch, pairs):
-    from uglift import cells, cli
-    from uglift.layout import LayoutError
-
     monkeypatch.setitem(cells.TOPOLOGIES["lsstk_n2"], "pairs", pairs)
     with pytest.raises(LayoutError, match="whole number of at least 1"):
         cli.stack_warning("lsstk_n2")

@@ -4,6 +4,7 @@
 
 import re
 
+import numpy as np
 import pytest
 
 from uglift import cells
@@ -48,8 +49,6 @@ def test_hierarchical_column_devices_find_their_slice():
 
 
 def test_stack_group_takes_its_own_worst():
-    import numpy as np
-
     time = np.array([0.0, 1.0])
     waves = {"a": np.array([0.0, 1.3]), "b": np.array([0.0, 1.25]), "0": np.zeros(2)}
     pair = device("inner", "sg13_lv_nmos", "b", "0", "0", "0")
@@ -63,8 +62,6 @@ def test_stack_group_takes_its_own_worst():
 
 
 def test_thick_device_in_the_stack_group_fails():
-    import numpy as np
-
     thick = device("thick", "sg13_hv_nmos", "a", "0", "0", "0")
     thick.nodes.update(thick.nets)
     with pytest.raises(stress.StressError, match="takes lv devices only"):
@@ -232,8 +229,6 @@ def test_extracted_inner_nets_match_without_case():
 # --------------------------------------------------------------
 
 def kick_waves(first, second):
-    import numpy as np
-
     time = np.array([0.0, 0.9, 1.0, 1.1, 1.5, 2.9, 3.0, 3.1, 3.5])
     vp1 = np.full(time.shape, 0.95)
     vn1 = np.full(time.shape, 1.32)
@@ -266,3 +261,13 @@ def test_kick_without_its_input_fails(nodes, edges, message):
     time, waves = kick_waves(0.02, 0.03)
     with pytest.raises(stress.StressError, match=message):
         stress.kick(time, waves, nodes, edges, 1.0)
+
+
+def test_static_hold_of_a_slowly_settling_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    levels = {"VDDL": 1.2, "VDDH": 3.3}
+    static = deck.build("static", "lsstk_n2", netlist, "* header", levels).text
+    assert "meas tran o_1_xh find v(xh) at=0.0002" in static.splitlines()
+    swing = deck.build("static", "lsstk_n2", netlist, "* header", levels, edges=True).text
+    assert "meas tran o_1_xh find v(xh) at=2e-05" in swing.splitlines()

@@ -90,6 +90,9 @@ TOPOLOGIES = {
         "low": {"XH": "VN2"},
         "floor": {"XH": "VP2"},
         "settle_ns": 2000,
+        # After A rises, the inner nodes take tens of microseconds to reach
+        # their DC levels, so a static hold lasts 100 us.
+        "static_hold_us": 100,
         "stack": ["MN1A", "MP1A", "MN2A", "MP2A", "MPLA", "MPLC", "MPKA",
                   "MN1B", "MP1B", "MN2B", "MP2B", "MPLB", "MPLD", "MPKB"],
         "devices": {
@@ -285,6 +288,7 @@ def cell(name):
         "low": dict(topology.get("low", {})),
         "floor": dict(topology.get("floor", {})),
         "settle_ns": topology.get("settle_ns"),
+        "static_hold_us": topology.get("static_hold_us", 0),
         "pairs": topology.get("pairs"),
         "stack": list(topology.get("stack", [])),
         "frame": topology["frame"],
@@ -312,15 +316,21 @@ ARRAYS = {
         "joins": [(("lsup_x1", "A"), ("iso_lo_x1", "X"), "xi")],
         "signed": True,
     },
+    # Its channels share the taps, so a channel's delay depends on how many
+    # others switch with it, and no Liberty arc of its own describes it;
+    # lsstk_n2 gives a channel's timing.
     "lsstk_n2_col8": {
         "rows": [["lsstk_bias_n2"] + ["lsstk_n2"] * 8],
         "joins": [],
         "signed": True,
+        "timed": False,
     },
 }
 
-# cells and arrays of the signed-off library
+# cells and arrays of the signed-off library, and those of them with
+# Liberty timing of their own
 LIBRARY = list(CELLS) + [name for name, entry in ARRAYS.items() if entry["signed"]]
+TIMED = [name for name in LIBRARY if ARRAYS.get(name, {}).get("timed", True)]
 
 SUPPLIES = ["VDDL", "VDDH", "VSS"]
 

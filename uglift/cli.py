@@ -107,8 +107,9 @@ def models(names, liberty, out):
     if not Path(liberty).is_file():
         raise LayoutError(f"{liberty} is missing: characterise first")
     for name in names:
-        path = verilog.write(name, Path(out) / "verilog" / f"{name}.v", liberty)
-        print(f"{path}: delays from {liberty}")
+        timed = liberty if name in cells.TIMED else None
+        path = verilog.write(name, Path(out) / "verilog" / f"{name}.v", timed)
+        print(f"{path}: delays from {timed}" if timed else f"{path}: no timing of its own")
 
 
 def views(k, out):

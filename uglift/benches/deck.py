@@ -138,8 +138,8 @@ def drive_class(name):
     raise BenchError(f"{name}: no drive class in the name")
 
 
-def pwl(states, pin, high, inverted=False):
-    """Source text that holds each state's value of PIN for HOLD_S."""
+def pwl(states, pin, high, inverted=False, hold=HOLD_S):
+    """Source text that holds each state's value of PIN for HOLD."""
     def level(value):
         share = 1 - value if inverted and value in (0, 1) else value
         return f"{share * high:.6g}"
@@ -149,7 +149,7 @@ def pwl(states, pin, high, inverted=False):
         old, new = states[index - 1][pin], states[index][pin]
         if old == new:
             continue
-        start = index * HOLD_S
+        start = index * hold
         points += [(start, level(old)), (start + RAMP_S, level(new))]
     text = " ".join(f"{when:.12g} {value}" for when, value in points)
     return f"dc {points[0][1]} pwl({text})"
@@ -212,7 +212,12 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False):
         states = stress_states(cell, plan)
     else:
         states = [dict(state) for state in plan.states] + clamps(cell, plan)
-    stop = len(states) * HOLD_S
+    # A static bench of a cell that settles slowly holds each state for
+    # the cell's own time, so that its currents are those of the DC state.
+    hold = HOLD_S
+    if kind == "static" and not edges and cell in cells.CELLS:
+        hold = max(hold, cells.cell(cell)["static_hold_us"] * 1e-6)
+    stop = len(states) * hold
 
     body = [f"* device under test", f"xdut {' '.join(connections[port] for port in ports)} {cell}"]
     for supply in plan.supplies:
@@ -231,7 +236,7 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False):
     for pin, supply in plan.inputs.items():
         node = connections[pin]
         if kind == "static":
-            body.append(f"vin_{node} {node} 0 {pwl(states, pin, levels[supply])}")
+            body.append(f"vin_{node} {node} 0 {pwl(states, pin, levels[supply], hold=hold)}")
         elif supply == "VDDL":
             body += [f"vin_{node} in_{node} 0 {pwl(states, pin, levels[supply])}",
                      f"xdrv_{node} {node} in_{node} drvl 0 {compare.DRIVER}"]
@@ -255,7 +260,7 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False):
     if kind == "stress":
         found = stress.devices(Path(netlist).read_text(), cell, "xdut", connections)
         body.append("* breakpoints after every edge")
-        times = [index * HOLD_S for index in range(1, len(states))]
+        times = [index * hold for index in range(1, len(states))]
         if ramp_s:
             times = [0.0, ramp_s] + times
         body += comb(times)
@@ -268,7 +273,7 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False):
         sources += [(tap, f"v{connections[tap]}") for tap in plan.biases]
         sources += [(pin, f"vin_{connections[pin]}") for pin in plan.inputs]
         for index in range(len(states)):
-            end = (index + 1) * HOLD_S
+            end = (index + 1) * hold
             window = f"from={end - AVERAGE_S:.9g} to={end:.9g}"
             for pin, name in sources:
                 key = f"i_{index}_{clean(pin).lower()}"

@@ -279,7 +279,7 @@ def check_document(committed, fresh, tolerance=DRIFT):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uglift.benches.leakage")
     parser.add_argument("--k", type=int, nargs="+", required=True)
-    parser.add_argument("--cells", nargs="+", default=list(cells.LIBRARY))
+    parser.add_argument("--cells", nargs="+", default=list(cells.TIMED))
     parser.add_argument("--out", default="build")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--doc", help="write the table here")

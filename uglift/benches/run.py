@@ -48,11 +48,11 @@ def run_stress(cell, netlist, header, levels, folder):
 def tap_kick(cell, bench, folder):
     """(volts, tap, edge) of the largest move of a tap after an input edge
     of the last run of a column's stress bench, or None for a cell whose
-    taps are held or absent."""
+    taps are held or absent or whose inputs never move."""
     plan = deck.cell_plan(cell)
     taps = [port for port in plan.ports if port not in plan.supplies and port not in plan.inputs
             and port not in plan.outputs]
-    if plan.biases or not taps:
+    if plan.biases or not taps or len(bench.states) < 2:
         return None
     raw = Path(folder) / f"ramp_{RAMPS_S[-1] * 1e9:g}ns" / "stress.raw"
     nodes = [bench.connections[tap] for tap in taps]

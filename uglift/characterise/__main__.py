@@ -103,7 +103,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uglift.characterise")
     parser.add_argument("--k", type=int, nargs="+", required=True)
     parser.add_argument("--corners", nargs="+", default=None)
-    parser.add_argument("--cells", nargs="+", default=list(cells.LIBRARY))
+    parser.add_argument("--cells", nargs="+", default=list(cells.TIMED))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)

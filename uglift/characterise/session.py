@@ -36,6 +36,7 @@ LEAD_NS = 0.2          # quiet time before the edge
 SETTLE_NS = 4.0        # after the ramp, before the next slot
 STEP_NS = 0.02         # print step of the transient
 MAX_STEP_NS = 0.25     # largest time step, reached only between edges
+SLOW_STEP = 0.001      # of the settling time, for cells that settle slowly
 SETTLED = 0.1          # an output within this share of its rail has settled
 # ngspice's defaults moved a delay by 2 %, and without the tighter
 # chgtol a fast output edge after a slow input read 7 % slow
@@ -114,6 +115,7 @@ class Session:
             raise CharacterisationError(f"cells of settling times {sorted(settles)} ns share "
                                         f"a session; give each its own")
         self.settle_ns = settles.pop() if settles else SETTLE_NS
+        self.max_step_ns = max(MAX_STEP_NS, self.settle_ns * SLOW_STEP)
         self.arrays = any(plan.lone != plan.slots for plan in self.plans.values())
         needed = [CAPACITANCE_POINT]
         if self.arrays:
@@ -263,7 +265,7 @@ class Session:
             saved += [f"v({integrator(source('i', name, pin))})" for pin in plan.inputs]
             saved += [f"v({integrator(source('s', name, supply))})" for supply in plan.supplies]
         lines.append("save " + " ".join(saved))
-        lines.append(f"tran {STEP_NS:g}n {stop:.9g}n 0 {MAX_STEP_NS:g}n")
+        lines.append(f"tran {STEP_NS:g}n {stop:.9g}n 0 {self.max_step_ns:g}n")
         for name, plan in self.plans.items():
             for index, slot in enumerate(getattr(plan, run)):
                 if slot.arcs:

@@ -40,16 +40,19 @@ no uv runs from PATH and none is given as `UV=`, it first installs uv into
     make leakage         # rewrite doc/leakage.rst after characterise
     make views           # copy the built LEF, Liberty and Verilog over the committed views
     make compare         # the comparison with sg13g2_LevelUp and sg13g2_and2_1 at k = 10
+    make compare-stack   # lsstk_n2 beside lsup_x1 at k = 10, after characterise
 
 `make test` is the test command, and `.ci/run` calls it after installing what
 it needs. Generated files land in `build/`. Only small views are committed:
 `lef/kK/CELL.lef`, `lib/kK/uglift_kK_CORNER.lib` and `verilog/CELL.v`, each
-with a line that names its generator. `make compare` is not part of `make
-test`; it rewrites `doc/comparison_kit.rst`.
+with a line that names its generator. `make compare` and `make compare-stack`
+are not part of `make test`; they rewrite `doc/comparison_kit.rst` and
+`doc/comparison_lsstk.rst`.
 
-The stress and static-current benches are commands that `signoff run` calls
-once for each corner (`python -m uglift.benches stress|static CELL`). They can
-be run by hand with `--netlist`, `--header`, `--dir`, `--vdd` and `--vddh`.
+The stress, static-current, swing and bias benches are commands that `signoff
+run` calls once for each corner (`python -m uglift.benches
+stress|static|swing|bias CELL`). They can be run by hand with `--netlist`,
+`--header`, `--dir`, `--vdd` and `--vddh`.
 
 ## Sign-off
 
