@@ -25,9 +25,12 @@ TOPOLOGIES = {
             # input inverter
             "MNI": ("sg13_lv_nmos", "an", "A", "VSS", "VSS"),
             "MPI": ("sg13_lv_pmos", "an", "A", "VDDL", "VDDL"),
-            # latch pull-downs
-            "MN1": ("sg13_hv_nmos", "qn", "A", "VSS", "VSS"),
-            "MN2": ("sg13_hv_nmos", "q", "an", "VSS", "VSS"),
+            # input load on an: takes the input inverter's Miller kick
+            "MCA": ("sg13_lv_nmos", "VSS", "an", "VSS", "VSS"),
+            # latch pull-downs, driven at their sources: the gates stay on
+            # VDDL, so an input edge pushes no gate-drain charge into q or qn
+            "MN1": ("sg13_hv_nmos", "qn", "VDDL", "an", "VSS"),
+            "MN2": ("sg13_hv_nmos", "q", "VDDL", "A", "VSS"),
             # cross-coupled latch
             "MP1": ("sg13_hv_pmos", "qn", "q", "VDDH", "VDDH"),
             "MP2": ("sg13_hv_pmos", "q", "qn", "VDDH", "VDDH"),
@@ -173,8 +176,9 @@ CELLS = {
     "lsup_x1": {
         "topology": "lsup",
         "sizes": {
-            "MNI": {"w": 500, "l": 130, "nf": 1, "high": False},
+            "MNI": {"w": 1000, "l": 130, "nf": 2, "high": False},
             "MPI": {"w": 1000, "l": 130, "nf": 1, "high": False},
+            "MCA": {"w": 1000, "l": 500, "nf": 2, "high": False},
             "MN1": {"w": 2000, "l": 450, "nf": 1, "high": False},
             "MN2": {"w": 2000, "l": 450, "nf": 1, "high": False},
             "MP1": {"w": 300, "l": 500, "nf": 1, "high": True},

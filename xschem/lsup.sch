@@ -11,6 +11,7 @@ E {}
 T {input inverter} -60 -240 0 0 0.3 0.3 {}
 T {latch} 340 -340 0 0 0.3 0.3 {}
 T {output inverter} 620 -340 0 0 0.3 0.3 {}
+T {load on an} 100 120 0 0 0.3 0.3 {}
 N -100 -60 -40 -60 {lab=A}
 N -40 -120 -40 -60 {lab=A}
 N -40 -60 -40 0 {lab=A}
@@ -41,12 +42,12 @@ N 260 -280 480 -280 {lab=VDDH}
 N 480 -280 520 -280 {lab=VDDH}
 N 520 -280 700 -280 {lab=VDDH}
 N 700 -280 740 -280 {lab=VDDH}
-N 180 -20 220 -20 {lab=A}
-N 260 10 260 80 {lab=VSS}
+N 180 -20 220 -20 {lab=VDDL}
+N 260 10 260 40 {lab=an}
 N 260 -20 300 -20 {lab=VSS}
 N 300 -20 300 80 {lab=VSS}
-N 520 -20 560 -20 {lab=an}
-N 480 10 480 80 {lab=VSS}
+N 520 -20 560 -20 {lab=VDDL}
+N 480 10 480 40 {lab=A}
 N 480 -20 440 -20 {lab=VSS}
 N 440 -20 440 80 {lab=VSS}
 N 260 -170 260 -140 {lab=qn}
@@ -83,17 +84,27 @@ N 740 -200 740 -280 {lab=VDDH}
 N 700 10 700 80 {lab=VSS}
 N 700 -20 740 -20 {lab=VSS}
 N 740 -20 740 80 {lab=VSS}
+N 100 180 120 180 {lab=an}
+N 160 130 160 150 {lab=VSS}
+N 160 210 160 230 {lab=VSS}
+N 160 180 200 180 {lab=VSS}
 C {devices/ipin.sym} -100 -60 0 0 {name=p1 lab=A}
 C {devices/opin.sym} 780 -110 0 0 {name=p2 lab=X}
 C {devices/iopin.sym} -40 -180 0 1 {name=p3 lab=VDDL}
 C {devices/iopin.sym} 180 -280 0 1 {name=p4 lab=VDDH}
 C {devices/iopin.sym} -40 80 0 1 {name=p5 lab=VSS}
 C {devices/lab_pin.sym} 100 -60 0 1 {name=l1 sig_type=std_logic lab=an}
-C {devices/lab_pin.sym} 180 -20 0 0 {name=l2 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 560 -20 0 1 {name=l3 sig_type=std_logic lab=an}
+C {devices/lab_pin.sym} 180 -20 0 0 {name=l2 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 560 -20 0 1 {name=l3 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 200 -100 0 0 {name=l4 sig_type=std_logic lab=qn}
 C {devices/lab_pin.sym} 520 -100 0 1 {name=l5 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 600 -110 0 0 {name=l6 sig_type=std_logic lab=qn}
+C {devices/lab_pin.sym} 260 40 0 1 {name=l7 sig_type=std_logic lab=an}
+C {devices/lab_pin.sym} 480 40 0 0 {name=l8 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 100 180 0 0 {name=l9 sig_type=std_logic lab=an}
+C {devices/lab_pin.sym} 160 130 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 160 230 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 200 180 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MPI
 l=L_MPI
 w=W_MPI
@@ -156,5 +167,13 @@ w=W_MNO
 ng=NF_MNO
 m=1
 model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 180 0 0 {name=MCA
+l=L_MCA
+w=W_MCA
+ng=NF_MCA
+m=1
+model=sg13_lv_nmos
 spiceprefix=X
 }
