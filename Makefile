@@ -130,7 +130,7 @@ test: env $(BUILDS) characterise pytest $(SIGNOFFS)
 
 compare: build-10
 	@$(call stage,compare)
-	$(PY) -m uglift.characterise.compare --k 10
+	$(PY) -m uglift.characterise.compare --k 10 --jobs $(JOBS)
 
 # lsstk_n2 beside lsup_x1, after characterise
 compare-stack:

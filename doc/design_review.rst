@@ -250,11 +250,15 @@ copies of the k = 10 netlists through the same bench.
        charge drives it to -0.364 V at ss (-0.424 V at tt) before MP2 turns
        on, so MP2 sees \|Vds\| 3.364 V at ss.
      - serious
-     - Not made yet. An input NMOS of 0.15 um / 0.25 um gave 3.235 V on an
-       edited netlist, but the generator cannot contact a 0.15 um finger, and
-       0.3 um / 0.25 um to 0.6 um leaves 3.309 V to 3.235 V with the lv figure
-       rising to 1.231 V. The lsup issue takes the circuit change.
-     - stress_hv_ss_lsup_x1, pending with its figure.
+     - The pull-downs are driven at their sources, with their gates on VDDL
+       (MN1 from an, MN2 from A), so no gate moves on an input edge. MNI is
+       widened to 1.0 um and a thin NMOS capacitor of 1.0 um / 0.5 um loads
+       an. Thirty-three candidates on edited netlists, and the drawn cell, are
+       given in Latch dip of lsup_x1, sections 2 and 4. q now stays within 35 mV of VSS, and
+       MP2's figure at ss is 3.039 V.
+     - stress_hv_ss_lsup_x1 and stress_lv_ss_lsup_x1 in the sign-off runs at
+       k = 10 and k = 20; ``python study/lsup_dip.py`` on the extraction of
+       commit 826b157 for the candidates.
    * - 19
      - lsdn_x1, A switching 3.0 V at ss: the thick input inverter couples the
        edge into an, which reaches -0.474 V, so the thin output PMOS sees

@@ -221,7 +221,8 @@ slice lie off track.
 
 Inputs carry ANTENNAGATEAREA and outputs ANTENNADIFFAREA, both at the pin's
 layer, from the GatPoly over Activ and the diffusion that the generator's
-geometry connects to the pin. The areas of the slices are given below, and
+geometry connects to the pin. An input that also reaches diffusion, such as A
+of lsup_x1 on the source of MN2, carries its ANTENNADIFFAREA as well. The areas of the slices are given below, and
 an array's bits carry the areas of their slices.
 
 .. table:: Antenna areas (um2)
@@ -229,7 +230,7 @@ an array's bits carry the areas of their slices.
    =========== ====== ================= =================
    Cell        Pin    ANTENNAGATEAREA   ANTENNADIFFAREA
    =========== ====== ================= =================
-   lsup_x1     A      1.0950
+   lsup_x1     A      0.2600            0.6800
    lsup_x1     X                        1.0200
    lsdn_x1     A      0.8000
    lsdn_x1     X                        0.5100
@@ -340,24 +341,32 @@ that figure. X follows A.
    VSS   ground            Metal1 rail              bottom
    ===== ========= ======= ======================== ==================
 
-The devices below come from the cell table and are drawn by the generator. The
-latch PMOS are narrow and the pull-downs wide, because at ss the pull-down
-gate overdrive is below 0.4 V.
+The pull-downs are driven at their sources. Their gates are tied to VDDL, MN1
+takes its source from an and MN2 from A, so an input edge moves no gate and
+couples no gate-drain charge into the latch (Latch dip of lsup_x1, sections 1
+and 2, give the cause and the fixes tried). A therefore sinks the discharge
+of q on its falling edge, and its fall capacitance in the Liberty includes that
+charge. The latch PMOS are narrow and the pull-downs wide, because at ss the
+pull-down overdrive is below 0.4 V. MCA loads an against the Miller kick of the
+input inverter.
+
+The devices below come from the cell table and are drawn by the generator.
 
 .. table:: lsup_x1 devices
 
-   ====== ============= ========= ========= ============================
+   ====== ============= ========= ========= =================================
    Name   Model         W (um)    L (um)    Role
-   ====== ============= ========= ========= ============================
-   MNI    sg13_lv_nmos  0.50      0.13      input inverter
+   ====== ============= ========= ========= =================================
+   MNI    sg13_lv_nmos  1.00      0.13      input inverter, two fingers
    MPI    sg13_lv_pmos  1.00      0.13      input inverter
-   MN1    sg13_hv_nmos  2.00      0.45      pull-down, gate A
-   MN2    sg13_hv_nmos  2.00      0.45      pull-down, gate A inverted
+   MCA    sg13_lv_nmos  1.00      0.50      capacitor on an, two fingers
+   MN1    sg13_hv_nmos  2.00      0.45      pull-down of qn, gate VDDL, source an
+   MN2    sg13_hv_nmos  2.00      0.45      pull-down of q, gate VDDL, source A
    MP1    sg13_hv_pmos  0.30      0.50      latch
    MP2    sg13_hv_pmos  0.30      0.50      latch
    MNO    sg13_hv_nmos  1.00      0.60      output inverter
    MPO    sg13_hv_pmos  2.00      0.50      output inverter
-   ====== ============= ========= ========= ============================
+   ====== ============= ========= ========= =================================
 
 6.2 lsdn_x1
 -----------

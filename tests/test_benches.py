@@ -189,6 +189,22 @@ def test_stress_drivers_take_the_supply_of_the_input_domain(netlist):
     assert f"xdrv_a a in_a drvh 0 {deck.HV_DRIVER}" in text.splitlines()
 
 
+def test_stand_in_is_placed_on_the_cells_bench(tmp_path):
+    path = tmp_path / "wrapped.spice"
+    path.write_text(NETLIST + ".subckt other A X VDDL VDDH VSS\nXM1 X A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    text = deck.build("stress", "lsup_x1", path, "* header", BENCH_LEVELS, subckt="other").text
+    assert "xdut a x vddl vddh vss other" in text.splitlines()
+    assert "xdrv_a a in_a drvl 0 sg13g2_buf_2" in text.splitlines()
+
+
+def test_stand_in_with_other_ports_fails(tmp_path):
+    path = tmp_path / "wrapped.spice"
+    path.write_text(".subckt other i o vdd iovdd vss\n.ends\n")
+    with pytest.raises(deck.BenchError, match="differ from the cell table"):
+        deck.build("stress", "lsup_x1", path, "* header", BENCH_LEVELS, subckt="other")
+
+
+
 # --------------------------------------------------------------
 # leakage power of a hold
 # --------------------------------------------------------------

@@ -162,3 +162,49 @@ def test_ports_off_the_table_fail():
     netlist = ".subckt sg13g2_and2_1 X A B VDD VSS VNW\n.ends\n"
     with pytest.raises(compare.CompareError, match="VNW"):
         compare.roles("sg13g2_and2_1", netlist)
+
+
+# --------------------------------------------------------------
+# driver energy and the stress bench
+# --------------------------------------------------------------
+
+def test_driver_energy_at_vddl():
+    plan = compare.empty_plan()
+    plan["charge"][("lsup_x1", 1e-14, "A", compare.DRIVER_SUPPLY)] = "q_t_drv"
+    swings = dict(SWINGS, **{compare.DRIVER_SUPPLY: VDDL})
+    energy = compare.figures("RESULT q_t_drv -2e-14\n", plan, swings)["energy"]
+    assert energy[("lsup_x1", 1e-14, "A", compare.DRIVER_SUPPLY)] == pytest.approx(2.4e-14, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [["i", "o", "vdd", "iovdd", "vss"],
+                                   ["vss", "iovdd", "vdd", "o", "i"]])
+def test_levelup_wrapper_follows_its_port_order(tmp_path, order):
+    netlist = f".subckt sg13g2_LevelUp {' '.join(order)}\n.ends\n"
+    path, placed = compare.bench_netlist("sg13g2_LevelUp", netlist, tmp_path)
+    text = path.read_text()
+    roles = {"i": "A", "o": "X", "vdd": "VDDL", "iovdd": "VDDH", "vss": "VSS"}
+    assert placed == "levelup_bench"
+    assert f".subckt levelup_bench A X VDDL VDDH VSS\n" in text
+    assert f"xcell {' '.join(roles[port] for port in order)} sg13g2_LevelUp\n" in text
+
+
+def test_levelup_without_its_subckt_fails(tmp_path):
+    with pytest.raises(compare.CompareError, match="no .subckt sg13g2_LevelUp"):
+        compare.bench_netlist("sg13g2_LevelUp", ".subckt other a b\n.ends\n", tmp_path)
+
+
+def test_own_cell_is_stressed_as_is(tmp_path):
+    netlist = ".subckt lsup_x1 A X VDDL VDDH VSS\n.ends\n"
+    path, placed = compare.bench_netlist("lsup_x1", netlist, tmp_path)
+    assert placed is None and path.read_text() == netlist
+
+
+def test_stress_without_a_class_fails(tmp_path, monkeypatch):
+    from uglift.benches import run
+
+    monkeypatch.setattr(run, "run_stress", lambda *args, **kwargs: (None, {}, []))
+    monkeypatch.setattr(compare.ngspice, "header", lambda corner: "")
+    corner = {"name": "tt", "vdd": VDDL, "vddh": VDDH}
+    netlists = {"lsup_x1": ".subckt lsup_x1 A X VDDL VDDH VSS\n.ends\n"}
+    with pytest.raises(compare.CompareError, match="no lv device"):
+        compare.stress_figures("lsup_x1", corner, netlists, tmp_path)

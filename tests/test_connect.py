@@ -77,10 +77,15 @@ def test_lsup_gate_and_drain_areas_by_hand():
     devices = cells.cell("lsup_x1")["devices"]
 
     gates = sum(device["w"] * device["l"] for device in devices.values() if device["g"] == "A")
-    assert gates == 500 * 130 + 1000 * 130 + 2000 * 450
+    assert gates == 1000 * 130 + 1000 * 130
     assert connect.gate_area(g, nets["A"]) == gates
+
+    # A also drives the MN2 source, an end column like a drain
+    sources = sum(device["w"] * drain_strip() for device in devices.values() if device["s"] == "A")
+    assert sources == 2000 * 340
+    assert connect.diffusion_area(nets["A"]) == sources
 
     drains = sum(device["w"] * drain_strip() for device in devices.values() if device["d"] == "X")
     assert drains == (1000 + 2000) * 340
     assert connect.diffusion_area(nets["X"]) == drains
-    assert connect.gate_area(g, nets["X"]) == 0 and connect.diffusion_area(nets["A"]) == 0
+    assert connect.gate_area(g, nets["X"]) == 0

@@ -183,13 +183,25 @@ def test_pieces_kept_apart_are_joined_pins(tmp_path, k):
 
 def test_antenna_areas_read_back(views):
     abstract, _, _, _ = views
-    assert abstract["antenna"] == {"A": ("ANTENNAGATEAREA", pytest.approx(1.095), "Metal2"),
-                                   "X": ("ANTENNADIFFAREA", pytest.approx(1.02), "Metal2")}
+    assert abstract["antenna"] == {
+        "A": {"ANTENNAGATEAREA": (pytest.approx(0.26), "Metal2"),
+              "ANTENNADIFFAREA": (pytest.approx(0.68), "Metal2")},
+        "X": {"ANTENNADIFFAREA": (pytest.approx(1.02), "Metal2")}}
 
 
 def test_antenna_area_without_layer_fails(tmp_path):
     path = tmp_path / "lsup_x1.lef"
     lef.write(build("lsup_x1", 10), path)
-    path.write_text(path.read_text().replace("1.0950 LAYER Metal2", "1.0950 DIFF Metal2"))
+    path.write_text(path.read_text().replace("0.2600 LAYER Metal2", "0.2600 DIFF Metal2"))
     with pytest.raises(lef.LefError, match="names no LAYER"):
+        lef.read(path)
+
+
+def test_antenna_area_given_twice_fails(tmp_path):
+    path = tmp_path / "lsup_x1.lef"
+    lef.write(build("lsup_x1", 10), path)
+    text = path.read_text()
+    line = next(line for line in text.splitlines() if "ANTENNADIFFAREA 0.6800" in line)
+    path.write_text(text.replace(line, f"{line}\n{line}", 1))
+    with pytest.raises(lef.LefError, match="ANTENNADIFFAREA of A given twice"):
         lef.read(path)

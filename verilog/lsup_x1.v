@@ -14,7 +14,7 @@ module lsup_x1 (A, X, VDDL, VDDH, VSS);
 
     specify
         // cell_rise and cell_fall at input transition 0.1 ns, load 0.01 pF
-        (A => X) = (0.431, 0.621);
+        (A => X) = (0.510, 0.508);
     endspecify
 endmodule
 

@@ -192,17 +192,20 @@ def stacked(cell):
     return any(table["pairs"] for table in tables)
 
 
-def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False):
+def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False, subckt=None):
     """The deck of one bench.
 
     HEADER is the text of model, temperature and parameter lines and
     LEVELS the supply voltages by name (VDDL, VDDH).  RAMP_S, where
     given, raises VDDH from 0 V over that time at the start of the first
-    hold.  EDGES gives a static bench the states of the stress bench."""
+    hold.  EDGES gives a static bench the states of the stress bench.
+    SUBCKT, where given, is placed in CELL's bench instead of CELL, and
+    must have CELL's ports."""
     if kind not in ("stress", "static"):
         raise BenchError(f"unknown bench kind '{kind}'")
     plan = cell_plan(cell)
-    ports = ports_of(netlist, cell)
+    placed = subckt or cell
+    ports = ports_of(netlist, placed)
     if sorted(ports) != sorted(plan.ports):
         raise BenchError(f"{cell}: netlist ports {ports} differ from the cell table's {plan.ports}")
     connections = {port: SUPPLY_NODES.get(port, clean(port).lower()) for port in ports}
@@ -219,7 +222,7 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False):
         hold = max(hold, cells.cell(cell)["static_hold_us"] * 1e-6)
     stop = len(states) * hold
 
-    body = [f"* device under test", f"xdut {' '.join(connections[port] for port in ports)} {cell}"]
+    body = [f"* device under test", f"xdut {' '.join(connections[port] for port in ports)} {placed}"]
     for supply in plan.supplies:
         if supply == "VDDH" and ramp_s:
             body.append(f"v{connections[supply]} {connections[supply]} 0 "
@@ -258,7 +261,7 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False):
     bench = Bench(cell, kind, "", states, [label(state) for state in states], connections, stop)
     control = ["set num_threads=1"]
     if kind == "stress":
-        found = stress.devices(Path(netlist).read_text(), cell, "xdut", connections)
+        found = stress.devices(Path(netlist).read_text(), placed, "xdut", connections)
         body.append("* breakpoints after every edge")
         times = [index * hold for index in range(1, len(states))]
         if ramp_s:

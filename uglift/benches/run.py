@@ -20,24 +20,25 @@ RAMPS_S = (100e-9, 1e-6)
 KICK_WINDOW_S = 2e-6
 
 
-def run_stress(cell, netlist, header, levels, folder):
+def run_stress(cell, netlist, header, levels, folder, subckt=None):
     """Worst device of each class, and the devices judged.
 
     A cell of the stacked family whose taps are not held by the bench (a
     column with its bias slice, or the bias slice) runs once for each
     VDDH ramp, and the worst of the runs is kept; the bench returned is
-    the last one."""
+    the last one.  SUBCKT, where given, is judged on CELL's bench in
+    place of CELL."""
     folder = Path(folder)
     ramped = deck.stacked(cell) and not deck.cell_plan(cell).biases
     ramps = RAMPS_S if ramped else (None,)
     result = {}
     for ramp in ramps:
-        bench = deck.build("stress", cell, netlist, header, levels, ramp)
+        bench = deck.build("stress", cell, netlist, header, levels, ramp, subckt=subckt)
         run_folder = folder / f"ramp_{ramp * 1e9:g}ns" if ramp else folder
         raw = run_folder / "stress.raw"
         raw.unlink(missing_ok=True)
         ngspice.run(bench.text, run_folder, f"stress_{cell}", timeout=NGSPICE_TIMEOUT_S)
-        found_result, found = stress.check(netlist, raw, cell, "xdut", bench.connections,
+        found_result, found = stress.check(netlist, raw, subckt or cell, "xdut", bench.connections,
                                            lambda devices: stack_groups(cell, devices))
         for kind, worst in found_result.items():
             if kind not in result or worst.value > result[kind].value:

@@ -2,8 +2,8 @@
 # compare.py  Extracted comparison with the kit's cells
 # ==============================================================
 """Simulates lsup_x1 beside sg13g2_LevelUp and iso_lo_x1 beside
-sg13g2_and2_1 on their extracted netlists, and writes
-doc/comparison_kit.rst."""
+sg13g2_and2_1 on their extracted netlists, runs the stress bench of
+lsup_x1 on both up-shifters, and writes doc/comparison_kit.rst."""
 
 import argparse
 import concurrent.futures
@@ -17,6 +17,8 @@ import textwrap
 import time
 from pathlib import Path
 
+from uglift.analysis import stress
+from uglift.analysis.stress import StressError
 from uglift.characterise import ngspice
 from uglift.characterise.ngspice import SpiceError
 from uglift.views import lef
@@ -63,6 +65,15 @@ PAIRS = [
 
 SUPPLIES = ("VDDL", "VDDH")
 INPUTS = ("A", "ISO", "!ISO")
+
+# The input drivers of each instance have a VDDL supply of their own,
+# whose charge includes the charge that the cell's inputs take.
+DRIVER_SUPPLY = "driver"
+
+# Cells run through the stress bench of lsup_x1, and the subcircuit that
+# gives each the ports of lsup_x1
+STRESSED = {"lsup_x1": None, "sg13g2_LevelUp": "levelup_bench"}
+STRESS_BENCH = "lsup_x1"
 
 # --------------------------------------------------------------
 # stimulus and windows
@@ -290,7 +301,6 @@ def deck(corner, netlists):
             f"vs_a s_a 0 {pwl(EDGES['A'], swings['VDDL'])}",
             f"vs_iso s_iso 0 {pwl(EDGES['ISO'], swings['VDDL'])}",
             f"vs_isob s_isob 0 {pwl(EDGES['ISO'], swings['VDDL'], inverted=True)}",
-            "vdrv ndrv 0 {vdd}",
             ""]
     measures = []
 
@@ -300,11 +310,11 @@ def deck(corner, netlists):
         nodes, pins, supplies = [], {}, []
 
         # instance, drivers, supplies and load
-        body.append(f"* {name}, {load * 1e15:.0f} fF")
+        body += [f"* {name}, {load * 1e15:.0f} fF", f"vdrv_{tag} ndrv_{tag} 0 {{vdd}}"]
         for port, role in roles(name, netlists[name]):
             if role in INPUTS:
                 net = pins[role] = f"in_{tag}_{port.lower()}"
-                body.append(f"xb_{tag}_{port.lower()} {net} {stimuli[role]} ndrv 0 {DRIVER}")
+                body.append(f"xb_{tag}_{port.lower()} {net} {stimuli[role]} ndrv_{tag} 0 {DRIVER}")
             elif role == "X":
                 net = f"x_{tag}"
                 body.append(f"cl_{tag} {net} 0 {load * 1e15:g}f")
@@ -330,6 +340,9 @@ def deck(corner, netlists):
                 key = f"q_{tag}_{arc.lower()}_{supply.lower()}"
                 measures.append(charge_line(key, f"v{supply.lower()}_{tag}", ARCS[arc]["start"]))
                 plan["charge"][(name, load, arc, supply)] = key
+            key = f"q_{tag}_{arc.lower()}_drv"
+            measures.append(charge_line(key, f"vdrv_{tag}", ARCS[arc]["start"]))
+            plan["charge"][(name, load, arc, DRIVER_SUPPLY)] = key
 
         # settled output levels
         for number, (when, a, iso) in enumerate(CHECKS):
@@ -391,7 +404,52 @@ def deck(corner, netlists):
 def simulate(corner, netlists, folder):
     text, plan = deck(corner, netlists)
     log = ngspice.run(text, folder, f"compare_{corner['name']}")
-    return figures(log, plan, {"VDDL": corner["vdd"], "VDDH": corner["vddh"]})
+    return figures(log, plan, {"VDDL": corner["vdd"], "VDDH": corner["vddh"],
+                               DRIVER_SUPPLY: corner["vdd"]})
+
+
+# --------------------------------------------------------------
+# device stress
+# --------------------------------------------------------------
+
+def bench_netlist(name, text, folder):
+    """A netlist file in which NAME has the ports of the stress bench's
+    cell, in that cell's roles."""
+    placed = STRESSED[name]
+    path = folder / f"stress_{name}.spice"
+    if placed is None:
+        path.write_text(text)
+        return path, None
+    pins = CELLS[name]["pins"]
+    wrapper = [f".subckt {placed} {' '.join(CELLS[STRESS_BENCH]['pins'])}",
+               f"xcell {' '.join(pins[port] for port in ports(text, name))} {name}",
+               ".ends"]
+    path.write_text(text.rstrip() + "\n\n" + "\n".join(wrapper) + "\n")
+    return path, placed
+
+
+def stress_figures(name, corner, netlists, folder):
+    """The worst device of each class of NAME on the stress bench of
+    lsup_x1 at one corner: {class: (device, quantity, volts, rating)}."""
+    # The benches take their input driver from this module.
+    from uglift.benches import run
+
+    run_folder = folder / f"stress_{CELLS[name]['tag']}_{corner['name']}"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    path, placed = bench_netlist(name, netlists[name], run_folder)
+    levels = {"VDDL": corner["vdd"], "VDDH": corner["vddh"]}
+    _, result, found = run.run_stress(STRESS_BENCH, path, ngspice.header(corner), levels,
+                                      run_folder, subckt=placed)
+    known = run.known_names(name, found) if placed is None else {}
+    figures = {}
+    for kind in stress.RATINGS:
+        if kind not in result:
+            raise CompareError(f"{name}: no {kind} device on the stress bench")
+        worst = result[kind]
+        device = known.get(worst.device.name, worst.device.name.removeprefix("xcell."))
+        device = f"{device} ({worst.device.model.split('_')[-1]})"
+        figures[kind] = (device, worst.quantity, worst.value, worst.rating)
+    return figures
 
 
 # --------------------------------------------------------------
@@ -471,7 +529,7 @@ def arc_name(name, arc):
     return arc if port == arc else f"{port} ({CELLS[name]['pins'][port]})"
 
 
-def document(k, results, areas):
+def document(k, results, areas, stresses):
     corners = ngspice.corners()
     loads = [f"{load * 1e15:.0f} fF" for load in LOADS]
     parts = [
@@ -551,10 +609,11 @@ def document(k, results, areas):
     # energy
     header = ["Cell", "Arc", "Corner"]
     for load in loads:
-        header += [f"VDDL {load} (fJ)", f"VDDH {load} (fJ)"]
+        header += [f"VDDL {load} (fJ)", f"VDDH {load} (fJ)", f"Driver {load} (fJ)"]
 
     def energies(figures, name, load, arc):
-        values = [figures["energy"].get((name, load, arc, supply)) for supply in SUPPLIES]
+        values = [figures["energy"].get((name, load, arc, supply))
+                  for supply in SUPPLIES + (DRIVER_SUPPLY,)]
         return ["n/a" if value is None else number(value, 1e15, 2) for value in values]
 
     rows = arc_rows(energies)
@@ -563,9 +622,11 @@ def document(k, results, areas):
                   "Energy is the charge that each supply delivers over one full cycle of X, "
                   "one rise and one fall, times its voltage. The window is 10 ns long and "
                   "opens 0.5 ns before the first input edge. The energy includes the "
-                  "charging of the load and the leakage over the window. It excludes the "
-                  "input charge, which the driver supplies. A cell with no such supply pin "
-                  "shows n/a. The energies of every arc are given below."),
+                  "charging of the load and the leakage over the window. A cell with no "
+                  "such supply pin shows n/a. The driver column is the energy from the VDDL "
+                  "supply of the cell's own input drivers, which holds the charge taken by "
+                  "the cell's inputs besides the drivers' own switching. The energies of "
+                  "every arc are given below."),
               table("Energy per cycle", header, rows)]
 
     # leakage
@@ -589,6 +650,34 @@ def document(k, results, areas):
                         "every input state is given below."),
               table("Leakage power", ["Cell", "Inputs", "Corner", "VDDL (pW)", "VDDH (pW)",
                                       "Total (pW)"], rows)]
+
+    # device stress
+    rows = []
+    for name in STRESSED:
+        for corner in corners:
+            row = [name, corner]
+            for kind in stress.RATINGS:
+                device, quantity, value, rating = stresses[(name, corner)][kind]
+                row += [device, f"\\|V{quantity}\\|", f"{value:.3f}",
+                        number(value - rating, 1e3, 0)]
+            rows.append(row)
+    ratings = ", ".join(f"{value:g} V for {kind}" for kind, value in stress.RATINGS.items())
+    header = ["Cell", "Corner"]
+    for kind in stress.RATINGS:
+        header += [f"{kind} device", "Quantity", f"{kind} (V)", "Excess (mV)"]
+    parts += [heading("7 Device stress", "="),
+              paragraph(
+                  f"Both up-shifters are run through the stress bench of lsup_x1 "
+                  f"(``python -m uglift.benches stress lsup_x1``), whose input is driven "
+                  f"through {DRIVER} with 100 ps edges and whose X is loaded with 10 fF. "
+                  f"sg13g2_LevelUp is placed through a subcircuit that maps its ports to "
+                  f"those of lsup_x1, and its devices carry the names of its extracted "
+                  f"netlist. Each class is judged by the largest \\|Vgs\\|, "
+                  f"\\|Vds\\| or \\|Vgd\\| of any of its devices over the whole "
+                  f"transient, against the ratings of the uglift slice library datasheet "
+                  f"({ratings}). The worst device of each "
+                  f"class is given below, with its excess over the rating (negative under it)."),
+              table("Worst device of each class", header, rows)]
     return "\n".join(parts)
 
 
@@ -596,29 +685,38 @@ def document(k, results, areas):
 # command line
 # --------------------------------------------------------------
 
-def compare(k, doc=DOC):
+def compare(k, doc=DOC, jobs=2):
     folder = ROOT / "build" / f"k{k}" / "compare"
     extract(k, folder)
     netlists = {name: (folder / f"{name}.spice").read_text() for name in CELLS}
     netlists[DRIVER] = driver_subckt()
     corners = ngspice.corners()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        jobs = {name: pool.submit(simulate, corner, netlists, folder)
+    count = len(corners) * (1 + len(STRESSED))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(count, jobs)) as pool:
+        runs = {name: pool.submit(simulate, corner, netlists, folder)
                 for name, corner in corners.items()}
-        results = {name: job.result() for name, job in jobs.items()}
+        stressed = {(name, corner_name): pool.submit(stress_figures, name, corner, netlists, folder)
+                    for name in STRESSED for corner_name, corner in corners.items()}
+        results = {name: job.result() for name, job in runs.items()}
+        stresses = {key: job.result() for key, job in stressed.items()}
     areas = {name: area(name, k) for name in CELLS}
-    Path(doc).write_text(document(k, results, areas))
+    Path(doc).write_text(document(k, results, areas, stresses))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uglift.characterise.compare",
                                      description="Compare uglift slices with the kit's cells.")
     parser.add_argument("--k", type=int, default=10, help="pitch in Metal2 tracks (default 10)")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
     arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    from uglift.benches.deck import BenchError
+
     began = time.monotonic()
     try:
-        compare(arguments.k)
-    except (CompareError, SpiceError, lef.LefError) as error:
+        compare(arguments.k, jobs=arguments.jobs)
+    except (CompareError, SpiceError, StressError, BenchError, lef.LefError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"wrote {DOC.relative_to(ROOT)} in {time.monotonic() - began:.0f} s")

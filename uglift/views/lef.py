@@ -113,7 +113,9 @@ def supply_pins(geometry, nets, ports):
 
 
 def antenna(geometry, nets, table):
-    """ANTENNAGATEAREA of each input and ANTENNADIFFAREA of each output, in nm2."""
+    """Antenna areas of each signal port in nm2, as [(keyword, area)]:
+    the gate area of an input, with the diffusion it reaches where it
+    reaches any, and the diffusion area of an output."""
     areas = {}
     by_name = {}
     for net in nets:
@@ -125,10 +127,13 @@ def antenna(geometry, nets, table):
         groups = by_name.get(port, [])
         if len(groups) != 1:
             raise LayoutError(f"{geometry.name}: signal {port} is drawn in {len(groups)} pieces")
+        diffusion = connect.diffusion_area(groups[0])
         if direction == "INPUT":
-            areas[port] = ("ANTENNAGATEAREA", connect.gate_area(geometry, groups[0]))
+            areas[port] = [("ANTENNAGATEAREA", connect.gate_area(geometry, groups[0]))]
+            if diffusion:
+                areas[port].append(("ANTENNADIFFAREA", diffusion))
         else:
-            areas[port] = ("ANTENNADIFFAREA", connect.diffusion_area(groups[0]))
+            areas[port] = [("ANTENNADIFFAREA", diffusion)]
     return areas
 
 
@@ -208,8 +213,7 @@ def write(geometry, path):
                   f"    USE {use} ;"]
         if pin != port:
             lines.append(f"    MUSTJOIN {port} ;")
-        if port in areas:
-            keyword, area = areas[port]
+        for keyword, area in areas.get(port, []):
             pin_layer = min((LAYER_ORDER.index(layer) for layer in layers))
             if keyword == "ANTENNAGATEAREA":
                 lines.append(f"    ANTENNAMODEL {ANTENNA_MODEL} ;")
@@ -386,7 +390,10 @@ def read(path):
                         area = float(Decimal(value))
                     except InvalidOperation:
                         raise tokens.error(f"'{value}' is not a number") from None
-                    result["antenna"][net] = (word, area, layer)
+                    found = result["antenna"].setdefault(net, {})
+                    if word in found:
+                        raise tokens.error(f"{word} of {net} given twice")
+                    found[word] = (area, layer)
                 elif word == "PORT":
                     _geometry(tokens, layers)
                 elif word == "END":

@@ -49,6 +49,14 @@ with a line that names its generator. `make compare` and `make compare-stack`
 are not part of `make test`; they rewrite `doc/comparison_kit.rst` and
 `doc/comparison_lsstk.rst`.
 
+The study of the latch dip of lsup_x1 is
+[doc/study_lsup_dip.rst](doc/study_lsup_dip.rst). Its candidate table is
+printed by `study/lsup_dip.py`, which edits an extracted netlist of the first
+lsup_x1 (commit 826b157) and runs the stress bench and a delay deck on each
+edit:
+
+    .venv/bin/python study/lsup_dip.py --netlist NETLIST --out build/study/lsup_dip --jobs 4
+
 The stress, static-current, swing and bias benches are commands that `signoff
 run` calls once for each corner (`python -m uglift.benches
 stress|static|swing|bias CELL`). They can be run by hand with `--netlist`,
