@@ -742,6 +742,16 @@ build of the test run.
    ============================= ================================================== =================
 
 The tests are ``tests/test_crosscheck.py`` and ``tests/test_wiring.py``.
+Two cases of lsup_x1 miss since its pull-downs are driven at their sources.
+A reaches the source of MN2, so its charge holds junction and channel charge
+that the hand estimate leaves out (10.86 fF on the rising edge against
+7.53 fF of gate and wiring), and the falling edge carries the discharge of q
+as well. The rise and fall delays at this grid point lie 2.5 ps apart, inside
+the 1 % band, so the delay test can't tell a swapped edge of this arc. Both
+cases still run, as expected failures that must fail, and stand on the
+pending list under ``test:`` with their figures. The pin capacitance of
+lsup_x1 A is held on both edges by the second simulation, and the iso_lo_x1
+case still parts its edges.
 In the run of ``tests/test_wiring.py`` on the build of ``make test``,
 klayout-pex read 0.65 to 0.82 of Magic's wiring capacitance on every signal
 net of lsup_x1 at k = 10, and its band is centred there.
@@ -759,11 +769,11 @@ The output edge names the column.
    ============ === ========== ======== ======== ======== ========
    Cell         k   Arc        tt rise  tt fall  ss rise  ss fall
    ============ === ========== ======== ======== ======== ========
-   lsup_x1      10  A to X     431      621      981      1177
+   lsup_x1      10  A to X     510      508      1069     922
    lsdn_x1      10  A to X     120      575      183      940
    iso_lo_x1    10  A to X     135      122      201      173
    iso_lo_x1    10  ISO to X   172      146      256      215
-   lsup_x1      20  A to X     431      621      981      1177
+   lsup_x1      20  A to X     510      508      1069     922
    lsdn_x1      20  A to X     121      576      183      941
    iso_lo_x1    20  A to X     135      122      201      173
    iso_lo_x1    20  ISO to X   172      146      256      215
@@ -780,7 +790,7 @@ and highest input state.
    ============ ================== =================== ===================
    Cell         Pin capacitance    Leakage at tt       Leakage at ss
    ============ ================== =================== ===================
-   lsup_x1      A 8.82 fF          29.3 to 65.0 pW     252 to 509 pW
+   lsup_x1      A 19.32 fF         78.2 to 379 pW      354 to 462 pW
    lsdn_x1      A 5.57 fF          27.7 to 64.0 pW     81.6 to 425 pW
    iso_lo_x1    A 4.63 fF,         147 to 220 pW       725 to 1114 pW
                 ISO 4.46 fF
@@ -846,12 +856,12 @@ k = 20 are those at k = 10 within 0.5 mV. They are rounded to 1 mV.
    ============ ====== =========== ====== =========================================
    Cell         Corner Figure      Class  Worst device and cause
    ============ ====== =========== ====== =========================================
-   lsup_x1      tt     1.274 V     lv     MPI \|Vds\|, an dips to -0.074 V as A
-                                          falls
-   lsup_x1      tt     3.716 V     hv     MP2 \|Vds\|, q dips to -0.416 V as A
-                                          rises and MN2 releases it
-   lsup_x1      ss     1.152 V     lv     MPI \|Vds\|, within the rating
-   lsup_x1      ss     3.356 V     hv     MP2 \|Vds\|, q dips to -0.356 V
+   lsup_x1      tt     1.262 V     lv     MNI \|Vgd\|, A 62 mV above VDDL from
+                                          the bench's driver as it starts to fall
+   lsup_x1      tt     3.343 V     hv     MP2 \|Vgd\|, qn dips to -0.043 V just
+                                          after A falls
+   lsup_x1      ss     1.147 V     lv     MNI \|Vgd\|, within the rating
+   lsup_x1      ss     3.039 V     hv     MP2 \|Vgd\|, within the rating
    lsdn_x1      tt     1.714 V     lv     MPO \|Vgs\|, an kicked to -0.514 V by
                                           the 3.3 V edge of A through MNH and MPH
    lsdn_x1      tt     3.499 V     hv     MNH \|Vgd\|, A overshoots VDDH by
@@ -863,13 +873,17 @@ k = 20 are those at k = 10 within 0.5 mV. They are rounded to 1 mV.
    iso_lo_x1    ss     1.268 V     lv     MNB \|Vds\|, ns kicked to -0.188 V
    ============ ====== =========== ====== =========================================
 
-Three ss rows miss their rating (stress_hv_ss_lsup_x1, stress_lv_ss_lsdn_x1
-and stress_lv_ss_iso_lo_x1) and two hold (stress_lv_ss_lsup_x1 and
-stress_hv_ss_lsdn_x1). Every tt row misses, as design-review finding 3
-expects. All the misses stand on ``signoff/pending`` with their figures. Each
-excess at ss comes from a node that an input edge couples below its rail while
-nothing holds it. Design-review findings 18 to 20 give the cases and the
-changes that were tried on edited netlists.
+Two ss rows miss their rating (stress_lv_ss_lsdn_x1 and
+stress_lv_ss_iso_lo_x1) and three hold (stress_lv_ss_lsup_x1,
+stress_hv_ss_lsup_x1 and stress_hv_ss_lsdn_x1). Every tt row misses, as
+design-review finding 3 expects. All the misses stand on ``signoff/pending``
+with their figures. Each excess at ss comes from a node that an input edge
+couples below its rail while nothing holds it. Design-review findings 18 to
+20 give the cases, and the changes that were tried on edited netlists.
+lsup_x1 drives its pull-downs at their sources (section 6.1), which removed
+the dip of q that made its thick-oxide figure 3.356 V at ss and 3.716 V at
+tt. Its thin-oxide figure at tt is now set by the bench's driver, whose
+output A overshoots VDDL at the start of the falling edge.
 
 8.3 Static current
 ------------------
@@ -883,10 +897,14 @@ digits shown, and every slice meets the limit of 10 nA.
    ============ ============ ============ =============================
    Cell         tt           ss           Largest at ss
    ============ ============ ============ =============================
-   lsup_x1      0.054 nA     0.421 nA     VSS, A high
+   lsup_x1      0.315 nA     0.406 nA     VSS, A high
    lsdn_x1      0.053 nA     0.393 nA     VDDL, A low
    iso_lo_x1    0.176 nA     1.027 nA     VDDL, A high and ISO low
    ============ ============ ============ =============================
+
+The largest current of lsup_x1 at tt, 315 pA from VDDL with A low, is the
+gate current of its thin capacitor MCA, whose gate an sits at VDDL in that
+state.
 
 In the clamped state of iso_lo_x1 (ISO high, A at VDDL / 2) VDDL draws 951 pA
 at ss, no more than with A at a rail, because the NAND's ISO side holds its

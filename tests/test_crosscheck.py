@@ -491,9 +491,22 @@ def test_delay_against_own_bench(library, benches, cell, pin, edge, sense):
     assert abs(value - ours) <= band, (
         f"{cell} {pin}->X fall: characterised {value * 1e12:.2f} ps, ours {ours * 1e12:.2f} ps")
 
-    # sense from our bench, and the other edge too far off to pass
+    # sense from our bench
     rises = benches[(cell, pin)]["rise"]["output_edge"] == "rise"
     assert sense == ("positive_unate" if rises else "negative_unate")
     assert lib_arc(library, cell, pin)["timing"][2].get("timing_sense") == sense
+
+
+# The band must be narrower than the gap between the edges, or an arc
+# with its edges swapped would pass the test above.
+@pytest.mark.parametrize("cell, pin, edge", [
+    ("lsup_x1", "A", "fall"),
+    ("iso_lo_x1", "ISO", "rise"),
+])
+def test_delay_band_parts_the_edges(library, benches, cell, pin, edge):
+    ours = benches[(cell, pin)][edge]["delay"]
+    band = max(DELAY_BAND[0] * ours, DELAY_BAND[1])
     other = lib_delay(library, cell, pin, "rise")
-    assert abs(other - ours) > band
+    assert abs(other - ours) > band, (
+        f"{cell} {pin}->X: output rise {other * 1e12:.2f} ps within {band * 1e12:.2f} ps "
+        f"of our fall {ours * 1e12:.2f} ps")

@@ -71,6 +71,11 @@ signed off without it. Its last line is the verdict, and only a last line of
 stands on `signoff/pending` with its reason. `spec/uglift.limits.toml` is the
 locked specification and is never edited.
 
+A test of the project's own that fails stands on the same list, as a row
+`test:NODEID` with its reason. pytest still runs it, as an expected failure
+that must fail, and prints the reason in its summary. A row whose test passes
+or no longer exists stops the run.
+
 ## Tools
 
 | Tool | Used for |
