@@ -49,6 +49,14 @@ with a line that names its generator. `make compare` and `make compare-stack`
 are not part of `make test`; they rewrite `doc/comparison_kit.rst` and
 `doc/comparison_lsstk.rst`.
 
+The study of the latch dip of lsup_x1 is
+[doc/study_lsup_dip.rst](doc/study_lsup_dip.rst). Its candidate table is
+printed by `study/lsup_dip.py`, which edits an extracted netlist of the first
+lsup_x1 (commit 826b157) and runs the stress bench and a delay deck on each
+edit:
+
+    .venv/bin/python study/lsup_dip.py --netlist NETLIST --out build/study/lsup_dip --jobs 4
+
 The stress, static-current, swing and bias benches are commands that `signoff
 run` calls once for each corner (`python -m uglift.benches
 stress|static|swing|bias CELL`). They can be run by hand with `--netlist`,
@@ -62,6 +70,11 @@ signed off without it. Its last line is the verdict, and only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
 stands on `signoff/pending` with its reason. `spec/uglift.limits.toml` is the
 locked specification and is never edited.
+
+A test of the project's own that fails stands on the same list, as a row
+`test:NODEID` with its reason. pytest still runs it, as an expected failure
+that must fail, and prints the reason in its summary. A row whose test passes
+or no longer exists stops the run.
 
 ## Tools
 
