@@ -46,9 +46,15 @@ TOPOLOGIES = {
         "function": {"X": "A"},
         "frame": "shifter",
         "devices": {
-            # thick input inverter on VDDL, its PMOS body on VDDL
+            # set from A, and reset through a pass device whose gate stays
+            # on VDDL, which stops b near VDDL - Vt as A rises
             "MNH": ("sg13_hv_nmos", "an", "A", "VSS", "VSS"),
-            "MPH": ("sg13_hv_pmos", "an", "A", "VDDL", "VDDL"),
+            "MNP": ("sg13_hv_nmos", "b", "VDDL", "A", "VSS"),
+            # thin cross-coupled latch on VDDL
+            "MPL": ("sg13_lv_pmos", "an", "b", "VDDL", "VDDL"),
+            "MNL": ("sg13_lv_nmos", "an", "b", "VSS", "VSS"),
+            "MPB": ("sg13_lv_pmos", "b", "an", "VDDL", "VDDL"),
+            "MNB": ("sg13_lv_nmos", "b", "an", "VSS", "VSS"),
             # output inverter
             "MNO": ("sg13_lv_nmos", "X", "an", "VSS", "VSS"),
             "MPO": ("sg13_lv_pmos", "X", "an", "VDDL", "VDDL"),
@@ -190,8 +196,12 @@ CELLS = {
     "lsdn_x1": {
         "topology": "lsdn",
         "sizes": {
-            "MNH": {"w": 500, "l": 600, "nf": 1, "high": True},
-            "MPH": {"w": 1000, "l": 500, "nf": 1, "high": True},
+            "MNH": {"w": 1500, "l": 600, "nf": 1, "high": True},
+            "MNP": {"w": 2000, "l": 600, "nf": 2, "high": False},
+            "MPL": {"w": 800, "l": 130, "nf": 1, "high": False},
+            "MNL": {"w": 1000, "l": 130, "nf": 2, "high": False},
+            "MPB": {"w": 300, "l": 500, "nf": 1, "high": False},
+            "MNB": {"w": 500, "l": 130, "nf": 1, "high": False},
             "MNO": {"w": 500, "l": 130, "nf": 1, "high": False},
             "MPO": {"w": 1000, "l": 130, "nf": 1, "high": False},
         },
