@@ -2,10 +2,11 @@
 # test_connect.py  Nets of drawn conductors and antenna areas
 # ==============================================================
 
+import klayout.db as db
 import pytest
 
 from uglift import cells, tech
-from uglift.layout import LayoutError, build, connect
+from uglift.layout import LayoutError, build, connect, frame, lsdn
 from uglift.layout.geometry import Geometry
 
 R = tech.RULES
@@ -89,3 +90,55 @@ def test_lsup_gate_and_drain_areas_by_hand():
     assert drains == (1000 + 2000) * 340
     assert connect.diffusion_area(nets["X"]) == drains
     assert connect.gate_area(g, nets["X"]) == 0
+
+
+def test_lsdn_gate_and_drain_areas_by_hand():
+    g = build("lsdn_x1", 10)
+    nets = {net.name: net for net in connect.nets(g) if net.name in ("A", "X")}
+    devices = cells.cell("lsdn_x1")["devices"]
+
+    gates = sum(device["w"] * device["l"] for device in devices.values() if device["g"] == "A")
+    assert gates == 1500 * 600
+    assert connect.gate_area(g, nets["A"]) == gates
+
+    # A also drives the outer columns of MNP, end columns like drains
+    sources = sum(device["w"] * drain_strip() for device in devices.values() if device["s"] == "A")
+    assert sources == 2000 * 340
+    assert connect.diffusion_area(nets["A"]) == sources
+
+    # the turned MPO ends in a drain row as deep as a column
+    drains = sum(device["w"] * drain_strip() for device in devices.values() if device["d"] == "X")
+    assert drains == (500 + 1000) * 340
+    assert connect.diffusion_area(nets["X"]) == drains
+    assert connect.gate_area(g, nets["X"]) == 0
+
+
+# --------------------------------------------------------------
+# lsdn_x1 input wiring
+# --------------------------------------------------------------
+
+def _metal(net, layer):
+    region = db.Region()
+    for polygon in net.pieces.get(layer, []):
+        region.insert(polygon)
+    return region.merged()
+
+
+def _inner_net_on_track(found, track_x):
+    return next(net for net in found if net.name is None and any(
+        polygon.bbox().left < track_x < polygon.bbox().right for polygon in net.pieces.get("m2", [])))
+
+
+# The coupling of A into an and b kicks the latch, so A's wiring keeps
+# well clear of both.
+@pytest.mark.parametrize("k", [10, 20])
+def test_lsdn_input_keeps_clear_of_the_latch(k):
+    found = connect.nets(build("lsdn_x1", k))
+    shifter = frame.make("shifter", k)
+    a = next(net for net in found if net.name == "A")
+    for key in ("an", "b"):
+        latch = _inner_net_on_track(found, shifter.moved_track(lsdn.TRACKS[key]))
+        for layer, least in (("m1", 2 * R["M1.b"]), ("m2", 2 * tech.TRACK)):
+            close = _metal(a, layer).separation_check(_metal(latch, layer), least)
+            assert close.is_empty(), f"A comes within {least} nm of {key} on {layer}"
+
