@@ -3,19 +3,16 @@
 # ==============================================================
 
 import argparse
-import concurrent.futures
 import json
-import math
-import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-import numpy as np
+from uglift.analysis import edits
+from uglift.analysis.edits import HV_NMOS, HV_PMOS, LV_NMOS, LV_PMOS, StudyError, node_minimum
 
-from uglift.analysis import stress
+# line edits, read by the tests of this study
+from uglift.analysis.edits import number, resize, rewire  # noqa: F401
 from uglift.analysis.stress import StressError
 from uglift.benches import run
 from uglift.benches.deck import BenchError
@@ -43,24 +40,10 @@ DELAY_TIMEOUT_S = 900
 # share of VDDH that a held X may miss its level by
 LEVEL_SHARE = 0.1
 
-# An added device, and a diffusion that leaves a shared column, is
-# drawn as an unshared contact column 0.34 um long, as the end columns
-# of the extraction are.
-END_UM = 0.34
-
-
-class StudyError(RuntimeError):
-    """A candidate, netlist or run the study cannot use."""
-
 
 # --------------------------------------------------------------
 # candidates
 # --------------------------------------------------------------
-
-HV_NMOS = "sg13_hv_nmos"
-HV_PMOS = "sg13_hv_pmos"
-LV_NMOS = "sg13_lv_nmos"
-LV_PMOS = "sg13_lv_pmos"
 
 # The study keeps its own table of the devices as the extracted layout
 # draws them, because the cell table follows the current schematic.
@@ -189,134 +172,15 @@ CANDIDATES = {
 # netlist edits
 # --------------------------------------------------------------
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)")
-
-
-def number(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise StudyError(f"cannot read the number '{text}'")
-    return float(match.group(1)) * SCALE[match.group(2)]
-
-
-def split_line(line, needed):
-    """Words and parameters of a transistor line, with NEEDED present."""
-    words = line.split()
-    head = [word for word in words if "=" not in word]
-    fields = dict(word.split("=", 1) for word in words if "=" in word)
-    if len(head) != 6:
-        raise StudyError(f"'{line}' is not a four-terminal transistor line")
-    missing = [key for key in needed if key not in fields]
-    if missing:
-        raise StudyError(f"{head[0]}: no {missing[0]}= on its line")
-    return head, fields
-
-
-def joined(head, fields):
-    return " ".join(head + [f"{key}={value}" for key, value in fields.items()])
-
-
-def resize(line, width_um, length_um):
-    """A transistor line with a new W and L, its diffusion scaled to W."""
-    head, fields = split_line(line, ("w", "ad", "pd", "as", "ps"))
-    old_um = number(fields["w"]) * 1e6
-    for side in ("d", "s"):
-        extent = number(fields[f"a{side}"]) * 1e12 / old_um
-        perimeter = number(fields[f"p{side}"]) * 1e6
-
-        # A shared column counts one edge of W in its perimeter, an end
-        # column two.
-        edges = round((perimeter - 2 * extent) / old_um)
-        fields[f"a{side}"] = f"{extent * width_um:.4g}p"
-        fields[f"p{side}"] = f"{edges * width_um + 2 * extent:.4g}u"
-    fields["w"], fields["l"] = f"{width_um:g}u", f"{length_um:g}u"
-    return joined(head, fields)
-
-
-def rewire(line, nets):
-    """A transistor line with new drain, gate, source and bulk nets."""
-    head, fields = split_line(line, ())
-    terminals = nets.split()
-    if len(terminals) != 4:
-        raise StudyError(f"{head[0]}: '{nets}' is not drain, gate, source and bulk")
-    return joined([head[0], *terminals, head[5]], fields)
-
-
-def unshare(line, side):
-    """A transistor line with one diffusion drawn as an end column."""
-    head, fields = split_line(line, ("w",))
-    if side not in ("d", "s"):
-        raise StudyError(f"{head[0]}: no diffusion side '{side}'")
-    width_um = number(fields["w"]) * 1e6
-    fields[f"a{side}"] = f"{width_um * END_UM:.4g}p"
-    fields[f"p{side}"] = f"{2 * width_um + 2 * END_UM:.4g}u"
-    return joined(head, fields)
-
-
-def added(instance, model, width_um, length_um):
-    """An added single-finger transistor with end columns both sides."""
-    area = width_um * END_UM
-    perimeter = 2 * width_um + 2 * END_UM
-    return (f"{instance} {model} ad={area:.4g}p pd={perimeter:.4g}u as={area:.4g}p "
-            f"ps={perimeter:.4g}u w={width_um:g}u l={length_um:g}u pre_layout=0")
-
-
 def placement(text):
     """Extracted instance of every drawn device of the cell."""
-    ports = stress.subcircuits(text).get(CELL, {}).get("ports", [])
-    found = stress.devices(text, CELL, "x", {port: port for port in ports})
-    drawn = {name: dict(zip(("model", "d", "g", "s", "b"), entry))
-             for name, entry in DRAWN.items()}
-    names = stress.schematic_names(found, drawn)
-    instances = {}
-    for instance, schematic in names.items():
-        if schematic in instances:
-            raise StudyError(f"{schematic} matches both {instances[schematic]} and {instance}")
-        instances[schematic] = instance
-    missing = [name for name in DRAWN if name not in instances]
-    if missing:
-        raise StudyError(f"the netlist holds no device that matches {missing[0]} of {CELL}")
-    return instances
+    return edits.placement(text, CELL, DRAWN)
 
 
-def variant(text, name, change, edits):
+def variant(text, name, change, changes):
     """Netlist text of one candidate, the schematic name of each drawn
     instance and the label of each added one, by lower-case instance."""
-    instances = placement(text)
-    sizes = edits.get("sizes", {})
-    wiring = edits.get("wiring", {})
-    split = edits.get("split", ())
-    extra = edits.get("added", ())
-    unknown = set(edits) - {"sizes", "wiring", "split", "added"}
-    if unknown:
-        raise StudyError(f"{name}: unknown edit {sorted(unknown)[0]}")
-    for device in [*sizes, *wiring, *(device for device, _ in split)]:
-        if device not in instances:
-            raise StudyError(f"{name}: no device {device} in {CELL}")
-    by_instance = {instance: schematic for schematic, instance in instances.items()}
-
-    lines, ended = [], False
-    for line in text.splitlines():
-        words = line.split()
-        schematic = by_instance.get(words[0].lower()) if words else None
-        if schematic in wiring:
-            line = rewire(line, wiring[schematic])
-        if schematic in sizes:
-            line = resize(line, *sizes[schematic])
-        for device, side in split:
-            if schematic == device:
-                line = unshare(line, side)
-        if words and words[0].lower() == ".ends":
-            lines += [added(*entry) for entry in extra]
-            ended = True
-        lines.append(line)
-    if not ended:
-        raise StudyError(f"{name}: the netlist has no .ends")
-    lines.insert(1, f"* {name}: {change}")
-
-    labels = {entry[0].split()[0].lower(): entry[0].split()[0] for entry in extra}
-    return "\n".join(lines) + "\n", by_instance, labels
+    return edits.variant(text, CELL, DRAWN, name, change, changes)
 
 
 # --------------------------------------------------------------
@@ -327,11 +191,6 @@ DELAY_KEYS = ("tpd_rise", "tpd_fall")
 LEVEL_KEYS = ("x_low0", "x_high", "x_low1")
 INPUT_KEYS = ("iin_max", "iin_min", "qin_rise", "qin_fall")
 KEYS = INPUT_KEYS + DELAY_KEYS + LEVEL_KEYS
-
-RESULT = re.compile(r"^RESULT\s+(\S+)(?:\s+(\S+))?$")
-FAILED = (re.compile(r"^meas\w*\s+tran\s+(\w+)\b.*\bfailed!?$", re.IGNORECASE),
-          re.compile(r"^error:\s+measure\s+(\w+)\b", re.IGNORECASE),
-          re.compile(r"^error:\s+&(\w+): no such variable\.?$", re.IGNORECASE))
 
 DECK = """\
 * lsup_x1 delay with ideal input ramps
@@ -380,28 +239,8 @@ def delay_deck(name, netlist, header, vdd, vddh):
 
 
 def simulate(deck, folder, timeout=DELAY_TIMEOUT_S):
-    """Run a deck in batch mode; return stdout and stderr as one log.
-
-    The project's runner is not used, because it stops on the failed
-    measure that a cell which never switches must give."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "delay.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(ngspice.spiceinit())
-    try:
-        done = subprocess.run(["ngspice", "-b", "delay.sp"], cwd=folder, capture_output=True,
-                              stdin=subprocess.DEVNULL, text=True, timeout=timeout,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise StudyError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"{folder}/delay.sp: ngspice ran past {timeout} s") from None
-    text = done.stdout + done.stderr
-    (folder / "delay.log").write_text(text)
-    if done.returncode != 0:
-        raise StudyError(f"{folder}/delay.sp: ngspice exit {done.returncode}, "
-                         f"see {folder}/delay.log")
-    return text
+    """Run a deck in batch mode; return stdout and stderr as one log."""
+    return edits.simulate(deck, folder, timeout)
 
 
 def delay_figures(text, vddh):
@@ -410,50 +249,7 @@ def delay_figures(text, vddh):
     A delay whose measure failed is None (no output edge). Any other
     error line, a missing, repeated or unreadable RESULT line, or an X
     level without a value raises StudyError."""
-    failed = set()
-    for line in text.splitlines():
-        stripped = line.strip()
-        matches = [pattern.match(stripped) for pattern in FAILED]
-        key = next((match.group(1) for match in matches if match), None)
-        if key is not None:
-            if key not in DELAY_KEYS:
-                raise StudyError(f"measure {key} failed: {stripped}")
-            failed.add(key)
-        elif ngspice.ERROR.search(stripped):
-            raise StudyError(f"ngspice: {stripped}")
-
-    values = {}
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped.startswith("RESULT"):
-            continue
-        match = RESULT.match(stripped)
-        if not match:
-            raise StudyError(f"cannot read '{stripped}'")
-        key, value = match.groups()
-        if key in values:
-            raise StudyError(f"{key} printed twice")
-        if value is None:
-            if key not in failed:
-                raise StudyError(f"{key} has no value and no failed measure")
-            values[key] = None
-            continue
-        try:
-            values[key] = float(value)
-        except ValueError:
-            raise StudyError(f"{key} is '{value}', not a number") from None
-        if not math.isfinite(values[key]):
-            raise StudyError(f"{key} is {value}")
-    missing = [key for key in KEYS if key not in values]
-    if missing:
-        raise StudyError(f"no RESULT line for {missing[0]}")
-    extra = [key for key in values if key not in KEYS]
-    if extra:
-        raise StudyError(f"RESULT {extra[0]} was not asked for")
-    printed = [key for key in failed if values[key] is not None]
-    if printed:
-        raise StudyError(f"{printed[0]} failed and still printed a value")
-
+    values = edits.measures(text, KEYS, DELAY_KEYS)
     rise, fall = values["tpd_rise"], values["tpd_fall"]
     levels = [values[key] for key in LEVEL_KEYS]
     edges = rise is not None and fall is not None
@@ -471,23 +267,9 @@ def delay_figures(text, vddh):
 # stress bench
 # --------------------------------------------------------------
 
-def node_minimum(raw, node):
-    """Least voltage of NODE over a run: (volts, seconds)."""
-    time_s, waves = stress.read(raw, [node])
-    index = int(np.argmin(waves[node]))
-    return float(waves[node][index]), float(time_s[index])
-
-
 def bench_follows(raw, bench, levels):
     """X at the end of every hold of a stress run matches A."""
-    time_s, waves = stress.read(raw, [bench.connections["X"]])
-    output = waves[bench.connections["X"]]
-    hold = bench.stop / len(bench.states)
-    for index, state in enumerate(bench.states):
-        point = min(int(np.searchsorted(time_s, (index + 1) * hold - 1e-9)), len(time_s) - 1)
-        if abs(output[point] - state["A"] * levels["VDDH"]) > LEVEL_SHARE * levels["VDDH"]:
-            return False
-    return True
+    return edits.bench_follows(raw, bench, levels["VDDH"], LEVEL_SHARE)
 
 
 def stress_figures(netlist, header, corner, folder, placed, labels):
@@ -500,10 +282,7 @@ def stress_figures(netlist, header, corner, folder, placed, labels):
             raise StudyError(f"{netlist}: no {kind} device in the stress result")
         worst = result[kind]
         instance = worst.device.name
-        if instance in known and instance in placed and known[instance] != placed[instance]:
-            raise StudyError(f"{instance} is {known[instance]} to the bench but "
-                             f"{placed[instance]} to the study")
-        device = known.get(instance) or placed.get(instance) or labels.get(instance) or instance
+        device = edits.device_name(instance, known, placed, labels)
         figures[kind] = {"device": device,
                          "instance": instance, "quantity": worst.quantity,
                          "value": worst.value, "time_s": worst.time}
@@ -542,26 +321,16 @@ def perform(task, netlists, corners, headers, names, out):
     return delay_figures(text, vddh)
 
 
+def where(task):
+    name, kind, corner, low_vdd = task
+    return f"{name} {kind} {corner if low_vdd is None else f'{corner} VDDL {low_vdd:.2f} V'}"
+
+
 def run_all(names, netlists, corners, headers, variants, out, jobs):
     """Figures of every run, by task, from a pool of JOBS threads."""
-    results = {}
-    start = time.monotonic()
-    pending = tasks(names)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(perform, task, netlists, corners, headers, variants, out): task
-                   for task in pending}
-        try:
-            for count, future in enumerate(concurrent.futures.as_completed(futures), 1):
-                task = futures[future]
-                results[task] = future.result()
-                name, kind, corner, low_vdd = task
-                where = corner if low_vdd is None else f"{corner} VDDL {low_vdd:.2f} V"
-                print(f"[{count}/{len(pending)}] {time.monotonic() - start:7.0f} s  "
-                      f"{name} {kind} {where}", file=sys.stderr, flush=True)
-        except BaseException:
-            pool.shutdown(wait=True, cancel_futures=True)
-            raise
-    return results
+    return edits.run_pool(tasks(names),
+                          lambda task: perform(task, netlists, corners, headers, variants, out),
+                          jobs, where)
 
 
 # --------------------------------------------------------------

@@ -1,0 +1,16 @@
+* study worst-device cases
+* ==============================================================
+* study_worst.spice  Two thin and two thick gates
+* ==============================================================
+
+.subckt study_worst GA GB GC GD VSS
+XMA VSS GA VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMB VSS GB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMC VSS GC VSS VSS sg13_hv_nmos w=1u l=0.6u
+XMD VSS GD VSS VSS sg13_hv_nmos w=1u l=0.6u
+.ends study_worst
+
+.subckt study_thick GC GD VSS
+XMC VSS GC VSS VSS sg13_hv_nmos w=1u l=0.6u
+XMD VSS GD VSS VSS sg13_hv_nmos w=1u l=0.6u
+.ends study_thick

@@ -57,6 +57,17 @@ edit:
 
     .venv/bin/python study/lsup_dip.py --netlist NETLIST --out build/study/lsup_dip --jobs 4
 
+The an kick of the first lsdn_x1 is studied in the same way by
+`study/lsdn_kick.py`. It edits the extraction of that cell at k = 10 (commit
+6b69c10, also kept as `tests/cases/study_lsdn_x1.spice`) into candidate fixes
+and runs each through the stress bench and a delay deck driven by the bench's
+thick driver, at tt and ss:
+
+    .venv/bin/python study/lsdn_kick.py --netlist NETLIST --out build/study/lsdn_kick --jobs 3
+
+Both studies share their netlist edits and log readers in
+`uglift/analysis/edits.py`.
+
 The stress, static-current, swing and bias benches are commands that `signoff
 run` calls once for each corner (`python -m uglift.benches
 stress|static|swing|bias CELL`). They can be run by hand with `--netlist`,
