@@ -86,7 +86,7 @@ def size_text(device, model, size):
     return f"{device} {width:g}/{length:g}"
 
 
-def device(name, size, nets=None):
+def new_device(name, size, nets=None):
     """An added device entry of ADDED, on other nets where given."""
     default, model = ADDED[name]
     return (f"X{name} {nets or default}", model, *size)
@@ -178,7 +178,7 @@ def pass_gate(mnp=(1.0, 0.6), mpk=(0.3, 1.0), mn1=(0.5, 0.13), mp1=(0.3, 0.13)):
     text = ", ".join(size_text(name, ADDED[name][1], size) for name, size in sizes)
     return f"{text}, MNH and MPH removed", {
         "removed": ["MNH", "MPH"],
-        "added": [device(name, size) for name, size in sizes],
+        "added": [new_device(name, size) for name, size in sizes],
         "nets": {"MNO": {"an": "bb"}, "MPO": {"an": "bb"}},
         "renamed": {"an": "b"},
         "passives": [f"Cbb bb VSS {NEW_NET_F}"]}
@@ -189,8 +189,9 @@ def cross_coupled(mnh, mnp, mpl, mpb):
     pull-ups cross-coupled on an and b."""
     sizes = (("MNP", mnp), ("MPL", mpl), ("MPB", mpb))
     text = ", ".join(size_text(name, ADDED[name][1], size) for name, size in sizes)
-    return merge(thick(mnh, False), (text, {"added": [device(name, size) for name, size in sizes],
-                                            "passives": [f"Cb b VSS {NEW_NET_F}"]}))
+    added = [new_device(name, size) for name, size in sizes]
+    return merge(thick(mnh, False),
+                 (text, {"added": added, "passives": [f"Cb b VSS {NEW_NET_F}"]}))
 
 
 def cascode(mnk):
@@ -200,7 +201,7 @@ def cascode(mnk):
     return (f"thick drains on m, {size_text('MPC', HV_PMOS, mpc)}, "
             f"{size_text('MNK', LV_NMOS, mnk)}",
             {"nets": {"MNH": {"an": "m"}, "MPH": {"an": "m"}},
-             "added": [device("MPC", mpc), device("MNK", mnk)],
+             "added": [new_device("MPC", mpc), new_device("MNK", mnk)],
              "passives": [f"Cm m VSS {NEW_NET_F}"]})
 
 
@@ -208,7 +209,7 @@ def keepers(mnh=None, mpk=None, mnk=None):
     """Thin keepers on an, gated by X."""
     sizes = [(name, size) for name, size in (("MPK", mpk), ("MNK", mnk)) if size]
     text = ", ".join(size_text(name, ADDED[name][1], size) for name, size in sizes)
-    return merge(thick(mnh), (text, {"added": [device(name, size) for name, size in sizes]}))
+    return merge(thick(mnh), (text, {"added": [new_device(name, size) for name, size in sizes]}))
 
 
 def stacked_keeper(mnh, mpk, mnk, mnkb, mnp):
@@ -218,8 +219,8 @@ def stacked_keeper(mnh, mpk, mnk, mnkb, mnp):
     text = ", ".join([size_text("MPK", LV_PMOS, mpk), size_text("MNK", LV_NMOS, mnk),
                       size_text("MNKB", LV_NMOS, mnkb), size_text("MNP", HV_NMOS, mnp)])
     return merge(thick(mnh), (text, {
-        "added": [device("MPK", mpk), device("MNK", mnk, "an X k VSS"),
-                  device("MNKB", mnkb), device("MNP", mnp)],
+        "added": [new_device("MPK", mpk), new_device("MNK", mnk, "an X k VSS"),
+                  new_device("MNKB", mnkb), new_device("MNP", mnp)],
         "passives": ["Cb b VSS 0.3f", "Ck k VSS 0.2f"]}))
 
 
@@ -236,13 +237,13 @@ def latch(mnh=(1.0, 0.6), mph=(1.0, 0.5), mpl=(0.5, 0.13), mnl=(0.3, 0.13), mpb=
     text = ", ".join(size_text(name, ADDED[name][1], size) for name, size in sizes)
     if pass_gate != "VDDL":
         text += f" gated by {pass_gate}"
-    added = [device(name, size) for name, size in sizes[:-1]]
-    added.append(device("MNP", mnp, f"b {pass_gate} A VSS"))
+    added = [new_device(name, size) for name, size in sizes[:-1]]
+    added.append(new_device("MNP", mnp, f"b {pass_gate} A VSS"))
     passives = [f"Cb b VSS {NEW_NET_F}"]
     parts = [thick(mnh, mph or False), (text, {"added": added, "passives": passives})]
     if boost:
         parts.append((f"series pull-up on b (gates an, X) {boost[0]:g}",
-                      {"added": [device("MPBA", boost), device("MPBX", boost)],
+                      {"added": [new_device("MPBA", boost), new_device("MPBX", boost)],
                        "passives": ["Cs s VSS 0.2f"]}))
     parts.append(output(mno, mpo))
     if rg:

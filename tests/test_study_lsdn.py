@@ -319,7 +319,8 @@ def write_raw(path, time_s, waves):
               "Variables:\n\t0\ttime\ttime\n"
               + "".join(f"\t{index}\tv({name})\tvoltage\n" for index, name in enumerate(names, 1))
               + "Binary:\n")
-    data = b"".join(struct.pack(f"<{len(names) + 1}d", when, *(waves[name][point] for name in names))
+    data = b"".join(struct.pack(f"<{len(names) + 1}d", when,
+                                *(waves[name][point] for name in names))
                     for point, when in enumerate(time_s))
     path.write_bytes(header.encode() + data)
 
@@ -367,7 +368,8 @@ def test_stress_figures_read_vddl(tmp_path, monkeypatch):
     corner = {"vdd": 1.08, "vddh": 3.0}
     found = study.stress_figures("lsdn_x1.spice", "", corner, tmp_path, {}, {}, "an")
     assert found["follows"] is True
-    assert (found["node_min_v"], found["node_min_s"]) == (pytest.approx(-0.45), pytest.approx(20.5e-6))
+    assert found["node_min_v"] == pytest.approx(-0.45)
+    assert found["node_min_s"] == pytest.approx(20.5e-6)
     assert found["lv"] is None and found["hv"] is None
 
 
