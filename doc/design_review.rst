@@ -264,11 +264,16 @@ copies of the k = 10 netlists through the same bench.
        edge into an, which reaches -0.474 V, so the thin output PMOS sees
        \|Vgs\| 1.554 V.
      - serious
-     - Not made yet. Capacitance on an slows the fall from 0.99 ns to 2.36 ns
-       at ss even with MPH widened. A thick-oxide output inverter removes the
-       thin devices (fall 1.13 ns, rise 0.59 ns at ss). Both change the
-       circuit and its frame use.
-     - stress_lv_ss_lsdn_x1, pending with its figure.
+     - A and its edge reach only thick oxide, the gate of MNH and the source
+       of the pass device MNP, whose gate stays on VDDL. They set and reset a
+       thin cross-coupled latch on an and b, which holds an in both states.
+       MPH is removed, and A runs inside the thick row, clear of an and b.
+       Eighty-one candidates on edited netlists are given in Input kick of
+       lsdn_x1, section 2.
+     - stress_lv_ss_lsdn_x1 and stress_hv_ss_lsdn_x1 in the sign-off runs at
+       k = 10 and k = 20; ``python study/lsdn_kick.py`` on the extraction of
+       commit 6b69c10 for the candidates; ``tests/test_connect.py`` holds A's
+       wiring clear of an and b.
    * - 20
      - iso_lo_x1, A falling with ISO high: the NAND's inner node ns floats
        and is kicked to -0.187 V at ss, so MNB sees \|Vds\| 1.267 V.

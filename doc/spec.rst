@@ -79,8 +79,9 @@ a block abutted above or below shares VSS or VDDL but never VDDH. Activ stays
 at least 0.27 um inside the left and right edges (0.62 um for P+ Activ in the
 VDDH band), so any two frames abut clean.
 
-The VDDL zone holds a thick-oxide PMOS whose source and body are on VDDL, the
-input PMOS of lsdn. It lies 1.02 um inside the left edge, 2.06 um inside the
+The VDDL zone takes a thick-oxide PMOS whose source and body are on VDDL,
+such as the input PMOS of the first lsdn_x1. No cell of this release draws a
+device in it, and the frame keeps it for the cells to come. It lies 1.02 um inside the left edge, 2.06 um inside the
 right edge and 0.30 um under the top edge, so a neighbour's thin devices keep
 their ThickGateOx spacing (TGO.b, TGO.d) and two zones of neighbours keep
 TGO.f. A wider pitch moves the zone with the cell's contents (section 3.3).
@@ -222,7 +223,8 @@ slice lie off track.
 Inputs carry ANTENNAGATEAREA and outputs ANTENNADIFFAREA, both at the pin's
 layer, from the GatPoly over Activ and the diffusion that the generator's
 geometry connects to the pin. An input that also reaches diffusion, such as A
-of lsup_x1 on the source of MN2, carries its ANTENNADIFFAREA as well. The areas of the slices are given below, and
+of lsup_x1 on the source of MN2 or A of lsdn_x1 on the sources of MNP, carries
+its ANTENNADIFFAREA as well. The areas of the slices are given below, and
 an array's bits carry the areas of their slices.
 
 .. table:: Antenna areas (um2)
@@ -232,7 +234,7 @@ an array's bits carry the areas of their slices.
    =========== ====== ================= =================
    lsup_x1     A      0.2600            0.6800
    lsup_x1     X                        1.0200
-   lsdn_x1     A      0.8000
+   lsdn_x1     A      0.9000            0.6800
    lsdn_x1     X                        0.5100
    iso_lo_x1   A      0.2262
    iso_lo_x1   ISO    0.2262
@@ -371,12 +373,19 @@ The devices below come from the cell table and are drawn by the generator.
 6.2 lsdn_x1
 -----------
 
-lsdn_x1 takes a VDDH-domain input down to VDDL. An sg13_hv inverter supplied
-from VDDL takes the 3.3 V input, because only thick oxide may see 3.3 V on its
-gate, and an sg13_lv inverter on VDDL restores the edge and drives X. X follows
-A. The input PMOS sits in the frame's VDDL zone with its source and body on
-VDDL. With its body on VDDH instead, its pull-up current at ss would fall by
-about three orders of magnitude.
+lsdn_x1 takes a VDDH-domain input down to VDDL. A reaches only thick oxide:
+the gate of the sg13_hv NMOS MNH and the source of the sg13_hv pass device
+MNP, whose gate stays on VDDL. They set and reset a thin cross-coupled latch
+on VDDL. MNH pulls an low as A rises, and MNP pulls b low once A falls below
+about VDDL less a threshold, which also keeps b from following A above VDDL.
+An sg13_lv inverter on an drives X, so X follows A. Each latch node is held by
+a thin device in both states, so the 3.3 V edge of A, coupled into an through
+MNH, meets a held node. The first lsdn_x1, a thick inverter on VDDL, let that
+edge drive an to -0.474 V at ss (Input kick of lsdn_x1, section 1).
+
+The frame's VDDL ThickGateOx zone holds no device of lsdn_x1. The thin PMOS
+beside it are drawn with their gates along x, in the 1.52 um that the zone
+leaves at k = 10.
 
 .. table:: lsdn_x1 pins
 
@@ -398,13 +407,18 @@ and runs through on its strap.
    ====== ============= ========= ========= ============================
    Name   Model         W (um)    L (um)    Role
    ====== ============= ========= ========= ============================
-   MNH    sg13_hv_nmos  0.50      0.60      input inverter
-   MPH    sg13_hv_pmos  1.00      0.50      input inverter, body VDDL
+   MNH    sg13_hv_nmos  1.50      0.60      sets the latch, gate A
+   MNP    sg13_hv_nmos  2.00      0.60      resets the latch, source A,
+                                            gate VDDL, two fingers
+   MPL    sg13_lv_pmos  0.80      0.13      latch, an, gate b
+   MNL    sg13_lv_nmos  1.00      0.13      latch, an, gate b, two fingers
+   MPB    sg13_lv_pmos  0.30      0.50      latch, b, gate an
+   MNB    sg13_lv_nmos  0.50      0.13      latch, b, gate an
    MNO    sg13_lv_nmos  0.50      0.13      output inverter
    MPO    sg13_lv_pmos  1.00      0.13      output inverter
    ====== ============= ========= ========= ============================
 
-The input inverter is sized for a threshold near VDDL / 2.
+MPB is long, so that MNP wins over it when A falls at ss.
 
 6.3 iso_lo_x1
 -------------
@@ -770,11 +784,11 @@ The output edge names the column.
    Cell         k   Arc        tt rise  tt fall  ss rise  ss fall
    ============ === ========== ======== ======== ======== ========
    lsup_x1      10  A to X     510      508      1069     922
-   lsdn_x1      10  A to X     120      575      183      940
+   lsdn_x1      10  A to X     123      351      195      626
    iso_lo_x1    10  A to X     135      122      201      173
    iso_lo_x1    10  ISO to X   172      146      256      215
    lsup_x1      20  A to X     510      508      1069     922
-   lsdn_x1      20  A to X     121      576      183      941
+   lsdn_x1      20  A to X     123      351      195      626
    iso_lo_x1    20  A to X     135      122      201      173
    iso_lo_x1    20  ISO to X   172      146      256      215
    lsstk_n2     10  A to XH    67626    1563     118640   3065
@@ -791,7 +805,7 @@ and highest input state.
    Cell         Pin capacitance    Leakage at tt       Leakage at ss
    ============ ================== =================== ===================
    lsup_x1      A 19.32 fF         78.2 to 379 pW      354 to 462 pW
-   lsdn_x1      A 5.57 fF          27.7 to 64.0 pW     81.6 to 425 pW
+   lsdn_x1      A 10.07 fF         115 to 122 pW       498 to 647 pW
    iso_lo_x1    A 4.63 fF,         147 to 220 pW       725 to 1114 pW
                 ISO 4.46 fF
    lsstk_n2     A 4.34 fF          2305 to 2892 pW     4135 to 4201 pW
@@ -862,28 +876,29 @@ k = 20 are those at k = 10 within 0.5 mV. They are rounded to 1 mV.
                                           after A falls
    lsup_x1      ss     1.147 V     lv     MNI \|Vgd\|, within the rating
    lsup_x1      ss     3.039 V     hv     MP2 \|Vgd\|, within the rating
-   lsdn_x1      tt     1.714 V     lv     MPO \|Vgs\|, an kicked to -0.514 V by
-                                          the 3.3 V edge of A through MNH and MPH
-   lsdn_x1      tt     3.499 V     hv     MNH \|Vgd\|, A overshoots VDDH by
-                                          0.199 V from the bench's driver
-   lsdn_x1      ss     1.554 V     lv     MPO \|Vgs\|, an kicked to -0.474 V
-   lsdn_x1      ss     3.243 V     hv     MNH \|Vgd\|, within the rating
+   lsdn_x1      tt     1.254 V     lv     MPO \|Vgs\|, an pulled to -0.054 V as A
+                                          falls
+   lsdn_x1      tt     3.493 V     hv     MNH \|Vgd\|, A overshoots VDDH by
+                                          0.193 V from the bench's driver
+   lsdn_x1      ss     1.129 V     lv     MPO \|Vgs\|, within the rating
+   lsdn_x1      ss     3.234 V     hv     MNH \|Vgd\|, within the rating
    iso_lo_x1    tt     1.417 V     lv     MNB \|Vds\|, ns kicked to -0.217 V as A
                                           falls with ISO high
    iso_lo_x1    ss     1.268 V     lv     MNB \|Vds\|, ns kicked to -0.188 V
    ============ ====== =========== ====== =========================================
 
-Two ss rows miss their rating (stress_lv_ss_lsdn_x1 and
-stress_lv_ss_iso_lo_x1) and three hold (stress_lv_ss_lsup_x1,
-stress_hv_ss_lsup_x1 and stress_hv_ss_lsdn_x1). Every tt row misses, as
-design-review finding 3 expects. All the misses stand on ``signoff/pending``
-with their figures. Each excess at ss comes from a node that an input edge
-couples below its rail while nothing holds it. Design-review findings 18 to
-20 give the cases, and the changes that were tried on edited netlists.
-lsup_x1 drives its pull-downs at their sources (section 6.1), which removed
-the dip of q that made its thick-oxide figure 3.356 V at ss and 3.716 V at
-tt. Its thin-oxide figure at tt is now set by the bench's driver, whose
-output A overshoots VDDL at the start of the falling edge.
+One ss row misses its rating (stress_lv_ss_iso_lo_x1) and four hold
+(stress_lv_ss_lsup_x1, stress_hv_ss_lsup_x1, stress_lv_ss_lsdn_x1 and
+stress_hv_ss_lsdn_x1). Every tt row misses, as design-review finding 3
+expects. All the misses stand on ``signoff/pending`` with their figures. The
+excess of iso_lo_x1 at ss comes from a node that an input edge couples below
+its rail while nothing holds it (design-review finding 20). lsup_x1 drives its
+pull-downs at their sources (section 6.1), which removed the dip of q that
+made its thick-oxide figure 3.356 V at ss and 3.716 V at tt. lsdn_x1 holds an
+in a thin latch (section 6.2), which removed the kick that took its thin-oxide
+figure to 1.554 V at ss and 1.714 V at tt. The thin-oxide figure of lsup_x1 at
+tt and the thick-oxide figure of lsdn_x1 at tt are now set by the bench's
+drivers, whose outputs overshoot their rails.
 
 8.3 Static current
 ------------------
@@ -898,7 +913,7 @@ digits shown, and every slice meets the limit of 10 nA.
    Cell         tt           ss           Largest at ss
    ============ ============ ============ =============================
    lsup_x1      0.315 nA     0.406 nA     VSS, A high
-   lsdn_x1      0.053 nA     0.393 nA     VDDL, A low
+   lsdn_x1      0.101 nA     0.599 nA     VDDL, A low
    iso_lo_x1    0.176 nA     1.027 nA     VDDL, A high and ISO low
    ============ ============ ============ =============================
 

@@ -14,7 +14,7 @@ module lsdn_x1 (A, X, VDDL, VDDH, VSS);
 
     specify
         // cell_rise and cell_fall at input transition 0.1 ns, load 0.01 pF
-        (A => X) = (0.120, 0.575);
+        (A => X) = (0.123, 0.351);
     endspecify
 endmodule
 
