@@ -204,6 +204,22 @@ def test_stand_in_with_other_ports_fails(tmp_path):
         deck.build("stress", "lsup_x1", path, "* header", BENCH_LEVELS, subckt="other")
 
 
+def test_simulated_netlist_is_included_in_place_of_the_checked_one(tmp_path, netlist):
+    simulated = tmp_path / "simulated.spice"
+    simulated.write_text(NETLIST.replace(".ends lsdn_x1", "D1 VSS A dantenna\n.ends lsdn_x1"))
+    lines = deck.build("stress", "lsdn_x1", netlist, "* header", BENCH_LEVELS,
+                       simulated=simulated).text.splitlines()
+    assert f".include {simulated.resolve()}" in lines
+    assert f".include {netlist.resolve()}" not in lines
+
+
+def test_simulated_netlist_with_other_ports_fails(tmp_path, netlist):
+    simulated = tmp_path / "simulated.spice"
+    simulated.write_text(NETLIST.replace(".subckt lsdn_x1 A X", ".subckt lsdn_x1 X A"))
+    with pytest.raises(deck.BenchError, match="ports of lsdn_x1 differ"):
+        deck.build("stress", "lsdn_x1", netlist, "* header", BENCH_LEVELS, simulated=simulated)
+
+
 
 # --------------------------------------------------------------
 # leakage power of a hold

@@ -192,7 +192,8 @@ def stacked(cell):
     return any(table["pairs"] for table in tables)
 
 
-def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False, subckt=None):
+def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False, subckt=None,
+          simulated=None):
     """The deck of one bench.
 
     HEADER is the text of model, temperature and parameter lines and
@@ -200,7 +201,10 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False, subckt=
     given, raises VDDH from 0 V over that time at the start of the first
     hold.  EDGES gives a static bench the states of the stress bench.
     SUBCKT, where given, is placed in CELL's bench instead of CELL, and
-    must have CELL's ports."""
+    must have CELL's ports.  SIMULATED, where given, is the netlist that
+    ngspice reads, and NETLIST then gives the ports and the devices
+    whose nodes are saved; both must hold the placed subcircuit with the
+    same ports."""
     if kind not in ("stress", "static"):
         raise BenchError(f"unknown bench kind '{kind}'")
     plan = cell_plan(cell)
@@ -208,6 +212,8 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False, subckt=
     ports = ports_of(netlist, placed)
     if sorted(ports) != sorted(plan.ports):
         raise BenchError(f"{cell}: netlist ports {ports} differ from the cell table's {plan.ports}")
+    if simulated is not None and ports_of(simulated, placed) != ports:
+        raise BenchError(f"{simulated}: ports of {placed} differ from those in {netlist}")
     connections = {port: SUPPLY_NODES.get(port, clean(port).lower()) for port in ports}
     levels = {"VDDL": float(levels["VDDL"]), "VDDH": float(levels["VDDH"]), "VSS": 0.0}
 
@@ -300,7 +306,7 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False, subckt=
         "",
         header.rstrip(),
         "",
-        f".include {Path(netlist).resolve()}",
+        f".include {Path(simulated or netlist).resolve()}",
         *drivers,
         "",
         *body,

@@ -20,20 +20,22 @@ RAMPS_S = (100e-9, 1e-6)
 KICK_WINDOW_S = 2e-6
 
 
-def run_stress(cell, netlist, header, levels, folder, subckt=None):
+def run_stress(cell, netlist, header, levels, folder, subckt=None, simulated=None):
     """Worst device of each class, and the devices judged.
 
     A cell of the stacked family whose taps are not held by the bench (a
     column with its bias slice, or the bias slice) runs once for each
     VDDH ramp, and the worst of the runs is kept; the bench returned is
     the last one.  SUBCKT, where given, is judged on CELL's bench in
-    place of CELL."""
+    place of CELL.  SIMULATED, where given, is the netlist that ngspice
+    runs, and the checker reads NETLIST."""
     folder = Path(folder)
     ramped = deck.stacked(cell) and not deck.cell_plan(cell).biases
     ramps = RAMPS_S if ramped else (None,)
     result = {}
     for ramp in ramps:
-        bench = deck.build("stress", cell, netlist, header, levels, ramp, subckt=subckt)
+        bench = deck.build("stress", cell, netlist, header, levels, ramp, subckt=subckt,
+                           simulated=simulated)
         run_folder = folder / f"ramp_{ramp * 1e9:g}ns" if ramp else folder
         raw = run_folder / "stress.raw"
         raw.unlink(missing_ok=True)

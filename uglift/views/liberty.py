@@ -397,3 +397,47 @@ def delays(path, cell):
             raise LibertyError(f"{path}: cell {cell} has no timing arc")
         return found
     raise LibertyError(f"{path}: no cell {cell}")
+
+
+# capacitive_load_unit scales, by unit name
+CAP_UNITS = {"ff": 1e-15, "pf": 1e-12}
+
+
+def capacitances(path, cell):
+    """Rise and fall capacitance of every input pin of a cell, in farads:
+    {pin: {"rise": value, "fall": value}}."""
+    root = parse(Path(path).read_text())
+    if not root[3] or root[3][0][0] != "library":
+        raise LibertyError(f"{path}: no library group")
+    library = root[3][0]
+    unit = library[2].get("capacitive_load_unit")
+    match = re.fullmatch(r"([0-9.eE+-]+)\s*,\s*(\w+)", unit[0]) if unit else None
+    if not match or match.group(2).lower() not in CAP_UNITS:
+        raise LibertyError(f"{path}: capacitive_load_unit is {unit}, not a scale of fF or pF")
+    scale = float(match.group(1)) * CAP_UNITS[match.group(2).lower()]
+    for group in library[3]:
+        if group[0] != "cell" or group[1] != cell:
+            continue
+        pins = []
+        for child in group[3]:
+            if child[0] == "pin":
+                pins.append((child, None))
+            elif child[0] == "bus":
+                pins += [(grand, child[2].get("direction")) for grand in child[3]
+                         if grand[0] == "pin"]
+        found = {}
+        for pin, direction in pins:
+            if pin[2].get("direction", direction) != "input":
+                continue
+            found[pin[1]] = {}
+            for edge in ("rise", "fall"):
+                value = pin[2].get(f"{edge}_capacitance")
+                try:
+                    found[pin[1]][edge] = float(value) * scale
+                except (TypeError, ValueError):
+                    raise LibertyError(f"{path}: {cell} pin {pin[1]} has {edge}_capacitance "
+                                       f"{value!r}") from None
+        if not found:
+            raise LibertyError(f"{path}: cell {cell} has no input pin")
+        return found
+    raise LibertyError(f"{path}: no cell {cell}")

@@ -39,7 +39,7 @@ no uv runs from PATH and none is given as `UV=`, it first installs uv into
                          # and check Liberty leakage against the leakage table
     make leakage         # rewrite doc/leakage.rst after characterise
     make views           # copy the built LEF, Liberty and Verilog over the committed views
-    make compare         # the comparison with sg13g2_LevelUp and sg13g2_and2_1 at k = 10
+    make compare         # the comparison with sg13g2_LevelUp, sg13g2_LevelDown and sg13g2_and2_1 at k = 10
     make compare-stack   # lsstk_n2 beside lsup_x1 at k = 10, after characterise
 
 `make test` is the test command, and `.ci/run` calls it after installing what
