@@ -181,12 +181,102 @@ MNH and MNP, where only VSS crosses it.
 4 The drawn cell
 ================
 
-DRAWN_HERE
+The generator draws MNH and MNP side by side in the thick row, with A on one
+Metal1 wire under them that reaches the pin, MNH's gate and both outer
+columns of MNP, and that only VSS crosses. an and b rise on tracks of their
+own, with VSS and VDDL between them and A. The thin NMOS of the latch and of
+the output sit between the two NWells, and the thin PMOS sit beside the VDDL
+ThickGateOx zone, turned so that their gates run along x. The extracted
+wiring from A to an is 0.034 fF, against 0.494 fF in the first cell, and
+0.100 fF from A to b. The pitch, the frame and both pin tracks are unchanged.
+
+The stress rows of lsdn_x1 before and after the change are given below. The
+figures come from the stress benches of ``signoff run`` at k = 10 on the
+extracted netlists, and were the same at k = 20 to 0.1 mV. At k = 20 the
+thin-oxide figure is reported on MPB \|Vgd\|, whose terminals span the same
+two nets at the same instant.
+
+.. table:: Stress rows of lsdn_x1
+
+   ==================== ================================ ================================
+   Row                  Before                           After
+   ==================== ================================ ================================
+   stress_lv_tt_lsdn_x1 1.714 V, MPO \|Vgs\|             1.254 V, MPO \|Vgs\|
+   stress_lv_ss_lsdn_x1 1.554 V, MPO \|Vgs\|             1.129 V, MPO \|Vgs\|
+   stress_hv_tt_lsdn_x1 3.499 V, MNH \|Vgd\|             3.493 V, MNH \|Vgd\|
+   stress_hv_ss_lsdn_x1 3.243 V, MNH \|Vgd\|             3.234 V, MNH \|Vgd\|
+   ==================== ================================ ================================
+
+Both ss rows pass, with 71 mV and 66 mV of margin. Both tt rows still miss,
+because the tt supplies equal the ratings. The thin-oxide excess at tt is
+54 mV, from an pulled to -0.054 V as A falls, which the drawn wiring brings
+24 mV under the study's figure for the edited netlist. The thick-oxide excess
+is 193 mV, from A itself, which the bench's thick driver takes 0.193 V over
+VDDH as it rises. Any gate on A sees that overshoot, and a series resistor
+in front of MNH's gate (latchr_*, ly_*) would take 68 mV of it for 28 ps to
+44 ps of rise at tt.
+
+The largest static current is 0.101 nA at tt and 0.599 nA at ss (VDDL, A
+low), against 0.053 nA and 0.393 nA before and the 10 nA limit of
+static_lsdn_x1. The latch adds its gate and junction leakage in both states.
 
 5 Against sg13g2_LevelDown
 ==========================
 
-LEVELDOWN_HERE
+The goal is lsdn_x1 no slower on either edge than sg13g2_LevelDown, at no
+more than 0.6 times its energy per cycle from VDDL and its area, and within
+the rating. Both cells are driven by the stress bench's thick driver into
+10 fF on the bench of Comparison with the kit's cells. sg13g2_LevelDown is
+taken from the IO library's SPICE netlist with its secondary protection, not
+extracted, for the reasons given in that document, section 9. The figures
+below come from that document, generated after this change by ``python -m
+uglift.characterise.compare --k 10 --jobs 3``.
+
+.. table:: lsdn_x1 and sg13g2_LevelDown at 10 fF
+
+   ============================= ============ ============== ============ ==============
+   Figure                        lsdn_x1 tt   LevelDown tt   lsdn_x1 ss   LevelDown ss
+   ============================= ============ ============== ============ ==============
+   Area (um2)                    52.42        221.41         52.42        221.41
+   Rise delay (ps)               120.6        62.4           206.2        103.2
+   Fall delay (ps)               424.5        491.0          842.9        749.5
+   Energy, VDDL (fJ)             64.20        63.13          55.34        49.96
+   Energy, driver on VDDH (fJ)   137.60       239.06         104.28       191.90
+   Input capacitance, rise (fF)  8.92         18.14          8.10         17.63
+   Input capacitance, fall (fF)  10.81        18.14          10.77        17.63
+   Worst thin device (V)         1.254        1.458          1.129        1.311
+   Worst thick device (V)        3.493        3.411          3.234        3.134
+   ============================= ============ ============== ============ ==============
+
+lsdn_x1 meets the goal in area (0.24 times) and in the rating at ss, where
+sg13g2_LevelDown misses the thin-oxide rating by 111 mV. It misses the goal
+on three counts:
+
+* Rise: 120.6 ps against 62.4 ps at tt and 206.2 ps against 103.2 ps at ss,
+  1.9 and 2.0 times. No candidate of section 2 that passes at ss reaches the
+  rise of sg13g2_LevelDown.
+* Fall at ss: 842.9 ps against 749.5 ps (1.12 times). At tt the fall is
+  faster (424.5 ps against 491.0 ps). MNP resets the latch only once A has
+  fallen below about VDDL less a threshold, which the bench's driver reaches
+  late in its edge at ss.
+* Energy from VDDL: 64.20 fJ at tt and 55.34 fJ at ss, 1.02 and 1.11 times
+  that of sg13g2_LevelDown against the goal of 0.6 times (37.9 fJ and
+  30.0 fJ). The first lsdn_x1 drew 27.1 fJ and 22.1 fJ. Part of the increase
+  is the current of MPL while MNH pulls an down, which lasts until MPB has
+  raised b, because a narrower MPL takes 7.5 fJ off (below). The drawn b
+  carries 3.0 fF of wiring, against the 0.6 fF that the study assumed for it,
+  and the drawn cell takes 14 fJ more than the study's figure for the edited
+  netlist (50.2 fJ).
+
+Three sizings were tried on edited copies of the new extraction at k = 10,
+through the study's delay deck and the stress bench, by a scratch script that
+is not kept, to see how far energy can be traded. MPL at 0.5 um gives 56.6 fJ and 48.4 fJ (0.90
+and 0.97 times) for a fall of 470 ps and 928 ps and 1.133 V at ss. MNH at
+2.0 um speeds the rise to 106.5 ps and 182.0 ps and leaves the energy. A
+wider MPB slows the fall to 1211 ps at ss and raises the energy. None
+reaches the goal, and the drawn sizes were kept. The input driver takes 0.58
+times the energy of that of sg13g2_LevelDown, because A sees about half the
+capacitance.
 
 6 Limits
 ========
