@@ -39,7 +39,7 @@ no uv runs from PATH and none is given as `UV=`, it first installs uv into
                          # and check Liberty leakage against the leakage table
     make leakage         # rewrite doc/leakage.rst after characterise
     make views           # copy the built LEF, Liberty and Verilog over the committed views
-    make compare         # the comparison with sg13g2_LevelUp and sg13g2_and2_1 at k = 10
+    make compare         # the comparison with sg13g2_LevelUp, sg13g2_LevelDown and sg13g2_and2_1 at k = 10
     make compare-stack   # lsstk_n2 beside lsup_x1 at k = 10, after characterise
 
 `make test` is the test command, and `.ci/run` calls it after installing what
@@ -56,6 +56,17 @@ lsup_x1 (commit 826b157) and runs the stress bench and a delay deck on each
 edit:
 
     .venv/bin/python study/lsup_dip.py --netlist NETLIST --out build/study/lsup_dip --jobs 4
+
+The an kick of the first lsdn_x1 is studied in the same way by
+`study/lsdn_kick.py`. It edits the extraction of that cell at k = 10 (commit
+6b69c10, also kept as `tests/cases/study_lsdn_x1.spice`) into candidate fixes
+and runs each through the stress bench and a delay deck driven by the bench's
+thick driver, at tt and ss:
+
+    .venv/bin/python study/lsdn_kick.py --netlist NETLIST --out build/study/lsdn_kick --jobs 3
+
+Both studies share their netlist edits and log readers in
+`uglift/analysis/edits.py`.
 
 The stress, static-current, swing and bias benches are commands that `signoff
 run` calls once for each corner (`python -m uglift.benches
