@@ -383,15 +383,17 @@ def node_minimum(raw, node):
     return float(waves[node][index]), float(time_s[index])
 
 
-def bench_follows(raw, bench, high, share, output="X", source="A"):
+def bench_follows(raw, bench, high, share, output="X", source="A", logic=None):
     """OUTPUT at the end of every hold of a stress run lies within SHARE
-    of HIGH from SOURCE's logic level times HIGH."""
+    of HIGH from its logic level times HIGH.  The level is SOURCE's, or
+    LOGIC(state) where a function of the inputs is given."""
     node = bench.connections[output]
     time_s, waves = stress.read(raw, [node])
     hold = bench.stop / len(bench.states)
     for index, state in enumerate(bench.states):
         point = min(int(np.searchsorted(time_s, (index + 1) * hold - 1e-9)), len(time_s) - 1)
-        if abs(waves[node][point] - state[source] * high) > share * high:
+        level = logic(state) if logic else state[source]
+        if abs(waves[node][point] - level * high) > share * high:
             return False
     return True
 

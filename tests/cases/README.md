@@ -10,4 +10,5 @@ checks read.
 | stress_devices.spice | tests/test_stress.py | single sg13_lv and sg13_hv transistors and pairs, in both netlist orders and with drain and source named either way, whose ports the tests drive from ideal sources |
 | stress_unknown.spice | tests/test_stress.py | a transistor of a model no class knows, and a diode line, which the stress checker must refuse |
 | study_lsdn_x1.spice | tests/test_study_lsdn.py | the first lsdn_x1 as `signoff extract` writes it at k = 10, which the an kick study edits |
-| study_worst.spice | tests/test_study_lsdn.py | two thin and two thick NMOS gates on ports of their own, and a cell of thick gates only, for the worst device of each class |
+| study_iso_lo_x1.spice | tests/test_study_iso.py | iso_lo_x1 as `signoff extract` writes it at k = 10 (commit 495bece), which the ns kick study edits |
+| study_worst.spice | tests/test_study_lsdn.py, tests/test_study_iso.py | two thin and two thick NMOS gates on ports of their own, a cell of thick gates only and one of thin gates only, for the worst device of each class |
