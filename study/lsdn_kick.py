@@ -2,7 +2,6 @@
 # lsdn_kick.py  Candidate fixes of the an kick of lsdn_x1
 # ==============================================================
 
-import argparse
 import json
 import sys
 import time
@@ -592,33 +591,10 @@ def report(figures):
 # --------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python study/lsdn_kick.py")
-    parser.add_argument("--netlist", required=True)
-    parser.add_argument("--out", required=True)
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("names", nargs="*")
-    args = parser.parse_args(argv)
+    args = edits.arguments("python study/lsdn_kick.py", argv)
 
     try:
-        if args.jobs < 1:
-            raise StudyError(f"--jobs {args.jobs} runs nothing")
-        names = args.names or list(CANDIDATES)
-        unknown = [name for name in names if name not in CANDIDATES]
-        if unknown:
-            raise StudyError(f"no candidate {unknown[0]}")
-        names = list(dict.fromkeys(names))
-        base = Path(args.netlist)
-        if not base.is_file():
-            raise StudyError(f"no netlist at {base}")
-        text = base.read_text()
-        out = Path(args.out)
-
-        # corners
-        corners = ngspice.corners()
-        missing = [corner for corner in CORNERS if corner not in corners]
-        if missing:
-            raise StudyError(f"no corner {missing[0]} in the specification")
-        headers = {corner: ngspice.header(corners[corner]) for corner in CORNERS}
+        names, base, text, out, corners, headers = edits.inputs(args, CANDIDATES, CORNERS)
 
         # candidate netlists
         netlists, variants = {}, {}

@@ -2,7 +2,6 @@
 # lsup_dip.py  Candidate fixes of the q dip of lsup_x1
 # ==============================================================
 
-import argparse
 import json
 import sys
 import time
@@ -394,39 +393,16 @@ def report(figures):
 # --------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python study/lsup_dip.py")
-    parser.add_argument("--netlist", required=True)
-    parser.add_argument("--out", required=True)
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("names", nargs="*")
-    args = parser.parse_args(argv)
+    args = edits.arguments("python study/lsup_dip.py", argv)
 
     try:
-        if args.jobs < 1:
-            raise StudyError(f"--jobs {args.jobs} runs nothing")
-        names = args.names or list(CANDIDATES)
-        unknown = [name for name in names if name not in CANDIDATES]
-        if unknown:
-            raise StudyError(f"no candidate {unknown[0]}")
-        names = list(dict.fromkeys(names))
-        base = Path(args.netlist)
-        if not base.is_file():
-            raise StudyError(f"no netlist at {base}")
-        text = base.read_text()
-        out = Path(args.out)
-
-        # corners
-        corners = ngspice.corners()
-        missing = [corner for corner in CORNERS if corner not in corners]
-        if missing:
-            raise StudyError(f"no corner {missing[0]} in the specification")
-        headers = {corner: ngspice.header(corners[corner]) for corner in CORNERS}
+        names, base, text, out, corners, headers = edits.inputs(args, CANDIDATES, CORNERS)
 
         # candidate netlists
         netlists, variants = {}, {}
         for name in names:
-            change, edits = CANDIDATES[name]
-            edited, *variants[name] = variant(text, name, change, edits)
+            change, changes = CANDIDATES[name]
+            edited, *variants[name] = variant(text, name, change, changes)
             netlists[name] = out / "netlists" / f"{name}.spice"
             netlists[name].parent.mkdir(parents=True, exist_ok=True)
             netlists[name].write_text(edited)

@@ -7,6 +7,7 @@ A study names the devices of the extracted cell in a table of its own,
 applies a dictionary of edits to the netlist text, and runs each copy
 through the project's stress bench and a delay deck of its own."""
 
+import argparse
 import concurrent.futures
 import math
 import os
@@ -427,3 +428,40 @@ def run_pool(tasks, perform, jobs, describe=str):
             pool.shutdown(wait=True, cancel_futures=True)
             raise
     return results
+
+
+# --------------------------------------------------------------
+# command line
+# --------------------------------------------------------------
+
+def arguments(prog, argv):
+    """The options every study takes: the extracted netlist, the output
+    folder, the number of parallel runs and the candidates to run."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("names", nargs="*")
+    return parser.parse_args(argv)
+
+
+def inputs(args, candidates, corner_names):
+    """Candidate names, base netlist path and text, output folder,
+    corners and model headers of a study's command line."""
+    if args.jobs < 1:
+        raise StudyError(f"--jobs {args.jobs} runs nothing")
+    names = args.names or list(candidates)
+    unknown = [name for name in names if name not in candidates]
+    if unknown:
+        raise StudyError(f"no candidate {unknown[0]}")
+    names = list(dict.fromkeys(names))
+    base = Path(args.netlist)
+    if not base.is_file():
+        raise StudyError(f"no netlist at {base}")
+    corners = ngspice.corners()
+    missing = [corner for corner in corner_names if corner not in corners]
+    if missing:
+        raise StudyError(f"no corner {missing[0]} in the specification")
+    headers = {corner: ngspice.header(corners[corner]) for corner in corner_names}
+    return names, base, base.read_text(), Path(args.out), corners, headers
+
