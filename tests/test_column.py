@@ -13,7 +13,7 @@ from uglift import cells, cli, schematic
 from uglift.layout import LayoutError, column
 from uglift.views import lef, verilog
 
-WIDTH, HEIGHT = 4800, 10920
+WIDTH, HEIGHT, ISO_HEIGHT = 4800, 10920, 3780
 SUPPLIES = ["VDDL", "VDDH", "VSS"]
 
 
@@ -62,14 +62,15 @@ def test_unknown_array():
 # layout
 # --------------------------------------------------------------
 
-@pytest.mark.parametrize("name, rows", [("lsup_x1_col8", 1), ("chan_col8", 2)])
-def test_size_and_boundaries(built, name, rows):
+@pytest.mark.parametrize("name, heights", [("lsup_x1_col8", [HEIGHT]), ("chan_col8", [HEIGHT, ISO_HEIGHT])])
+def test_size_and_boundaries(built, name, heights):
     geometry = built[name]
 
-    assert geometry.size == (8 * WIDTH, rows * HEIGHT)
+    assert geometry.size == (8 * WIDTH, sum(heights))
     boundaries = sorted(box for layer, *box in geometry.rects if layer == "boundary")
-    expected = sorted([bit * WIDTH, row * HEIGHT, (bit + 1) * WIDTH, (row + 1) * HEIGHT]
-                      for bit in range(8) for row in range(rows))
+    bottoms = [sum(heights[:row]) for row in range(len(heights))]
+    expected = sorted([bit * WIDTH, bottom, (bit + 1) * WIDTH, bottom + height]
+                      for bit in range(8) for bottom, height in zip(bottoms, heights))
     assert boundaries == expected
 
 

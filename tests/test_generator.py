@@ -123,8 +123,35 @@ def test_unknown_layer_source():
 # --------------------------------------------------------------
 
 @pytest.mark.parametrize("k", [10, 20])
-def test_frame_kinds_share_height(k):
-    assert frame.make("shifter", k).height == frame.make("iso", k).height == 10920
+def test_frame_height_belongs_to_the_kind(k):
+    assert frame.make("shifter", k).height == 10920
+    assert frame.make("iso", k).height == 3780
+    for kind in ("shifter", "iso"):
+        assert frame.make(kind, k).height % tech.ROW_GRID == 0
+
+
+@pytest.mark.parametrize("k", [10, 20])
+def test_iso_frame_has_no_vddh(k):
+    iso_frame = frame.make("iso", k)
+    assert (iso_frame.tgo, iso_frame.hv_nwell, iso_frame.strap) == (None, None, None)
+    assert iso_frame.lv_nwell[0] == 0 and iso_frame.lv_nwell[1] < iso_frame.height
+    drawn = build("iso_lo_x1", k)
+    assert drawn.size == (k * 480, 3780)
+    assert not drawn.shapes("m3.pin") and not drawn.shapes("tgo")
+    assert "VDDH" not in {net for net, _, _ in drawn.pins}
+
+
+@pytest.mark.parametrize("k", [10, 20])
+def test_iso_cell_keeps_its_frame_insets(k):
+    drawn = build("iso_lo_x1", k)
+    width = drawn.size[0]
+    nwell = frame.make("iso", k).lv_nwell
+    for x0, y0, x1, y1 in drawn.shapes("activ"):
+        if y1 <= nwell[1]:
+            inset = frame.ISO_EDGE_PACTIV if y0 > tech.RAIL else tech.RULES["NW.e"]
+        else:
+            inset = frame.ISO_EDGE_NACTIV
+        assert x0 >= inset and width - x1 >= inset
 
 
 def test_frame_height_is_not_an_argument():

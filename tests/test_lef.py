@@ -160,7 +160,7 @@ def test_pin_centres_on_the_kit_tracks(tmp_path, k):
 def test_pieces_kept_apart_are_joined_pins(tmp_path, k):
     geometry = column.build("chan_col8", k)
     abstract = lef.read(lef.write(geometry, tmp_path / "chan_col8.lef"))
-    assert abstract["mustjoin"] == {"VSS.2": "VSS", "VDDH.2": "VDDH"}
+    assert abstract["mustjoin"] == {"VSS.2": "VSS"}
     height = abstract["size"][1]
     assert min(box[1] for box in abstract["pins"]["VSS"]["Metal1"]) == 0
     assert max(box[3] for box in abstract["pins"]["VSS.2"]["Metal1"]) == height
@@ -172,13 +172,13 @@ def test_pieces_kept_apart_are_joined_pins(tmp_path, k):
             metal = {layer: _region(net.boxes(short)) for short, layer in
                      (("m1", "Metal1"), ("m2", "Metal2"), ("m3", "Metal3"), ("m4", "Metal4"))}
             pieces.setdefault(net.name, []).append(metal)
-    for pin, supply in (("VSS", "VSS"), ("VSS.2", "VSS"), ("VDDH", "VDDH"), ("VDDH.2", "VDDH")):
+    for pin, supply in (("VSS", "VSS"), ("VSS.2", "VSS"), ("VDDH", "VDDH")):
         assert supply in cells.array("chan_col8")["ports"]
         shapes = {layer: _region(boxes) for layer, boxes in abstract["pins"][pin].items()}
         matches = [piece for piece in pieces[supply]
                    if all((piece[layer] ^ shapes.get(layer, db.Region())).is_empty() for layer in piece)]
         assert len(matches) == 1, pin
-    assert len(pieces["VSS"]) == 2 and len(pieces["VDDH"]) == 2
+    assert len(pieces["VSS"]) == 2 and len(pieces["VDDH"]) == 1
 
 
 def test_antenna_areas_read_back(views):

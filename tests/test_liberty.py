@@ -33,7 +33,9 @@ def data(name):
         "outputs": cell_plan.outputs, "supplies": cell_plan.supplies,
         "functions": cell_plan.functions, "buses": cell_plan.buses, "arcs": arcs,
         "capacitance": {pin: {"rise": 2e-15, "fall": 3e-15} for pin in cell_plan.inputs},
-        "leakage": [{"state": state, "power": {"VDDL": 1e-11 * (index + 1), "VDDH": 2e-12}}
+        "leakage": [{"state": state, "power": {supply: power for supply, power in
+                                               (("VDDL", 1e-11 * (index + 1)), ("VDDH", 2e-12))
+                                               if supply in cell_plan.supplies}}
                     for index, state in enumerate(cell_plan.states)],
     }
 
@@ -64,6 +66,22 @@ def test_attributes_of_shifters_and_clamps(library):
     assert "bus (ISO) {" in chan and chan.count("level_shifter_enable_pin : true;") == 8
 
 
+def test_iso_cell_has_no_vddh(library):
+    text = library.read_text()
+    iso = text[text.index("cell (iso_lo_x1)"):text.index("cell (chan_col8)")]
+    assert iso.count("pg_pin (") == 2 and "pg_pin (VDDL)" in iso and "pg_pin (VSS)" in iso
+    assert "VDDH" not in iso
+    chan = text[text.index("cell (chan_col8)"):]
+    assert "pg_pin (VDDH)" in chan
+
+
+def test_leakage_on_a_missing_supply_is_refused():
+    cell = data("iso_lo_x1")
+    cell["leakage"][0]["power"]["VDDH"] = 2e-12
+    with pytest.raises(liberty.LibertyError, match="iso_lo_x1: leakage on VDDH, which is no pg_pin"):
+        liberty.library("uglift_k10_tt", [cell], {"iso_lo_x1": 18.144}, "a test")
+
+
 def test_leakage_by_state_and_supply(library):
     text = library.read_text()
     lsup = text[text.index("cell (lsup_x1)"):text.index("cell (lsdn_x1)")]
@@ -91,6 +109,7 @@ def test_verilog_takes_the_named_entry(library, tmp_path):
     assert "uglift_k10_tt.lib" in text
     assert "(A => X) = (0.411, 0.611);" in text
     assert "(ISO => X) = (0.511, 0.711);" in text
+    assert "VDDH" not in text and "inout  VDDL;" in text
 
 
 def test_verilog_refuses_a_library_without_the_entry(tmp_path):

@@ -37,12 +37,18 @@ def test_devices_match_table(netlists, cell_name):
     assert schematic.compare_with_table(cell_name, netlists[cell_name]) == []
 
 
-@pytest.mark.parametrize("cell_name", ["lsdn_x1", "iso_lo_x1"])
-def test_unused_vddh_stays_a_port(netlists, cell_name):
-    ports, devices = schematic.read_subckt(netlists[cell_name], cell_name)
+def test_unused_vddh_stays_a_port(netlists):
+    ports, devices = schematic.read_subckt(netlists["lsdn_x1"], "lsdn_x1")
 
     assert "VDDH" in ports
     assert all("VDDH" not in device["nets"] for device in devices.values())
+
+
+def test_iso_cell_has_no_vddh(netlists):
+    ports, devices = schematic.read_subckt(netlists["iso_lo_x1"], "iso_lo_x1")
+
+    assert ports == ["A", "ISO", "X", "VDDL", "VSS"]
+    assert devices["MNC"]["nets"] == ["VSS", "ns", "VSS", "VSS"]
 
 
 def test_unknown_cell(tmp_path):

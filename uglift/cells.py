@@ -61,7 +61,7 @@ TOPOLOGIES = {
         },
     },
     "iso_lo": {
-        "ports": ["A", "ISO", "X", "VDDL", "VDDH", "VSS"],
+        "ports": ["A", "ISO", "X", "VDDL", "VSS"],
         "inputs": {"A": "VDDL", "ISO": "VDDL"},
         "outputs": {"X": "VDDL"},
         "function": {"X": "A & !ISO"},
@@ -76,6 +76,9 @@ TOPOLOGIES = {
             "MNB": ("sg13_lv_nmos", "y", "isob", "ns", "VSS"),
             "MPA": ("sg13_lv_pmos", "y", "A", "VDDL", "VDDL"),
             "MPB": ("sg13_lv_pmos", "y", "isob", "VDDL", "VDDL"),
+            # load on the stack node: takes the kick of A falling with
+            # ISO high, when ns floats
+            "MNC": ("sg13_lv_nmos", "VSS", "ns", "VSS", "VSS"),
             # output inverter
             "MNO": ("sg13_lv_nmos", "X", "y", "VSS", "VSS"),
             "MPO": ("sg13_lv_pmos", "X", "y", "VDDL", "VDDL"),
@@ -215,6 +218,7 @@ CELLS = {
             "MNB": {"w": 740, "l": 130, "nf": 1, "high": False},
             "MPA": {"w": 1000, "l": 130, "nf": 1, "high": False},
             "MPB": {"w": 1000, "l": 130, "nf": 1, "high": False},
+            "MNC": {"w": 500, "l": 500, "nf": 1, "high": False},
             "MNO": {"w": 740, "l": 130, "nf": 1, "high": False},
             "MPO": {"w": 1120, "l": 130, "nf": 1, "high": False},
         },

@@ -52,7 +52,7 @@ SUPPLIES = {
 
 RULES = {
     # Activ
-    "Act.a": 150, "Act.b": 210,
+    "Act.a": 150, "Act.b": 210, "Act.c": 230,
     # ThickGateOx
     "TGO.a": 270, "TGO.b": 270, "TGO.c": 340, "TGO.d": 340,
     "TGO.e": 860, "TGO.f": 860,

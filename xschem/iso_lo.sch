@@ -8,11 +8,10 @@ K {}
 V {}
 S {}
 E {}
-T {Keep VDDH as a port with no devices, because the slice carries its strap through.} -60 -340 0 0 0.25 0.25 {}
 T {ISO inverter} -60 -260 0 0 0.3 0.3 {}
 T {NAND2} 200 -260 0 0 0.3 0.3 {}
 T {output inverter} 560 -260 0 0 0.3 0.3 {}
-N -40 -300 700 -300 {lab=VDDH}
+T {stack load} 380 40 0 0 0.3 0.3 {}
 N -120 40 -40 40 {lab=ISO}
 N -40 -120 -40 40 {lab=ISO}
 N -40 40 -40 120 {lab=ISO}
@@ -64,7 +63,9 @@ N -40 200 20 200 {lab=VSS}
 N 20 200 60 200 {lab=VSS}
 N 60 200 260 200 {lab=VSS}
 N 260 200 300 200 {lab=VSS}
-N 300 200 660 200 {lab=VSS}
+N 300 200 440 200 {lab=VSS}
+N 440 200 660 200 {lab=VSS}
+N 440 150 440 200 {lab=VSS}
 N 660 200 700 200 {lab=VSS}
 N 20 150 20 200 {lab=VSS}
 N 20 120 60 120 {lab=VSS}
@@ -81,7 +82,6 @@ C {devices/ipin.sym} -120 -40 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} -120 40 0 0 {name=p2 lab=ISO}
 C {devices/opin.sym} 740 0 0 0 {name=p3 lab=X}
 C {devices/iopin.sym} -40 -200 0 1 {name=p4 lab=VDDL}
-C {devices/iopin.sym} -40 -300 0 1 {name=p5 lab=VDDH}
 C {devices/iopin.sym} -40 200 0 1 {name=p6 lab=VSS}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l1 sig_type=std_logic lab=isob}
 C {devices/lab_pin.sym} 200 -120 0 0 {name=l2 sig_type=std_logic lab=A}
@@ -90,6 +90,9 @@ C {devices/lab_pin.sym} 200 120 0 0 {name=l4 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 380 -120 0 0 {name=l5 sig_type=std_logic lab=isob}
 C {devices/lab_pin.sym} 260 70 0 1 {name=l6 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 540 -50 0 0 {name=l7 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 400 120 0 0 {name=l8 sig_type=std_logic lab=ns}
+C {devices/lab_pin.sym} 440 90 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 440 120 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MPI
 l=L_MPI
 w=W_MPI
@@ -134,6 +137,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 240 120 0 0 {name=MNA
 l=L_MNA
 w=W_MNA
 ng=NF_MNA
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 120 0 0 {name=MNC
+l=L_MNC
+w=W_MNC
+ng=NF_MNC
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -61,7 +61,7 @@ CELLS = {
     },
     "iso_lo_x1": {
         "config": "uglift", "tag": "iso", "output": "VDDL",
-        "pins": {"A": "A", "ISO": "ISO", "X": "X", "VDDL": "VDDL", "VDDH": "VDDH", "VSS": "VSS"},
+        "pins": {"A": "A", "ISO": "ISO", "X": "X", "VDDL": "VDDL", "VSS": "VSS"},
     },
     "sg13g2_and2_1": {
         "config": "kit", "tag": "and2", "output": "VDDL",

@@ -5,8 +5,9 @@
 
 A frame fixes, for one pitch, everything that a neighbour along x
 shares: the slice height, the Metal1 rails, the well and oxide bands,
-the tap rows and the VDDH strap.  Every shifter slice of a pitch uses
-the same frame, so slices of different cells abut in one column.
+the tap rows and the VDDH strap.  Every slice of one kind uses the same
+frame at a pitch, so slices of different cells abut in one column.  The
+height belongs to the kind, never to a cell.
 """
 
 from dataclasses import dataclass
@@ -36,8 +37,9 @@ class Frame:
     tgo: tuple              # ThickGateOx band (y0, y1), or None
     hv_nwell: tuple         # NWell band on VDDH (y0, y1), or None
     lv_nwell: tuple         # NWell band on VDDL (y0, y1)
-    strap: tuple            # VDDH Metal3 strap (y0, y1)
+    strap: tuple            # VDDH Metal3 strap (y0, y1), or None
     lv_tgo: tuple           # ThickGateOx zone in the VDDL band (x0, y0, x1, y1), or None
+    vss_tie: tuple          # ptap row under the VSS rail (y0, y1)
 
     @property
     def width(self):
@@ -64,9 +66,8 @@ class Frame:
 # frame table
 # --------------------------------------------------------------
 
-# Every frame kind of the shifter class has this height at every pitch.
-HEIGHT = 26 * tech.ROW_GRID
 LEAST_K = 10
+STRAP = (4900, 5700)
 
 # Band positions, equal at every pitch.  The VDDL ThickGateOx zone holds
 # a thick PMOS whose source and body are on VDDL.  It stays 1.02 um
@@ -75,21 +76,35 @@ LEAST_K = 10
 # TGO.d and TGO.f spacing.
 FRAMES = {
     "shifter": {
+        "height": 26 * tech.ROW_GRID,
         "rails": ("VSS", "VDDL"),
         "tgo": (660, 6860),
         "hv_nwell": (3620, 6860),
-        "lv_nwell": (8660, HEIGHT),
+        "lv_nwell": (8660, 26 * tech.ROW_GRID),
         "lv_tgo": (1020, 8780, 2740, 10620),
+        "strap": STRAP,
+        "vss_tie": (90, 390),
     },
+    # The kit's row height.  The ptap row sits 30 nm under the top edge,
+    # so that its implant stays inside the slice and an NMOS row can
+    # reach 3.12 um, pSD.j under the implant.
     "iso": {
+        "height": 9 * tech.ROW_GRID,
         "rails": ("VDDL", "VSS"),
         "tgo": None,
         "hv_nwell": None,
-        "lv_nwell": (0, 2700),
+        "lv_nwell": (0, 2070),
         "lv_tgo": None,
+        "strap": None,
+        "vss_tie": (3450, 3750),
     },
 }
-STRAP = (4900, 5700)
+
+# Activ insets from the side edges of an iso slice.  A PMOS keeps its
+# NWell enclosure (NW.c) inside a slice on its own, and an NMOS half of
+# Act.b, because no iso neighbour carries ThickGateOx.
+ISO_EDGE_PACTIV = R["NW.c"]
+ISO_EDGE_NACTIV = R["Act.b"] // 2
 
 
 def _offset(k):
@@ -118,8 +133,8 @@ def make(kind, k):
     zone = table["lv_tgo"]
     if zone is not None:
         zone = (zone[0] + offset, zone[1], zone[2] + offset, zone[3])
-    return Frame(kind, k, HEIGHT, table["rails"], table["tgo"], table["hv_nwell"],
-                 table["lv_nwell"], STRAP, zone)
+    return Frame(kind, k, table["height"], table["rails"], table["tgo"], table["hv_nwell"],
+                 table["lv_nwell"], table["strap"], zone, table["vss_tie"])
 
 
 # --------------------------------------------------------------
@@ -141,9 +156,9 @@ def draw(frame, name, vddl_tie, vddh_tie=None, lv_tgo=False):
 
     # VSS rail and substrate tie under it
     g.pin("VSS", "m1", 0, rail_y["VSS"], width, rail_y["VSS"] + tech.RAIL)
-    tap_y0 = rail_y["VSS"] + (tech.RAIL - TAP_HEIGHT) // 2
-    g.add(devices.ptap1(EDGE_ACTIV, tap_y0, width - EDGE_ACTIV, tap_y0 + TAP_HEIGHT, psd_margin=0))
-    g.rect("psd", 0, tap_y0 - R["pSD.c1"], width, tap_y0 + TAP_HEIGHT + R["pSD.c1"])
+    tap_y0, tap_y1 = frame.vss_tie
+    g.add(devices.ptap1(EDGE_ACTIV, tap_y0, width - EDGE_ACTIV, tap_y1, psd_margin=0))
+    g.rect("psd", 0, tap_y0 - R["pSD.c1"], width, tap_y1 + R["pSD.c1"])
 
     # VDDL rail, its NWell band and tie
     g.pin("VDDL", "m1", 0, rail_y["VDDL"], width, rail_y["VDDL"] + tech.RAIL)
@@ -170,5 +185,6 @@ def draw(frame, name, vddl_tie, vddh_tie=None, lv_tgo=False):
         raise devices.LayoutError(f"{name}: the {frame.kind} frame has no VDDH band for a tie")
 
     # VDDH strap, carried as a labelled wire where no device uses it
-    g.pin("VDDH", "m3", 0, frame.strap[0], width, frame.strap[1])
+    if frame.strap is not None:
+        g.pin("VDDH", "m3", 0, frame.strap[0], width, frame.strap[1])
     return g

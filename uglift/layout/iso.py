@@ -1,20 +1,34 @@
 # ==============================================================
 # iso.py  Isolation slice: NAND2 of A and !ISO, then inverter
 # ==============================================================
-"""iso_lo: an sg13_lv ISO inverter, a NAND2 of A and its output and
-an output inverter, all on VDDL, in the iso frame (VDDL rail at the
-bottom edge, VSS at the top).
+"""iso_lo: an sg13_lv ISO inverter, a NAND2 of A and its output with a
+thin NMOS load MNC on the stack node, and an output inverter, all on
+VDDL, in the iso frame (VDDL rail at the bottom edge, VSS at the top).
 
 Floor plan: the PMOS row over the VDDL rail and the NMOS row under the
-VSS rail, each split into the output inverter on the left and a
-three-gate chain (isob, A, ISO) on the right, with long shared gates.
-Gate contacts sit at one level each in the channel between the rows,
-and Metal2 carries every net across it.
+VSS tie row, with one level of gate contacts in the 0.62 um channel
+between them.  Each row holds two Activ chains, the NAND on the west
+and the inverters with MNC on the east:
+
+    NMOS   VSS | A | ns | isob | y      isob | ISO | VSS | MNC | VSS | y | X
+    PMOS   y   | A | VDDL | isob | y    isob | ISO | VDDL        VDDL | y | X
+
+The y column of the NAND and the isob column of the ISO inverter cross
+the channel on Metal1, and the gate contacts beside them stand off by
+M1.b.  Metal2 carries the pins straight along their tracks, the y lane
+and the isob lane over the PMOS row, and the output drains onto the X
+track.  The stack node reaches the gate of MNC on Metal3, over a VDDL
+plate and east of the A wire, because wiring beside A adds to the kick
+that MNC is there to take (0.36 fF of A to ns moved the ss stress figure
+from 1.19 V to 1.27 V in a first floor plan).  MNC has no PMOS under it,
+and the contact of its gate sits in the channel.
 """
+
+from dataclasses import dataclass, field
 
 from uglift import tech
 from uglift.layout import devices, frame as frames
-from uglift.layout.devices import LayoutError, mos
+from uglift.layout.devices import LayoutError, contact_row
 from uglift.layout.geometry import Geometry
 
 R = tech.RULES
@@ -24,48 +38,127 @@ R = tech.RULES
 # --------------------------------------------------------------
 
 # Tracks at the least pitch.  A wider pitch moves them by whole tracks.
+# X meets the A pin of lsup_x1 below on track 8.
 TRACKS = {
-    "pin": 8,       # A at the top edge and X at the bottom edge
-    "ISO": 9,       # ISO at the top edge
+    "A": 1,         # A from the top edge down to its contact
+    "ISO": 5,       # ISO from the top edge down to its contact
+    "X": 8,         # X from both output drains to the bottom edge
 }
 LEAST_K = 10
 
-ROW_X = 320             # output inverter Activ left edge
-PMOS_Y = 1020           # PMOS row, over the VDDL tie
-NMOS_Y = 9440           # NMOS row, under the VSS tie
-VDDL_TIE_Y = (240, 540)
-X_JOG_Y = 700           # Metal2 from the X drains across to the pin track
+# Rows: the PMOS Activ ends at P_TOP and the NMOS Activ starts at
+# N_BOTTOM, NW.c and NW.d either side of the NWell edge at 2.07 um.
+P_TOP = 1760
+N_BOTTOM = 2380
+CONTACT_Y = 1990                # gate contacts, in the middle of the channel
+CHANNEL_M1 = (1910, 2270)       # their Metal1, M1.b clear of the column strips
 
-# Gate contact levels in the channel, one per net
-LEVELS = {"y": 3000, "isob": 4200, "A": 6600, "ISO": 7800}
+# Chains west to east.  None leaves the PMOS row empty under a gate of
+# the NMOS row.
+N_CHAINS = [["MNA", "MNB"], ["MNI", "MNC", "MNO"]]
+P_CHAINS = [["MPA", "MPB"], ["MPI", None, "MPO"]]
+N_COLUMNS = [["VSS", "ns", "y"], ["isob", "VSS", "VSS", "X"]]
+P_COLUMNS = [["y", "VDDL", "y"], ["isob", "VDDL", "VDDL", "X"]]
+SHARED = [("MNA", "MPA"), ("MNB", "MPB"), ("MNI", "MPI"), ("MNO", "MPO")]
 
-# Nets of the chain columns, left to right: the output inverter, then
-# the chain with gates isob, A and ISO.
-INVERTER = {"n": ["X", "VSS"], "p": ["X", "VDDL"]}
-CHAIN = {"n": ["y", "ns", "VSS", "isob"], "p": ["VDDL", "y", "VDDL", "isob"]}
-CHAIN_GATES = ["MNB", "MNA", "MNI"], ["MPB", "MPA", "MPI"]
+# Metal2 lanes over the PMOS row and the Metal3 lane of ns, as centre y
+Y_LANE = 800
+ISOB_LANE = 1260
+NS_LANE = 2900
+X_VIAS = (1200, 2600)           # vias on the output drains, PMOS and NMOS
 
+# A VDDL plate on Metal3 under the ns lane, tied to the PMOS source of
+# the ISO inverter.  Keep it: ns floats with ISO high and A low and
+# drifts for milliseconds, and 12 aF from ns to the VDDH strap of the
+# shifter below (within Magic's 8 um sidehalo) carried 0.6 pA of that
+# drift into VDDH, 29 % over the leakage of chan_col8.  The lane alone,
+# 1.3 um higher, still left 4 aF.
+SHIELD_Y = (1300, 1700)
+SHIELD_OVERHANG = 400
+SHIELD_VIA_Y = 1500
+
+# VDDL tie east of the output PMOS, its implant pSD.d1 away, 0.4 um high
+# for Act.d at the least pitch
+VDDL_TIE_Y = (240, 640)
+
+HALF = R["Cnt.a"] // 2
 VIA_HALF = R["V1.a"] // 2 + R["V1.c"]
+WIRE_HALF = R["Mn.a"] // 2
+M1_AREA = 90000
+M2_AREA_LENGTH = 720            # a 0.2 um Metal2 wire this long meets Mn.d
 
 
-def _middle(column):
-    return (column[2] + column[3]) // 2
+@dataclass
+class Chain:
+    """One Activ chain, in slice coordinates."""
+    columns: list = field(default_factory=list)     # (x0, x1, y0, y1) of each Metal1 strip
+    gates: list = field(default_factory=list)       # (x0, x1, y0, y1) of each channel
+    east: int = 0                                   # east edge of the Activ
 
 
-def _centre(column):
-    return (column[0] + column[1]) // 2
+def _size(table, name, device):
+    size = table["devices"][device]
+    devices.check_length(f"{name} {device}", size["model"], size["l"], size["high"])
+    if size["nf"] != 1:
+        raise LayoutError(f"{name}: {device} must have one finger")
+    return size
 
 
-def _chain(table, name, members):
-    """One stack for devices of equal model and size in a diffusion chain."""
-    sizes = [table["devices"][device] for device in members]
-    first = sizes[0]
-    for device, size in zip(members, sizes):
-        if (size["model"], size["w"], size["l"], size["nf"]) != (first["model"], first["w"], first["l"], 1):
-            raise LayoutError(f"{name}: {device} differs from {members[0]} in its chain")
-    high = any(size["high"] for size in sizes)
-    return mos(name, first["model"], first["w"] * len(members), first["l"], len(members), high,
-               [None] * len(members))
+def chain(g, table, name, members, west, ptype, bottom=None, top=None):
+    """Draw a chain of single-finger devices of one type that share the
+    columns between them.  Each device's Activ is its own W, from bottom
+    up or from top down, and reaches Act.c beyond its gate.  A column is
+    contacted over the y range that both its devices share, so a short
+    device beside a tall one keeps its poly end clear of the tall one's
+    Activ."""
+    sizes = [_size(table, name, device) for device in members]
+    found = Chain()
+
+    x = west + R["Cnt.c"]
+    strips = [x]
+    for size in sizes:
+        x += R["Cnt.a"] + 2 * R["Cnt.f"] + size["l"]
+        strips.append(x)
+    found.east = strips[-1] + R["Cnt.a"] + R["Cnt.c"]
+
+    # channels
+    ranges = [(bottom, bottom + size["w"]) if top is None else (top - size["w"], top) for size in sizes]
+    for strip, size, (y0, y1) in zip(strips, sizes, ranges):
+        x0 = strip + R["Cnt.a"] + R["Cnt.f"]
+        x1 = x0 + size["l"]
+        g.rect("activ", x0 - R["Act.c"], y0, x1 + R["Act.c"], y1)
+        found.gates.append((x0, x1, y0, y1))
+
+    # columns
+    for index, x0 in enumerate(strips):
+        near = ranges[max(index - 1, 0):index + 1]
+        y0, y1 = max(r[0] for r in near), min(r[1] for r in near)
+        g.rect("activ", x0 - R["Cnt.c"], y0, x0 + R["Cnt.a"] + R["Cnt.c"], y1)
+        rows = contact_row(y0 + R["Cnt.c"], y1 - y0 - 2 * R["Cnt.c"])
+        for y in rows:
+            g.rect("cont", x0, y, x0 + R["Cnt.a"], y + R["Cnt.a"])
+        column = (x0, x0 + R["Cnt.a"], rows[0] - R["M1.c1"], rows[-1] + R["Cnt.a"] + R["M1.c1"])
+        g.rect("m1", column[0], column[2], column[1], column[3])
+        found.columns.append(column)
+
+    if ptype:
+        g.rect("psd", west - R["pSD.c"], min(r[0] for r in ranges) - R["pSD.i"],
+               found.east + R["pSD.c"], max(r[1] for r in ranges) + R["pSD.i"])
+    return found
+
+
+def _centre(box):
+    return (box[0] + box[1]) // 2
+
+
+def _gate_contact(g, x, gate):
+    """A gate contact in the channel centred on x, its poly pad reaching
+    the gate's own poly."""
+    g.rect("cont", x - HALF, CONTACT_Y, x + HALF, CONTACT_Y + R["Cnt.a"])
+    x0 = min(x - HALF - R["Cnt.d"], gate[0])
+    x1 = max(x + HALF + R["Cnt.d"], gate[1])
+    g.rect("poly", x0, CONTACT_Y - R["Cnt.d"], x1, CONTACT_Y + R["Cnt.a"] + R["Cnt.d"])
+    return x0, x1
 
 
 def build(name, k):
@@ -82,108 +175,194 @@ def build(name, k):
     # devices
     # ----------------------------------------------------------
 
-    x0 = ROW_X + shift
-    mno = _chain(table, name + "_mno", ["MNO"])
-    mpo = _chain(table, name + "_mpo", ["MPO"])
-    chain_n = _chain(table, name + "_chain_n", CHAIN_GATES[0])
-    chain_p = _chain(table, name + "_chain_p", CHAIN_GATES[1])
-    if mno.width != mpo.width or chain_n.width != chain_p.width:
-        raise LayoutError(f"{name}: the NMOS and PMOS rows need equal stack widths")
-    cx = x0 + mno.width + R["Act.b"]
-    if cx + chain_n.width > frame.width - frames.EDGE_ACTIV - R["NW.c"]:
-        raise LayoutError(f"{name}: the device rows don't fit the pitch")
+    west = frames.ISO_EDGE_PACTIV + shift
+    n_chains, p_chains = [], []
+    for n_members, p_members in zip(N_CHAINS, P_CHAINS):
+        n_chain = chain(g, table, name, n_members, west, False, bottom=N_BOTTOM)
 
-    nmos_top = NMOS_Y + max(mno.finger, chain_n.finger)
-    # The NMOS gates keep pSD.j from the tie implant under the VSS rail.
-    if nmos_top > rail_top + (tech.RAIL - frames.TAP_HEIGHT) // 2 - R["pSD.c1"] - R["pSD.j"]:
+        # PMOS chains, split where the NMOS row has a gate of its own
+        parts, start = [], 0
+        for index, member in enumerate(p_members + [None]):
+            if member is not None:
+                continue
+            if index > start:
+                part = chain(g, table, name, p_members[start:index],
+                             n_chain.columns[start][0] - R["Cnt.c"], True, top=P_TOP)
+                if [gate[:2] for gate in part.gates] != [gate[:2] for gate in n_chain.gates[start:index]]:
+                    raise LayoutError(f"{name}: {', '.join(p_members[start:index])} "
+                                      f"are not under their NMOS gates")
+                parts.append(part)
+            start = index + 1
+        n_chains.append(n_chain)
+        p_chains.append(parts)
+        west = n_chain.east + R["Act.b"]
+
+    if n_chains[-1].east > frame.width - frames.ISO_EDGE_PACTIV:
+        raise LayoutError(f"{name}: the device rows don't fit the pitch")
+    n_top = max(gate[3] for chain_ in n_chains for gate in chain_.gates)
+    if n_top + R["pSD.j"] > frame.vss_tie[0] - R["pSD.c1"]:
         raise LayoutError(f"{name}: NMOS row reaches the VSS tie implant")
 
-    columns = {"n": [], "p": []}
-    gates = []
-    for stack, x, y, side in ((mno, x0, NMOS_Y, "n"), (chain_n, cx, NMOS_Y, "n"),
-                              (mpo, x0, PMOS_Y, "p"), (chain_p, cx, PMOS_Y, "p")):
-        g.add(stack.geometry, x, y)
-        columns[side] += [devices.move(c, x, y) for c in stack.columns]
-        if side == "n":
-            gates += [(x + gx0, x + gx1) for gx0, gx1 in stack.gates]
-    nets = {"n": INVERTER["n"] + CHAIN["n"], "p": INVERTER["p"] + CHAIN["p"]}
+    # One implant over the PMOS row, so the gap under MNC leaves no pSD.b
+    # space between the chains either side of it.
+    implants = [rect[1:] for rect in g.rects if rect[0] == "psd"]
+    g.rects = [rect for rect in g.rects if rect[0] != "psd"]
+    g.rect("psd", min(b[0] for b in implants), min(b[1] for b in implants),
+           max(b[2] for b in implants), max(b[3] for b in implants))
 
-    # shared gates from the PMOS row up to the NMOS row
-    gate_nets = ["y", "isob", "A", "ISO"]
-    for index, (gx0, gx1) in enumerate(gates):
-        bottom = PMOS_Y + (mpo.finger if index == 0 else chain_p.finger)
-        g.rect("poly", gx0, bottom, gx1, NMOS_Y)
-        devices.poly_contact(g, (gx0 + gx1) // 2, LEVELS[gate_nets[index]])
+    # columns and gates by net and device
+    columns = {"n": [], "p": []}
+    gates, p_bottom = {}, {}
+    for n_chain, parts, n_nets, p_nets, n_members, p_members in zip(
+            n_chains, p_chains, N_COLUMNS, P_COLUMNS, N_CHAINS, P_CHAINS):
+        columns["n"] += list(zip(n_nets, n_chain.columns))
+        columns["p"] += list(zip(p_nets, [c for part in parts for c in part.columns]))
+        gates.update(zip(n_members, n_chain.gates))
+        placed = [member for member in p_members if member is not None]
+        p_bottom.update(zip(placed, [gate[2] for part in parts for gate in part.gates]))
+
+    def column(side, net, index=0):
+        return [c for n, c in columns[side] if n == net][index]
+
+    # gates, shared from the PMOS row to the NMOS row
+    for n_device, p_device in SHARED:
+        x0, x1, _, y1 = gates[n_device]
+        g.rect("poly", x0, p_bottom[p_device] - R["Gat.c"], x1, y1 + R["Gat.c"])
+    x0, x1, _, y1 = gates["MNC"]
+    g.rect("poly", x0, CONTACT_Y - R["Cnt.d"], x1, y1 + R["Gat.c"])
+
+    # ----------------------------------------------------------
+    # gate contacts and their vias in the channel
+    # ----------------------------------------------------------
+
+    # Beside a crossing column a contact stands M1.b off its strip, and A
+    # keeps Gat.b from the isob pad.
+    y_cross, isob_cross = column("n", "y"), column("n", "isob")
+    x_x = track("X")
+    contacts = {
+        "isob": y_cross[0] - R["M1.b"] - HALF,
+        "ISO": isob_cross[1] + R["M1.b"] + HALF,
+        "ns": _centre(gates["MNC"]),
+        "y": _centre(gates["MNO"]),
+    }
+    contacts["A"] = contacts["isob"] - 2 * (HALF + R["Cnt.d"]) - R["Gat.b"]
+    vias = {
+        "A": track("A"),
+        "isob": y_cross[0] - R["M1.b"] - VIA_HALF,
+        "ISO": track("ISO"),
+        "ns": contacts["ns"],
+        "y": x_x - 2 * WIRE_HALF - R["Mn.b"],
+    }
+    order = ["A", "isob", "ISO", "ns", "y"]
+    device = {"A": "MNA", "isob": "MNB", "ISO": "MNI", "ns": "MNC", "y": "MNO"}
+    poly = {net: _gate_contact(g, contacts[net], gates[device[net]]) for net in order if net != "ns"}
+    g.rect("cont", contacts["ns"] - HALF, CONTACT_Y, contacts["ns"] + HALF, CONTACT_Y + R["Cnt.a"])
+    for first, second in zip(["A", "isob"], ["isob", "ISO"]):
+        if poly[second][0] - poly[first][1] < R["Gat.b"]:
+            raise LayoutError(f"{name}: the {first} and {second} contacts are too close")
+
+    # Metal1 of each contact with its via, grown to M1.d away from the
+    # crossing columns
+    need = -(-M1_AREA // (CHANNEL_M1[1] - CHANNEL_M1[0]))
+    pads = {}
+    for net, grow in zip(order, (1, -1, 1, 0, -1)):
+        x0 = min(contacts[net] - HALF, vias[net] - VIA_HALF)
+        x1 = max(contacts[net] + HALF, vias[net] + VIA_HALF)
+        extra = devices.snap_up(max(0, need - (x1 - x0)))
+        if grow > 0:
+            x1 += extra
+        elif grow < 0:
+            x0 -= extra
+        else:
+            x0, x1 = x0 - devices.snap_up(extra / 2), x1 + devices.snap_up(extra / 2)
+        pads[net] = (x0, x1)
+    for first, second in zip(order, order[1:]):
+        if pads[second][0] - pads[first][1] < R["M1.b"]:
+            raise LayoutError(f"{name}: channel Metal1 of {first} and {second} are too close")
+    if pads["ISO"][0] - isob_cross[1] < R["M1.b"] or y_cross[0] - pads["isob"][1] < R["M1.b"]:
+        raise LayoutError(f"{name}: channel Metal1 too close to a crossing column")
+    via_y = sum(CHANNEL_M1) // 2
+    for net in order:
+        g.rect("m1", pads[net][0], CHANNEL_M1[0], pads[net][1], CHANNEL_M1[1])
+        g.add(devices.via1(vias[net], via_y, horizontal=False))
 
     # ----------------------------------------------------------
     # wiring
     # ----------------------------------------------------------
 
-    half = R["Cnt.a"] // 2
-    contact_x = {net: (gx0 + gx1) // 2 for net, (gx0, gx1) in zip(gate_nets, gates)}
-
-    def column(side, net, index=0):
-        found = [c for c, n in zip(columns[side], nets[side]) if n == net]
-        return found[index]
-
-    def level_wire(net, x):
-        # gate contact of a net across to a via at x
-        y = LEVELS[net]
-        contact = contact_x[net]
-        g.rect("m1", min(contact - half - R["M1.c1"], x - VIA_HALF), y,
-               max(contact + half + R["M1.c1"], x + VIA_HALF), y + R["Cnt.a"])
-        g.add(devices.via1(x, y + half))
-
     # sources to the rails
-    for c in (column("n", "VSS"), column("n", "VSS", 1)):
-        g.rect("m1", c[0], c[3], c[1], rail_top + 10)
-    for c in (column("p", "VDDL"), column("p", "VDDL", 1), column("p", "VDDL", 2)):
-        g.rect("m1", c[0], tech.RAIL - 10, c[1], c[2])
+    for net, c in columns["n"]:
+        if net == "VSS":
+            g.rect("m1", c[0], c[3], c[1], rail_top + 10)
+    for net, c in columns["p"]:
+        if net == "VDDL":
+            g.rect("m1", c[0], tech.RAIL - 10, c[1], c[2])
 
-    # y: NMOS and PMOS drains to the output inverter gate
-    y_top, y_bottom = column("n", "y"), column("p", "y")
-    for c in (y_top, y_bottom):
-        g.add(devices.via1(_centre(c), _middle(c), horizontal=False))
-    devices.m2_wire(g, _centre(y_top), LEVELS["y"] + half, _middle(y_top))
-    devices.m2_wire(g, _centre(y_bottom), _middle(y_bottom), LEVELS["y"] + half)
-    level_wire("y", _centre(y_top))
-    g.add(devices.via1(_centre(y_bottom), LEVELS["y"] + half))
-    g.rect("m1", _centre(y_top), LEVELS["y"], _centre(y_bottom) + VIA_HALF, LEVELS["y"] + R["Cnt.a"])
+    # isob and y cross the channel on Metal1
+    for net in ("isob", "y"):
+        top, bottom = column("n", net), column("p", net, -1)
+        g.rect("m1", top[0], bottom[2], top[1], top[3])
 
-    # isob: ISO inverter drains to the NAND gate
-    n_isob, p_isob = column("n", "isob"), column("p", "isob")
-    isob_x = _centre(n_isob)
-    for c in (n_isob, p_isob):
-        g.add(devices.via1(isob_x, _middle(c), horizontal=False))
-    devices.m2_wire(g, isob_x, _middle(p_isob), _middle(n_isob))
-    level_wire("isob", isob_x)
+    # y: both PMOS drains of the NAND along the lane, then up to the via
+    # of the output gate beside the X track
+    for c in (column("p", "y", 0), column("p", "y", 1)):
+        g.add(devices.via1(_centre(c), Y_LANE))
+    g.rect("m2", _centre(column("p", "y", 0)) - VIA_HALF - R["V1.c1"], Y_LANE - WIRE_HALF,
+           vias["y"] + WIRE_HALF, Y_LANE + WIRE_HALF)
+    devices.m2_wire(g, vias["y"], Y_LANE - WIRE_HALF, via_y)
 
-    # A and ISO: pins at the top edge down to their gates
-    pins = {}
-    for net, key in (("A", "pin"), ("ISO", "ISO")):
-        x = track(key)
-        level_wire(net, x)
-        pins[net] = (x, LEVELS[net] + half - R["V1.a"] // 2 - R["Mn.c1"])
+    # isob: PMOS drain of the ISO inverter along its lane to the NAND gate
+    isob_x = _centre(column("p", "isob"))
+    g.add(devices.via1(isob_x, ISOB_LANE, horizontal=False))
+    g.rect("m2", vias["isob"] - WIRE_HALF, ISOB_LANE - WIRE_HALF, isob_x + WIRE_HALF, ISOB_LANE + WIRE_HALF)
+    devices.m2_wire(g, vias["isob"], ISOB_LANE - WIRE_HALF, via_y)
 
-    # X: output drains down to the jog and across to the pin track
-    n_x, p_x = column("n", "X"), column("p", "X")
-    x_x = _centre(n_x)
-    for c in (n_x, p_x):
-        g.add(devices.via1(x_x, _middle(c), horizontal=False))
-    pin_x = track("pin")
-    devices.m2_wire(g, x_x, X_JOG_Y - R["Mn.a"] // 2, _middle(n_x))
-    g.rect("m2", x_x - R["Mn.a"] // 2, X_JOG_Y - R["Mn.a"] // 2, pin_x + R["Mn.a"] // 2,
-           X_JOG_Y + R["Mn.a"] // 2)
+    # ns: the stack node column up onto Metal3, along the lane and down
+    # to MNC, each via2 on a Metal2 stub long enough for Mn.d
+    ns_column = column("n", "ns")
+    ns_x = _centre(ns_column)
+    turn_x = ns_x + M2_AREA_LENGTH - 2 * WIRE_HALF
+    via = min(NS_LANE, ns_column[3] - VIA_HALF - R["V1.c1"] + R["V1.c"])
+    g.add(devices.via1(ns_x, via, horizontal=False))
+    if via < NS_LANE:
+        devices.m2_wire(g, ns_x, via, NS_LANE)
+    g.rect("m2", ns_x - WIRE_HALF, NS_LANE - WIRE_HALF, turn_x + WIRE_HALF, NS_LANE + WIRE_HALF)
+    mnc_x = vias["ns"]
+    devices.m2_wire(g, mnc_x, via_y, NS_LANE)
+    for x in (turn_x, mnc_x):
+        g.add(devices.via2(x, NS_LANE, horizontal=False))
+    end = R["Vn.a"] // 2 + R["Vn.c1"]
+    g.rect("m3", turn_x - end, NS_LANE - WIRE_HALF, mnc_x + end, NS_LANE + WIRE_HALF)
+
+    # VDDL plate under the ns lane, from the ISO inverter's PMOS source
+    source_x = _centre(column("p", "VDDL", 1))
+    plate_x = source_x + M2_AREA_LENGTH - 2 * WIRE_HALF
+    g.add(devices.via1(source_x, SHIELD_VIA_Y, horizontal=False))
+    g.rect("m2", source_x - WIRE_HALF, SHIELD_VIA_Y - WIRE_HALF, plate_x + WIRE_HALF, SHIELD_VIA_Y + WIRE_HALF)
+    g.add(devices.via2(plate_x, SHIELD_VIA_Y, horizontal=False))
+    g.rect("m3", turn_x - end - SHIELD_OVERHANG, SHIELD_Y[0], mnc_x + end + SHIELD_OVERHANG, SHIELD_Y[1])
+    if not turn_x - end - SHIELD_OVERHANG <= plate_x <= mnc_x + end + SHIELD_OVERHANG:
+        raise LayoutError(f"{name}: the VDDL plate misses its via")
+
+    # X: both output drains onto the pin track
+    for c, y in zip((column("p", "X"), column("n", "X")), X_VIAS):
+        if not c[0] - VIA_HALF < x_x < c[1] + VIA_HALF:
+            raise LayoutError(f"{name}: the X drains miss track {TRACKS['X']}")
+        g.add(devices.via1(x_x, y, horizontal=False))
 
     # ----------------------------------------------------------
     # frame and pins
     # ----------------------------------------------------------
 
-    vddl_tie = (frames.EDGE_ACTIV, VDDL_TIE_Y[0], frame.width - frames.EDGE_ACTIV, VDDL_TIE_Y[1])
-    cell = frames.draw(frame, name, vddl_tie)
+    pmos_east = max(part.east for parts in p_chains for part in parts)
+    tie_x0 = pmos_east + R["pSD.c"] + R["pSD.d1"]
+    tie_x1 = frame.width - R["NW.e"]
+    if tie_x1 - tie_x0 < R["Cnt.a"] + 2 * R["Cnt.c"]:
+        raise LayoutError(f"{name}: no room for the VDDL tie")
+    cell = frames.draw(frame, name, (tie_x0, VDDL_TIE_Y[0], tie_x1, VDDL_TIE_Y[1]))
     cell.add(g)
-    width = R["Mn.a"] // 2
-    for net, (x, y0) in pins.items():
-        cell.pin(net, "m2", x - width, y0, x + width, frame.height)
-    cell.pin("X", "m2", pin_x - width, 0, pin_x + width, X_JOG_Y + width)
+    via_bottom = via_y - VIA_HALF - R["V1.c1"] + R["V1.c"]
+    for net in ("A", "ISO"):
+        cell.pin(net, "m2", vias[net] - WIRE_HALF, via_bottom, vias[net] + WIRE_HALF, frame.height)
+    cell.pin("X", "m2", x_x - WIRE_HALF, 0, x_x + WIRE_HALF, X_VIAS[1] + VIA_HALF + R["V1.c1"] - R["V1.c"])
     return cell

@@ -68,7 +68,7 @@ def make(k):
     if k < 1:
         raise LayoutError(f"pitch k = {k} must be at least 1")
     return StackFrame("stack", k, HEIGHT, ("VSS", "VDDL"), OXIDE, HV_NWELL, LV_NWELL, STRAP, None,
-                      RING, HOLE, TAPS)
+                      frames.FRAMES["shifter"]["vss_tie"], RING, HOLE, TAPS)
 
 
 def start(name, topology, k):

@@ -75,6 +75,8 @@ def leakage_groups(data, indent):
     for entry in data["leakage"]:
         when = condition(entry["state"])
         for supply, power in entry["power"].items():
+            if supply not in data["supplies"]:
+                raise LibertyError(f"{data['name']}: leakage on {supply}, which is no pg_pin of the cell")
             # a cell without inputs has one state, which needs no condition
             lines += [f"{pad}leakage_power () {{"] + ([f'{pad}  when : "{when}";'] if when else [])
             lines += [f"{pad}  related_pg_pin : {supply};",
