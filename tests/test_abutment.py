@@ -2,6 +2,7 @@
 # test_abutment.py  Abutment check on synthetic frame pairs
 # ==============================================================
 
+import re
 import subprocess
 import sys
 
@@ -50,8 +51,31 @@ def stack(tmp_path, upper, name="stack"):
     return array(tmp_path / f"{name}.gds", (frame(), 0, 0), (upper, 0, HEIGHT))
 
 
-def problems(path):
-    return abutment.check(path, "own").problems
+def view(pins=None, directions=None, size=(WIDTH, HEIGHT), name="slice"):
+    """The LEF of a synthetic slice as lef.read gives it: X from the
+    bottom edge and A from the top edge, or the PINS given."""
+    pins = pins or {"X": (PIN[0], 0, PIN[1], 1000), "A": (PIN[0], HEIGHT - 1000, PIN[1], HEIGHT)}
+    directions = {"X": "OUTPUT", "A": "INPUT"} if directions is None else directions
+    found = {"name": name, "size": size, "directions": {}, "uses": {}, "pins": {}}
+    for net, box in pins.items():
+        found["pins"][net] = {"Metal2": [box]}
+        found["uses"][net] = "SIGNAL"
+        if directions.get(net):
+            found["directions"][net] = directions[net]
+    for net, box in (("VSS", (0, 0, WIDTH, RAIL)), ("VDDL", (0, HEIGHT - RAIL, WIDTH, HEIGHT))):
+        found["pins"][net] = {"Metal1": [box]}
+        found["directions"][net] = "INOUT"
+        found["uses"][net] = "GROUND" if net == "VSS" else "POWER"
+    return found
+
+
+def stacked(lower=None, upper=None):
+    """Slice views of a stack of two frames."""
+    return {(0, 0): lower or view(), (0, HEIGHT): upper or view()}
+
+
+def problems(path, slices=None):
+    return abutment.check(path, "own", slices).problems
 
 
 # --------------------------------------------------------------
@@ -147,7 +171,7 @@ def test_label_fault_of_a_middle_frame_is_reported_once(tmp_path):
 # --------------------------------------------------------------
 
 def test_horizontal_rail_mismatch(tmp_path):
-    found = problems(stack(tmp_path, frame()))
+    found = problems(stack(tmp_path, frame()), stacked())
     assert len(found) == 1
     assert "y = 10.920, Metal1: VDDL 0.000-4.800" in found[0] and "VSS 0.000-4.800" in found[0]
 
@@ -155,10 +179,114 @@ def test_horizontal_rail_mismatch(tmp_path):
 @pytest.mark.parametrize("shift, count", [(0, 0), (5, 1)])
 def test_pin_offset(tmp_path, shift, count):
     upper = frame(bottom="VDDL", top="VSS", pin=(PIN[0] + shift, PIN[1] + shift))
-    found = problems(stack(tmp_path, upper))
+    moved = view({"X": (PIN[0] + shift, 0, PIN[1] + shift, 1000),
+                  "A": (PIN[0] + shift, HEIGHT - 1000, PIN[1] + shift, HEIGHT)})
+    found = problems(stack(tmp_path, upper), stacked(upper=moved))
     assert len(found) == count
     if count:
         assert "Metal2: 3.500-3.700 on (0.000, 0.000) against 3.505-3.705 on (0.000, 10.920)" in found[0]
+
+
+# --------------------------------------------------------------
+# pin directions across a top or bottom edge
+# --------------------------------------------------------------
+
+def _upper():
+    return frame(bottom="VDDL", top="VSS")
+
+
+@pytest.mark.parametrize("lower, upper, fault", [
+    ("INPUT", "OUTPUT", None),
+    ("OUTPUT", "INPUT", None),
+    ("INPUT", "INPUT", "two inputs"),
+    ("OUTPUT", "OUTPUT", "two outputs"),
+])
+def test_directions_that_meet(tmp_path, lower, upper, fault):
+    report = abutment.check(stack(tmp_path, _upper()), "own",
+                            stacked(view(directions={"X": "OUTPUT", "A": lower}),
+                                    view(directions={"X": upper, "A": "INPUT"})))
+    if fault:
+        assert report.problems == [
+            f"(0.000, 0.000) and (0.000, 10.920), y = 10.920, pins: A of slice on (0.000, 0.000) "
+            f"and X of slice on (0.000, 10.920) meet at 3.500-3.700, {fault}"]
+    else:
+        assert report.clean and report.pairs == 1
+
+
+@pytest.mark.parametrize("side", ["lower", "upper"])
+@pytest.mark.parametrize("direction, fault", [
+    (None, "has no direction"),
+    ("INOUT", "has direction INOUT, neither INPUT nor OUTPUT"),
+    ("OUTPUTS", "has direction OUTPUTS, neither INPUT nor OUTPUT"),
+])
+def test_direction_missing_or_garbled(tmp_path, side, direction, fault):
+    net = "A" if side == "lower" else "X"
+    changed = view(directions={"X": "OUTPUT", "A": "INPUT", net: direction})
+    slices = stacked(lower=changed) if side == "lower" else stacked(upper=changed)
+    found = problems(stack(tmp_path, _upper()), slices)
+    corner = "(0.000, 0.000)" if side == "lower" else "(0.000, 10.920)"
+    assert found == [f"(0.000, 0.000) and (0.000, 10.920), y = 10.920, pins: {net} of slice on "
+                     f"{corner} at 3.500-3.700 {fault}"]
+
+
+@pytest.mark.parametrize("shift, meets", [(195, True), (200, False)])
+def test_pins_meet_only_where_they_overlap(tmp_path, shift, meets):
+    upper = frame(bottom="VDDL", top="VSS", pin=(PIN[0] + shift, PIN[1] + shift))
+    moved = view({"X": (PIN[0] + shift, 0, PIN[1] + shift, 1000),
+                  "A": (PIN[0] + shift, HEIGHT - 1000, PIN[1] + shift, HEIGHT)})
+    report = abutment.check(stack(tmp_path, upper), "own", stacked(upper=moved))
+    pins = [problem for problem in report.problems if ", pins: " in problem]
+    assert report.pairs == (1 if meets else 0)
+    assert len(pins) == (0 if meets else 2)
+    assert all("meets no pin" in problem for problem in pins)
+    # the Metal2 spans differ either way
+    assert any(", Metal2: " in problem for problem in report.problems)
+
+
+@pytest.mark.parametrize("side", ["lower", "upper"])
+def test_metal2_at_the_edge_needs_a_pin(tmp_path, side):
+    net = "A" if side == "lower" else "X"
+    bare = view()
+    del bare["pins"][net], bare["directions"][net], bare["uses"][net]
+    slices = stacked(lower=bare) if side == "lower" else stacked(upper=bare)
+    found = problems(stack(tmp_path, _upper()), slices)
+    corner = "(0.000, 0.000)" if side == "lower" else "(0.000, 10.920)"
+    assert f"Metal2 at 3.500-3.700 on {corner} belongs to no pin of slice" in found[0]
+    assert len(found) == 2 and "meets no pin" in found[1]
+
+
+def test_supply_pins_take_no_direction(tmp_path):
+    lower = view()
+    lower["directions"].pop("VDDL")
+    assert abutment.check(stack(tmp_path, _upper()), "own", stacked(lower=lower)).clean
+
+
+def _garbled(tmp_path):
+    path = tmp_path / "garbled.lef"
+    path.write_text("VERSION 5.8 ;\nMACRO slice\n  SIZE 4.800 BY 10.920 ;\n  PIN A\n"
+                    "    DIRECTION ;\n  END A\nEND slice\nEND LIBRARY\n")
+    return path
+
+
+VIEW_ERRORS = {
+    "no views": (lambda tmp_path: None, "no slice views give the directions"),
+    "upper missing": (lambda tmp_path: {(0, 0): view()}, "no slice view gives the pins of the frame at (0.000, 10.920)"),
+    "off a frame": (lambda tmp_path: {**stacked(), (480, 0): view()}, "at (0.480, 0.000), where no frame starts"),
+    "wrong size": (lambda tmp_path: stacked(upper=view(size=(WIDTH, HEIGHT + 420))), "the frame at (0.000, 10.920) is"),
+    "missing file": (lambda tmp_path: stacked(upper=tmp_path / "none.lef"), "can't be read"),
+    "garbled file": (lambda tmp_path: stacked(upper=_garbled(tmp_path)), "can't be read"),
+}
+
+
+@pytest.mark.parametrize("case", VIEW_ERRORS)
+def test_view_errors(tmp_path, case):
+    slices, message = VIEW_ERRORS[case]
+    with pytest.raises(AbutmentError, match=re.escape(message)):
+        abutment.check(stack(tmp_path, _upper()), "own", slices(tmp_path))
+
+
+def test_side_by_side_needs_no_views(tmp_path):
+    assert abutment.check(pair(tmp_path, frame()), "own").clean
 
 
 # --------------------------------------------------------------
@@ -232,6 +360,46 @@ def test_exit_codes(tmp_path, capsys):
     assert abutment.main([str(clean), str(broken), "--layers", "own"]) == 1
     assert abutment.main([str(broken), str(tmp_path / "missing.gds"), "--layers", "own"]) == 2
     assert "abutment missing: not checked" in capsys.readouterr().out
+
+
+def test_slice_option(tmp_path, capsys):
+    path = stack(tmp_path, _upper())
+    lower, upper = tmp_path / "lower.lef", tmp_path / "upper.lef"
+    lower.write_text(LEF.format(name="lower", x="OUTPUT", a="INPUT"))
+    upper.write_text(LEF.format(name="upper", x="OUTPUT", a="INPUT"))
+    options = ["--layers", "own", "--slice", f"0,0,{lower}", "--slice", f"0,10.92,{upper}"]
+    assert abutment.main([str(path), *options]) == 0
+    assert "1 pin pair output to input, no problem" in capsys.readouterr().out
+    upper.write_text(LEF.format(name="upper", x="INPUT", a="INPUT"))
+    assert abutment.main([str(path), *options]) == 1
+    assert "two inputs" in capsys.readouterr().out
+    assert abutment.main([str(path), "--layers", "own"]) == 2
+    with pytest.raises(SystemExit):
+        abutment.main([str(path), "--slice", "0,0"])
+
+
+LEF = """VERSION 5.8 ;
+MACRO {name}
+  SIZE 4.800 BY 10.920 ;
+  PIN X
+    DIRECTION {x} ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.500 0.000 3.700 1.000 ;
+    END
+  END X
+  PIN A
+    DIRECTION {a} ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.500 9.920 3.700 10.920 ;
+    END
+  END A
+END {name}
+END LIBRARY
+"""
 
 
 def test_module_entry(tmp_path):

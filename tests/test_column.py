@@ -72,6 +72,7 @@ def test_size_and_boundaries(built, name, heights):
     expected = sorted([bit * WIDTH, bottom, (bit + 1) * WIDTH, bottom + height]
                       for bit in range(8) for bottom, height in zip(bottoms, heights))
     assert boundaries == expected
+    assert sorted(geometry.slices) == sorted((bit * WIDTH, bottom) for bit in range(8) for bottom in bottoms)
 
 
 @pytest.mark.parametrize("name", ["lsup_x1_col8", "chan_col8"])
@@ -233,6 +234,12 @@ def test_build_keeps_unsigned_arrays_apart(tmp_path, capsys):
     assert sorted(path.name for path in (tmp_path / "k10" / "lef").iterdir()) == ["lsup_x1.lef"]
     assert sorted(path.name for path in (tmp_path / "k10" / "columns").iterdir()) == [
         "lsup_x1_col8.gds", "lsup_x1_col8.lef", "lsup_x1_col8.spice"]
+
+
+def test_build_checks_the_pins_of_stacked_rows(tmp_path, capsys):
+    cli.build(10, ["lsup_x1", "iso_lo_x1", "chan_col8"], tmp_path, views=("gds", "schematic"))
+    assert ("abutment chan_col8: 16 frames, 22 shared edges, 8 pin pairs output to input, "
+            "no problem") in capsys.readouterr().out
 
 
 def test_build_of_gds_and_schematic_alone(tmp_path):

@@ -59,7 +59,7 @@ def build(k, names, out, kit=tech.KIT, layers="auto", views=VIEWS):
     slices = [name for name in names if name in cells.CELLS]
     arrays = [name for name in names if name in cells.ARRAYS]
     schematics = out / f"k{k}" / "schematic"
-    written = {}
+    written, placed = {}, {}
     for name in slices + arrays:
         if name in cells.LIBRARY:
             gds = out / f"k{k}" / "gds" / f"{name}.gds"
@@ -70,6 +70,7 @@ def build(k, names, out, kit=tech.KIT, layers="auto", views=VIEWS):
             netlist_dir = gds.parent
         if name in cells.ARRAYS:
             geometry = column.build(name, k)
+            placed[name] = geometry.slices
             if "schematic" in views:
                 column.netlist(name, schematics, to=netlist_dir)
         else:
@@ -85,11 +86,17 @@ def build(k, names, out, kit=tech.KIT, layers="auto", views=VIEWS):
         print(f"{name:14s} k={k:<3d} {width / 1000:6.2f} x {height / 1000:6.2f} um  "
               f"{width * height / 1e6:8.2f} um2  layers: {used}", flush=True)
 
-    # abutment of every array, read back from its GDS
+    # abutment of every array, read back from its GDS, with the pin
+    # directions from the LEF text of each slice
     failed = []
     for name in arrays:
+        views, slices = {}, {}
+        for corner, piece in placed[name].items():
+            if piece.name not in views:
+                views[piece.name] = lef.parse(lef.text(piece), f"{piece.name} at k = {k}")
+            slices[corner] = views[piece.name]
         try:
-            report = abutment.check(written[name], used)
+            report = abutment.check(written[name], used, slices)
         except abutment.AbutmentError as error:
             raise LayoutError(f"abutment of {name} not checked: {error}") from None
         for line in report.lines():

@@ -1,5 +1,5 @@
 # ==============================================================
-# abutment.py  Rail, strap and band match at abutting frames
+# abutment.py  Rails, bands and pin directions at abutting frames
 # ==============================================================
 
 import argparse
@@ -10,7 +10,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from uglift import tech
 from uglift.layout import layers
+from uglift.views import lef
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 
@@ -20,6 +22,11 @@ BANDS = {"nwell": "NWell", "tgo": "ThickGateOx"}
 SIGNALS = {"m2": "Metal2"}
 
 UNLABELLED = "unlabelled"
+
+# Pins that meet across a top or bottom edge: one of each direction.
+# Supply pins meet as rails, which the metal comparison covers.
+DIRECTIONS = ("INPUT", "OUTPUT")
+SUPPLY_USES = ("POWER", "GROUND")
 
 
 class AbutmentError(Exception):
@@ -36,12 +43,25 @@ class Edge:
     end: int
 
 
+@dataclass(frozen=True)
+class Pin:
+    """A slice pin's stretch of a shared edge, in database units."""
+    cell: str
+    name: str
+    direction: str          # as the LEF gives it, or None
+    layer: str
+    frame: tuple
+    start: int
+    end: int
+
+
 @dataclass
 class Report:
     name: str
     frames: list            # (x0, y0, x1, y1) in database units
     edges: list
     problems: list = field(default_factory=list)
+    pairs: int = 0          # pins that meet across top and bottom edges
 
     @property
     def clean(self):
@@ -52,7 +72,8 @@ class Report:
         if self.clean:
             frames = _count(len(self.frames), "frame")
             edges = _count(len(self.edges), "shared edge")
-            return [head + f"{frames}, {edges}, no problem"]
+            pairs = f", {_count(self.pairs, 'pin pair')} output to input" if self.pairs else ""
+            return [head + f"{frames}, {edges}{pairs}, no problem"]
         return [head + problem for problem in self.problems]
 
 
@@ -275,6 +296,126 @@ def _compare(array, short, name, edge, labelled, dbu, reported):
 
 
 # --------------------------------------------------------------
+# pin directions
+# --------------------------------------------------------------
+
+def _views(slices, frames, edges, dbu):
+    """The LEF of each frame, read and checked against the frame.
+
+    SLICES maps a frame's lower left corner, in database units, to the
+    LEF of the slice placed there: a dict as lef.read gives it, or a
+    path.  Every frame at a top or bottom edge needs one."""
+    stacked = {frame for edge in edges if not edge.vertical for frame in (edge.first, edge.second)}
+    if slices is None:
+        if stacked:
+            corners = ", ".join(_corner(frame, dbu) for frame in sorted(stacked)[:2])
+            raise AbutmentError(f"frames share a top or bottom edge (at {corners}), and no slice "
+                                f"views give the directions of their pins")
+        return {}
+    by_corner = {frame[:2]: frame for frame in frames}
+    views = {}
+    for corner, view in slices.items():
+        corner = tuple(corner)
+        if corner not in by_corner:
+            raise AbutmentError(f"a slice view is given at {_corner(corner, dbu)}, where no frame starts")
+        if not isinstance(view, dict):
+            try:
+                view = lef.read(view)
+            except (OSError, lef.LefError) as error:
+                raise AbutmentError(f"slice view at {_corner(corner, dbu)} can't be read: {error}") from None
+        frame = by_corner[corner]
+        size = tuple(_units(value, dbu) for value in view["size"])
+        if size != (frame[2] - frame[0], frame[3] - frame[1]):
+            raise AbutmentError(f"{view['name']} is {_um(size[0], dbu)} x {_um(size[1], dbu)} um, the "
+                                f"frame at {_corner(frame, dbu)} is "
+                                f"{_um(frame[2] - frame[0], dbu)} x {_um(frame[3] - frame[1], dbu)} um")
+        views[frame] = view
+    missing = sorted(stacked - set(views))
+    if missing:
+        raise AbutmentError(f"no slice view gives the pins of the frame at {_corner(missing[0], dbu)}")
+    return views
+
+
+def _units(nm, dbu):
+    """LEF nanometres in database units, which must be whole."""
+    value = nm / (dbu * 1000)
+    if abs(value - round(value)) > 1e-9:
+        raise AbutmentError(f"{nm} nm is off the database grid of {dbu} um")
+    return round(value)
+
+
+def _edge_pins(view, frame, edge, dbu):
+    """Pins of a frame's slice that reach the edge, with their stretch of it."""
+    at = edge.at - frame[1]
+    pins = []
+    for name, layers in view["pins"].items():
+        if view["uses"].get(name) in SUPPLY_USES:
+            continue
+        for layer, boxes in layers.items():
+            for box in boxes:
+                x0, y0, x1, y1 = (_units(value, dbu) for value in box)
+                start, end = max(x0 + frame[0], edge.start), min(x1 + frame[0], edge.end)
+                if y0 <= at <= y1 and start < end:
+                    pins.append(Pin(view["name"], name, view["directions"].get(name), layer,
+                                    frame, start, end))
+    return pins
+
+
+def _pin(pin, dbu):
+    return f"{pin.name} of {pin.cell} on {_corner(pin.frame, dbu)}"
+
+
+def _compare_pins(array, views, edge, dbu):
+    """Problems of the pins that meet at one top or bottom edge, and the
+    number of pairs that meet as they should.  Signal metal that reaches
+    the edge must lie under a pin of its slice."""
+    head = f"{_corner(edge.first, dbu)} and {_corner(edge.second, dbu)}, y = {_um(edge.at, dbu)}, pins: "
+    lower = _edge_pins(views[edge.first], edge.first, edge, dbu)
+    upper = _edge_pins(views[edge.second], edge.second, edge, dbu)
+    problems = []
+    for frame, pins in ((edge.first, lower), (edge.second, upper)):
+        for short, layer in SIGNALS.items():
+            drawn, _ = _side(array, short, frame, edge, False)
+            covered = sorted((pin.start, pin.end) for pin in pins if pin.layer == layer)
+            for _, start, end in drawn:
+                reach = start
+                for pin_start, pin_end in covered:
+                    if pin_start <= reach < pin_end:
+                        reach = pin_end
+                if reach < end:
+                    problems.append(head + f"{layer} at {_span(start, end, dbu)} on {_corner(frame, dbu)} "
+                                    f"belongs to no pin of {views[frame]['name']}")
+    for pin in lower + upper:
+        where = f"{_pin(pin, dbu)} at {_span(pin.start, pin.end, dbu)}"
+        if pin.direction is None:
+            problems.append(head + f"{where} has no direction")
+        elif pin.direction not in DIRECTIONS:
+            problems.append(head + f"{where} has direction {pin.direction}, neither INPUT nor OUTPUT")
+
+    pairs = 0
+    met = set()
+    for below in lower:
+        for above in upper:
+            start, end = max(below.start, above.start), min(below.end, above.end)
+            if below.layer != above.layer or start >= end:
+                continue
+            met.update((below, above))
+            if below.direction not in DIRECTIONS or above.direction not in DIRECTIONS:
+                continue
+            if below.direction == above.direction:
+                kind = "two outputs" if below.direction == "OUTPUT" else "two inputs"
+                problems.append(head + f"{_pin(below, dbu)} and {_pin(above, dbu)} meet at "
+                                f"{_span(start, end, dbu)}, {kind}")
+            else:
+                pairs += 1
+    for pin, other in [(pin, edge.second) for pin in lower] + [(pin, edge.first) for pin in upper]:
+        if pin not in met:
+            problems.append(head + f"{_pin(pin, dbu)} at {_span(pin.start, pin.end, dbu)} "
+                            f"meets no pin on {_corner(other, dbu)}")
+    return problems, pairs
+
+
+# --------------------------------------------------------------
 # formatting
 # --------------------------------------------------------------
 
@@ -304,8 +445,12 @@ def _item(item, dbu):
 # check
 # --------------------------------------------------------------
 
-def check(path, source="auto"):
-    """Abutment report of one flat array GDS, read with a layer map source."""
+def check(path, source="auto", slices=None):
+    """Abutment report of one flat array GDS, read with a layer map source.
+
+    SLICES gives the LEF of the slice in each frame (see _views), from
+    which the pins that meet across a top or bottom edge take their
+    directions."""
     path = Path(path)
     try:
         _, numbers = layers.layer_map(source)
@@ -325,6 +470,7 @@ def check(path, source="auto"):
         raise AbutmentError(f"the frames fall into {len(groups)} groups that share no edge, "
                             f"so not one array (first frames at {corners})")
 
+    views = _views(slices, frames, edges, dbu)
     report = Report(path.stem, frames, edges)
     reported = set()
     for edge in edges:
@@ -332,7 +478,23 @@ def check(path, source="auto"):
             report.problems += _compare(array, short, name, edge, True, dbu, reported)
         for short, name in {**BANDS, **SIGNALS}.items():
             report.problems += _compare(array, short, name, edge, False, dbu, reported)
+        if not edge.vertical:
+            problems, pairs = _compare_pins(array, views, edge, dbu)
+            report.problems += problems
+            report.pairs += pairs
     return report
+
+
+def slice_option(text):
+    """X,Y,LEF of the command line: a frame corner in um and a LEF path."""
+    parts = text.split(",", 2)
+    if len(parts) != 3:
+        raise argparse.ArgumentTypeError(f"'{text}' is not X,Y,LEF")
+    try:
+        x, y = (round(float(part) / tech.DBU_UM) for part in parts[:2])
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' does not start with a corner in um") from None
+    return (x, y), Path(parts[2])
 
 
 def main(argv=None):
@@ -341,12 +503,17 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+", type=Path)
     parser.add_argument("--layers", choices=("auto", "kit", "own"), default="auto",
                         help="layer map the GDS was written with (default auto)")
+    parser.add_argument("--slice", action="append", type=slice_option, default=[],
+                        metavar="X,Y,LEF",
+                        help="LEF of the slice whose frame starts at X,Y um, for the pin directions; "
+                             "needed for every frame at a top or bottom edge")
     args = parser.parse_args(argv)
+    slices = dict(args.slice) if args.slice else None
 
     status = 0
     for path in args.gds:
         try:
-            report = check(path, args.layers)
+            report = check(path, args.layers, slices)
         except AbutmentError as error:
             print(f"abutment {path.stem}: not checked, {error}")
             status = 2

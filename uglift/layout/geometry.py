@@ -20,6 +20,7 @@ class Geometry:
         self.labels = []
         self.pins = []
         self.size = None
+        self.slices = {}        # an array's slice geometry by frame corner
 
     def rect(self, layer, x0, y0, x1, y1):
         if layer not in layers.SHORT:

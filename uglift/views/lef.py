@@ -165,8 +165,8 @@ def obstructions(geometry, pins):
 # writer
 # --------------------------------------------------------------
 
-def write(geometry, path):
-    """Write the LEF abstract of a built cell."""
+def text(geometry):
+    """The LEF abstract of a built cell."""
     name = geometry.name
     try:
         table = cells.entry(name)
@@ -235,9 +235,15 @@ def write(geometry, path):
         lines.append("  END")
 
     lines += [f"END {name}", "", "END LIBRARY"]
+    return "\n".join(lines) + "\n"
+
+
+def write(geometry, path):
+    """Write the LEF abstract of a built cell."""
     path = Path(path)
+    abstract = text(geometry)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(abstract)
     return path
 
 
@@ -340,13 +346,18 @@ def _geometry(tokens, layers):
 
 
 def read(path):
-    """Read a LEF written by write() into a dict.
+    """Read a LEF written by write() into a dict, as parse() gives it."""
+    path = Path(path)
+    return parse(path.read_text(), path)
+
+
+def parse(source, path):
+    """A LEF text written by text() as a dict; PATH names it in errors.
 
     Keys: name, size (w, h), directions {net: direction}, uses {net: use},
     pins {net: {layer: [box]}}, obs {layer: [box]}, all in nm, mustjoin
     {pin: pin} and antenna {net: (keyword, um2, layer)}."""
-    path = Path(path)
-    tokens = _Tokens(path.read_text(), path)
+    tokens = _Tokens(source, path)
     result = {"name": None, "size": None, "directions": {}, "uses": {}, "pins": {}, "obs": {},
               "mustjoin": {}, "antenna": {}}
 
