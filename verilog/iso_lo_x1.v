@@ -3,20 +3,19 @@
 `timescale 1ns/1ps
 `default_nettype none
 
-module iso_lo_x1 (A, ISO, X, VDDL, VDDH, VSS);
+module iso_lo_x1 (A, ISO, X, VDDL, VSS);
     input  A;
     input  ISO;
     output X;
     inout  VDDL;
-    inout  VDDH;
     inout  VSS;
 
     assign X = A & ~ISO;
 
     specify
         // cell_rise and cell_fall at input transition 0.1 ns, load 0.01 pF
-        (A => X) = (0.135, 0.122);
-        (ISO => X) = (0.172, 0.146);
+        (A => X) = (0.150, 0.128);
+        (ISO => X) = (0.165, 0.140);
     endspecify
 endmodule
 
