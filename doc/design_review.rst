@@ -278,11 +278,13 @@ copies of the k = 10 netlists through the same bench.
      - iso_lo_x1, A falling with ISO high: the NAND's inner node ns floats
        and is kicked to -0.187 V at ss, so MNB sees \|Vds\| 1.267 V.
      - serious
-     - Not made yet. Swapping the stack order alone moves the kick to the ISO
-       edge (1.268 V). A 0.5 um / 0.5 um thin NMOS capacitor on ns gave
-       1.174 V, and 1.183 V with the swap, at a cost of 15 ps to 21 ps. It
-       adds a device to the iso layout, which is not drawn yet.
-     - stress_lv_ss_iso_lo_x1, pending with its figure.
+     - A thin NMOS capacitor MNC of 0.5 um / 0.5 um holds ns, and A runs on a
+       track of its own, away from ns, in the iso frame. Swapping the stack
+       moves the kick to the ISO edge. Sixteen candidates on edited netlists
+       are given in Inner-node kick of iso_lo_x1, section 2.
+     - stress_lv_ss_iso_lo_x1 in the sign-off runs at k = 10 and k = 20;
+       ``python study/iso_kick.py`` on the extraction of commit 495bece for
+       the candidates; the clamped state of static_iso_lo_x1.
 
 4 Review of the array set and the CI budget
 ===========================================
@@ -313,6 +315,39 @@ the iso frame and the mixed column are taken with the issues of those parts.
        ``budget:ci_two_cores`` while the figure is above 45 minutes;
        ``tests/test_column.py`` holds the signed-off set to the sign-off
        configuration.
+   * - 22
+     - Slices abut without mirroring, so A beside B and B beside A are two
+       junctions. The assembler placed exactly eight slices, and a column
+       that shows every ordered junction of three cells needs ten.
+     - serious
+     - The assembler takes rows of any length. A mixed column holds both
+       core shifters in both orders, and the generator checks every
+       shifter-frame cell's edge insets against the frame's, so a release
+       cell abuts every other.
+     - not built yet: ``unbuilt:mixed_col`` and ``unbuilt:edge_insets`` on
+       the pending list.
+   * - 23
+     - An iso_lo_x1 over an lsdn_x1 joins two outputs on one track. Rails,
+       wells and Metal2 spans all match, so the geometry test passed, and
+       the assembler made one net of the two pins.
+     - serious
+     - Across a top or bottom edge the geometry test reads each meeting pin's
+       direction from the slices' LEF and passes only an output against an
+       input. A down channel takes a feed-through slice in the iso row.
+     - ``tests/test_planted.py``: iso_lo_x1 over lsdn_x1 from
+       ``tests/cases/iso_over_lsdn.py`` fails, iso_lo_x1 over lsup_x1
+       passes, and an input over an input fails; the check runs on every
+       array of every build. The feed-through slice stands as
+       ``unbuilt:iso_feed``.
+   * - 24
+     - An iso slice in a shifter row keeps X at the bottom edge, where the
+       3.3 V drivers are, and drives them with 1.08 V at ss.
+     - moderate
+     - No iso cell is drawn in the shifter frame. The iso frame is 3.78 um
+       high with VDDL at the bottom, and a channel clamped inside a shifter
+       row takes lsup_en_x1 with EN driven from the complement of ISO.
+     - ``tests/test_column.py``: a row of lsup_x1 or lsdn_x1 beside
+       iso_lo_x1 is refused; lsup_en_x1 stands as ``unbuilt:lsup_en_x1``.
 
 The stacked cells, once drawn, showed one more case.
 

@@ -89,25 +89,28 @@ TGO.f. A wider pitch moves the zone with the cell's contents (section 3.3).
 3.2 Iso frame
 -------------
 
-iso slices use the iso frame, which has the height of the shifter frame and
-its rails swapped, so an iso slice placed above a shifter slice shares the
-shifter's VDDL rail and NWell. The pins keep their edges.
+iso slices use the iso frame, which is nine rows of the kit's CoreSite
+(3.78 um) high at every pitch. Its VDDL rail is at the bottom and its VSS rail
+at the top, so an iso slice placed above a shifter slice shares the shifter's
+VDDL rail and NWell, and a core row placed above it shares VSS. It holds only
+sg13_lv devices on VDDL and has no ThickGateOx, no VDDH NWell, no VDDH strap
+and no VDDH pin.
 
 .. table:: Iso frame
 
    ================= ============== ================== =====================================
    Net or layer      Layer          y (um)             Notes
    ================= ============== ================== =====================================
-   Height            prBoundary     0 to 10.92         as the shifter frame
-   VDDL rail         Metal1         0 to 0.48          full width, ntap1 row above it
-   VDDL NWell band   NWell          0 to 2.70          full width, holds every PMOS
-   VDDH strap        Metal3         4.90 to 5.70       labelled wire, no device uses it
-   VSS rail          Metal1         10.44 to 10.92     full width, ptap1 row under it
+   Height            prBoundary     0 to 3.78          nine rows of 0.42 um
+   VDDL rail         Metal1         0 to 0.48          full width
+   VDDL NWell band   NWell          0 to 2.07          full width, holds every PMOS
+   ptap1 row         Activ          3.45 to 3.75       0.27 um inside both edges
+   VSS rail          Metal1         3.30 to 3.78       full width
    ================= ============== ================== =====================================
 
-The iso frame has no ThickGateOx band and no VDDH NWell. Its VDDH strap lies at
-the y of the shifter frame's strap and carries VDDH through, so that a column
-that mixes frames keeps the strap continuous.
+Each cell places its own ntap1 on the VDDL rail. Activ stays at least
+0.31 um inside the side edges for PMOS (NW.c) and 0.105 um for NMOS
+(half of Act.b), so any two iso frames abut clean.
 
 3.3 Pin tracks
 --------------
@@ -117,8 +120,11 @@ pitch is 0.48 um at offset 0, so track t lies at x = t x 0.48 um from the
 slice origin. A slice whose origin is on the CoreSite grid therefore has every
 pin on a routing track.
 A VDDL-domain input enters at the top edge, where the core is, and its output
-leaves at the bottom edge on the same track, so an iso slice placed above
-meets the shifter's A on one track. lsdn runs the other way. A wider pitch
+leaves at the bottom edge. In the shifters both lie on one track, so an iso
+slice placed above meets the shifter's A on one track. lsdn runs the other
+way. iso_lo_x1 takes A on a track of its own, away from its X track, because
+A's wire over the NAND's inner node coupled 0.36 fF into it in the first
+floor plan of the iso frame and the ss stress row missed (1.265 V). A wider pitch
 moves a cell's contents by (k - 10) / 2 whole tracks, rounded down, so its pins
 stay on tracks at any k.
 
@@ -131,10 +137,12 @@ stay on tracks at any k.
    lsup_x1     wide   13     6.24         A (top), X (bottom)
    lsdn_x1     dense  8      3.84         A (bottom), X (top)
    lsdn_x1     wide   13     6.24         A (bottom), X (top)
-   iso_lo_x1   dense  8      3.84         A (top), X (bottom)
-   iso_lo_x1   dense  9      4.32         ISO (top)
-   iso_lo_x1   wide   13     6.24         A (top), X (bottom)
-   iso_lo_x1   wide   14     6.72         ISO (top)
+   iso_lo_x1   dense  1      0.48         A (top)
+   iso_lo_x1   dense  5      2.40         ISO (top)
+   iso_lo_x1   dense  8      3.84         X (bottom)
+   iso_lo_x1   wide   6      2.88         A (top)
+   iso_lo_x1   wide   10     4.80         ISO (top)
+   iso_lo_x1   wide   13     6.24         X (bottom)
    lsstk_n2    dense  8      3.84         A (top), XH (bottom)
    lsstk_n2    wide   13     6.24         A (top), XH (bottom)
    =========== ====== ====== ============ =======================
@@ -143,11 +151,13 @@ stay on tracks at any k.
 -----------------
 
 A column may mix shifter slices of different cells along x, because they share
-one frame. An iso slice in its own frame cannot sit beside a shifter slice,
-because that would join its VDDL rail to the shifter's VSS rail. An iso slice
-placed within a shifter column must use a variant with the shifter rail order.
-That variant, and a mixed column signed off as a cell, are not built yet and
-stand on the pending list (``unbuilt:mixed_col``).
+one frame. An iso slice never sits in a shifter row: its frame is shorter and
+its rails are swapped, and its X would drive a 1.2 V level into a 3.3 V
+driver. A channel clamped inside a shifter row takes lsup_en_x1, which is not
+built yet. A down channel under an iso row needs a feed-through slice in the
+iso frame, because an iso_lo_x1 over lsdn_x1 would join two outputs. That
+slice, and a mixed column signed off as a cell, are not built yet and stand on
+the pending list (``unbuilt:iso_feed``, ``unbuilt:mixed_col``).
 
 3.5 Arrays
 ----------
@@ -180,13 +190,18 @@ Every build also assembles lsup_x1_col8 and iso_lo_x1_col8 into
 characterised or signed off, because chan_col8 holds both of their junctions.
 
 In chan_col8, iso X[i] meets lsup A[i] on one track at the shared VDDL rail,
-and X[i] = A[i] & !ISO[i] in the VDDH domain. Its two VSS rails and its two
-VDDH straps are separate pieces, which the block above joins.
+and X[i] = A[i] & !ISO[i] in the VDDH domain. Its two VSS rails, at the bottom
+of the shifter row and the top of the iso row, are separate pieces, which the
+block above joins. Its VDDH strap lies in the shifter row only.
 
 Every build reads each array back from its GDS and compares, across every
 shared edge between two frames, the net and the span of each Metal1 rail and
 Metal3 strap, and the span of each NWell and ThickGateOx band and of any Metal2
-that reaches the edge. A rail that changes height at an edge fails the check
+that reaches the edge. Across a top or bottom edge it also reads the direction
+of each pin that meets another from the slices' LEF, and only an output over
+an input, or an input over an output, passes. Two outputs, two inputs, a pin
+without a direction or Metal2 at the edge that belongs to no pin fail it, so
+iso_lo_x1 placed over lsdn_x1 is refused (``tests/cases/iso_over_lsdn.py``). A rail that changes height at an edge fails the check
 even where both sides carry the same net. Frames that fall into two groups
 with no shared edge between them, or a prBoundary that is not a rectangle,
 stop the check, and a rail without a label is reported once, at the first edge
@@ -426,7 +441,12 @@ MPB is long, so that MNP wins over it when A falls at ss.
 iso_lo_x1 clamps a VDDL-domain channel low. An sg13_lv NAND2 of A and the
 complement of ISO, followed by an inverter, gives X = A & !ISO, so ISO high
 clamps X low. With ISO high no path from VDDL to VSS passes through a device
-whose gate is A, so A may float at any level while clamped.
+whose gate is A, so A may float at any level while clamped. A thin NMOS
+capacitor MNC holds the NAND's inner node ns, which floats with ISO high and
+would otherwise be kicked under VSS as A falls (Inner-node kick of iso_lo_x1).
+The cell has no VDDH pin in any view. A Metal3 plate on VDDL shields ns from
+a VDDH strap beside it in a column, whose coupling otherwise carried 0.6 pA
+into VDDH in chan_col8 while ns settled.
 
 .. table:: iso_lo_x1 pins
 
@@ -437,7 +457,6 @@ whose gate is A, so A may float at any level while clamped.
    ISO   input     VDDL    Metal2                   top
    X     output    VDDL    Metal2                   bottom
    VDDL  supply            Metal1 rail              bottom
-   VDDH  supply            Metal3 strap             none, no device
    VSS   ground            Metal1 rail              top
    ===== ========= ======= ======================== ==================
 
@@ -452,6 +471,7 @@ whose gate is A, so A may float at any level while clamped.
    MNB    sg13_lv_nmos  0.74      0.13      NAND2, gate ISO inverted
    MPA    sg13_lv_pmos  1.00      0.13      NAND2, gate A
    MPB    sg13_lv_pmos  1.00      0.13      NAND2, gate ISO inverted
+   MNC    sg13_lv_nmos  0.50      0.50      capacitor on ns, to VSS
    MNO    sg13_lv_nmos  0.74      0.13      output inverter
    MPO    sg13_lv_pmos  1.12      0.13      output inverter
    ====== ============= ========= ========= ============================
@@ -587,8 +607,8 @@ run signoff/uglift.toml -D k=10`` and ``signoff run signoff/uglift.toml -D
 k=20``, but for the cells of the stack frame, whose boundary is given. Their
 figure in the sign-off runs includes the VDDH NWell that overhangs both side
 edges (397.48, 378.91 and 3270.16 um2 at k = 10 for lsstk_n2, lsstk_bias_n2
-and lsstk_n2_col8). The kit's sg13g2_LevelUp, measured on its GDS, is given
-for comparison.
+and lsstk_n2_col8). The kit's sg13g2_LevelUp and sg13g2_LevelDown, measured on
+their GDS, are given for comparison.
 
 .. table:: Areas
 
@@ -597,14 +617,14 @@ for comparison.
    ================ ====== ============= ============== ===========
    lsup_x1          10     4.80          10.92          52.42
    lsdn_x1          10     4.80          10.92          52.42
-   iso_lo_x1        10     4.80          10.92          52.42
+   iso_lo_x1        10     4.80          3.78           18.14
    lsdn_x1_col8     10     38.40         10.92          419.33
-   chan_col8        10     38.40         21.84          838.66
+   chan_col8        10     38.40         14.70          564.48
    lsup_x1          20     9.60          10.92          104.83
    lsdn_x1          20     9.60          10.92          104.83
-   iso_lo_x1        20     9.60          10.92          104.83
+   iso_lo_x1        20     9.60          3.78           36.29
    lsdn_x1_col8     20     76.80         10.92          838.66
-   chan_col8        20     76.80         21.84          1677.31
+   chan_col8        20     76.80         14.70          1128.96
    lsstk_n2         10     4.80          75.18          360.86
    lsstk_bias_n2    10     4.80          75.18          360.86
    lsstk_n2_col8    10     43.20         75.18          3247.78
@@ -612,6 +632,7 @@ for comparison.
    lsstk_bias_n2    20     9.60          75.18          721.73
    lsstk_n2_col8    20     86.40         75.18          6495.55
    sg13g2_LevelUp          4.75          20.04          95.19
+   sg13g2_LevelDown        7.97          27.78          221.41
    ================ ====== ============= ============== ===========
 
 7 Timing and power views
@@ -785,12 +806,12 @@ The output edge names the column.
    ============ === ========== ======== ======== ======== ========
    lsup_x1      10  A to X     510      508      1069     922
    lsdn_x1      10  A to X     123      351      195      626
-   iso_lo_x1    10  A to X     135      122      201      173
-   iso_lo_x1    10  ISO to X   172      146      256      215
+   iso_lo_x1    10  A to X     150      128      222      181
+   iso_lo_x1    10  ISO to X   165      140      247      207
    lsup_x1      20  A to X     510      508      1069     922
    lsdn_x1      20  A to X     123      351      195      626
-   iso_lo_x1    20  A to X     135      122      201      173
-   iso_lo_x1    20  ISO to X   172      146      256      215
+   iso_lo_x1    20  A to X     150      128      222      181
+   iso_lo_x1    20  ISO to X   165      140      247      207
    lsstk_n2     10  A to XH    67626    1563     118640   3065
    lsstk_n2     20  A to XH    67641    1564     118670   3066
    ============ === ========== ======== ======== ======== ========
@@ -806,8 +827,8 @@ and highest input state.
    ============ ================== =================== ===================
    lsup_x1      A 19.32 fF         78.2 to 379 pW      354 to 462 pW
    lsdn_x1      A 10.07 fF         115 to 122 pW       498 to 647 pW
-   iso_lo_x1    A 4.63 fF,         147 to 220 pW       725 to 1114 pW
-                ISO 4.46 fF
+   iso_lo_x1    A 3.16 fF,         189 to 220 pW       739 to 1114 pW
+                ISO 3.37 fF
    lsstk_n2     A 4.34 fF          2305 to 2892 pW     4135 to 4201 pW
    ============ ================== =================== ===================
 
@@ -882,23 +903,24 @@ k = 20 are those at k = 10 within 0.5 mV. They are rounded to 1 mV.
                                           0.193 V from the bench's driver
    lsdn_x1      ss     1.129 V     lv     MPO \|Vgs\|, within the rating
    lsdn_x1      ss     3.234 V     hv     MNH \|Vgd\|, within the rating
-   iso_lo_x1    tt     1.417 V     lv     MNB \|Vds\|, ns kicked to -0.217 V as A
+   iso_lo_x1    tt     1.332 V     lv     MNB \|Vds\|, ns kicked to -0.132 V as A
                                           falls with ISO high
-   iso_lo_x1    ss     1.268 V     lv     MNB \|Vds\|, ns kicked to -0.188 V
+   iso_lo_x1    ss     1.196 V     lv     MNB \|Vds\|, within the rating
    ============ ====== =========== ====== =========================================
 
-One ss row misses its rating (stress_lv_ss_iso_lo_x1) and four hold
-(stress_lv_ss_lsup_x1, stress_hv_ss_lsup_x1, stress_lv_ss_lsdn_x1 and
-stress_hv_ss_lsdn_x1). Every tt row misses, as design-review finding 3
-expects. All the misses stand on ``signoff/pending`` with their figures. The
-excess of iso_lo_x1 at ss comes from a node that an input edge couples below
-its rail while nothing holds it (design-review finding 20). lsup_x1 drives its
-pull-downs at their sources (section 6.1), which removed the dip of q that
-made its thick-oxide figure 3.356 V at ss and 3.716 V at tt. lsdn_x1 holds an
-in a thin latch (section 6.2), which removed the kick that took its thin-oxide
-figure to 1.554 V at ss and 1.714 V at tt. The thin-oxide figure of lsup_x1 at
-tt and the thick-oxide figure of lsdn_x1 at tt are now set by the bench's
-drivers, whose outputs overshoot their rails.
+Every ss row holds (stress_lv_ss_lsup_x1, stress_hv_ss_lsup_x1,
+stress_lv_ss_lsdn_x1, stress_hv_ss_lsdn_x1 and stress_lv_ss_iso_lo_x1), that
+of iso_lo_x1 by 3.9 mV. Every tt row misses, as design-review finding 3
+expects, and stands on ``signoff/pending`` with its figure. Each excess at ss
+came from a node that an input edge coupled below its rail while nothing held
+it. lsup_x1 drives its pull-downs at their sources (section 6.1), which
+removed the dip of q that made its thick-oxide figure 3.356 V at ss and
+3.716 V at tt. lsdn_x1 holds an in a thin latch (section 6.2), which removed
+the kick that took its thin-oxide figure to 1.554 V at ss and 1.714 V at tt.
+iso_lo_x1 holds its NAND's inner node with a capacitor (section 6.3), which
+took its figure from 1.268 V to 1.196 V at ss. The thin-oxide figure of
+lsup_x1 at tt and the thick-oxide figure of lsdn_x1 at tt are now set by the
+bench's drivers, whose outputs overshoot their rails.
 
 8.3 Static current
 ------------------

@@ -247,3 +247,14 @@ def test_build_of_gds_and_schematic_alone(tmp_path):
     assert (tmp_path / "k10" / "gds" / "lsup_x1.gds").is_file()
     assert (tmp_path / "k10" / "schematic" / "lsup_x1.spice").is_file()
     assert not (tmp_path / "k10" / "lef").exists()
+
+
+# An iso slice in a shifter row would drive 1.2 V into the 3.3 V drivers.
+# Its pins lie in other domains than those of either shifter, so the
+# array table refuses the row before any geometry is placed.
+@pytest.mark.parametrize("row, pin", [(["lsup_x1", "iso_lo_x1"], "X"),
+                                      (["iso_lo_x1", "lsdn_x1"], "A")])
+def test_iso_slice_in_a_shifter_row_is_refused(monkeypatch, row, pin):
+    monkeypatch.setitem(cells.ARRAYS, "mixed_row", {"rows": [row], "joins": [], "signed": False})
+    with pytest.raises(LayoutError, match=f"mixed_row: bus {pin} is in two domains"):
+        column.build("mixed_row", 10)

@@ -65,8 +65,17 @@ thick driver, at tt and ss:
 
     .venv/bin/python study/lsdn_kick.py --netlist NETLIST --out build/study/lsdn_kick --jobs 3
 
-Both studies share their netlist edits and log readers in
-`uglift/analysis/edits.py`.
+The kick of the inner node of the first iso_lo_x1 is studied by
+`study/iso_kick.py` on its extraction at k = 10 (commit 495bece), through the
+stress bench, the static bench's clamped state and a delay deck behind the
+bench's VDDL driver:
+
+    .venv/bin/python study/iso_kick.py --netlist NETLIST --out build/study/iso_kick --jobs 3
+
+The three studies share their netlist edits, log readers and command line in
+`uglift/analysis/edits.py`. Their documents are
+[doc/study_lsdn_kick.rst](doc/study_lsdn_kick.rst) and
+[doc/study_iso_kick.rst](doc/study_iso_kick.rst) beside the first.
 
 The stress, static-current, swing and bias benches are commands that `signoff
 run` calls once for each corner (`python -m uglift.benches
