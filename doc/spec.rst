@@ -956,8 +956,9 @@ same command checks every leakage_power of the typical Liberty against its 25 C
 column within 2 % or 0.01 pW, and the characterisation stage of CI runs that
 check. The Liberty takes leakage from an operating point and the table from the
 end of a 10 us hold, so the check is also a second simulation of the static
-current. They agree within 0.02 % but for the state of iso_lo_x1 with A low and
-ISO high (1.7 %), whose NAND node is still settling at the end of the hold.
+current. In the run that wrote the committed table, the largest difference was
+0.8 %, for iso_lo_x1 with A low and ISO high, whose NAND node is still
+settling at the end of the hold.
 
 8.5 Stacked cells
 -----------------
