@@ -75,16 +75,36 @@ cells, and their rails, wells, oxide band and VDDH strap run through.
    ================= ============== ================== =====================================
 
 The two NWell bands are 1.80 um apart (NW.b1). VDDH never reaches an edge, so
-a block abutted above or below shares VSS or VDDL but never VDDH. Activ stays
-at least 0.27 um inside the left and right edges (0.62 um for P+ Activ in the
-VDDH band), so any two frames abut clean.
+a block abutted above or below shares VSS or VDDL but never VDDH.
+
+Shapes other than the frame's full-width bands keep the insets below from the
+left and right edges. A slice is then clean on its own, where every band ends
+at its side edges, and beside any other slice of its frame, including one that
+no signed-off array places beside it. ThickGateOx other than the band also lies
+inside the band or the VDDL zone. The generator checks every shifter cell
+against these insets at every pitch before it writes the cell, and a shape that
+falls short stops the build with the cell, the layer, the shape and the inset.
+
+.. table:: Shifter frame edge insets
+
+   ======================================== ========== ==============================
+   Shape                                    Inset (um) Rules
+   ======================================== ========== ==============================
+   Activ outside NWell                      0.27       half of Act.b, TGO.a, TGO.b
+   N+ Activ in an NWell (tie)               0.27       NW.e, and as above
+   P+ Activ in an NWell                     0.31       NW.c
+   N+ Activ in an NWell under ThickGateOx   0.62       NW.e1
+   P+ Activ in an NWell under ThickGateOx   0.62       NW.c1
+   ThickGateOx other than the band          0.43       half of TGO.e, TGO.b, TGO.d
+   NWell other than the two bands           0.90       half of NW.b1, NW.d1
+   ======================================== ========== ==============================
 
 The VDDL zone takes a thick-oxide PMOS whose source and body are on VDDL,
 such as the input PMOS of the first lsdn_x1. No cell of this release draws a
 device in it, and the frame keeps it for the cells to come. It lies 1.02 um inside the left edge, 2.06 um inside the
 right edge and 0.30 um under the top edge, so a neighbour's thin devices keep
 their ThickGateOx spacing (TGO.b, TGO.d) and two zones of neighbours keep
-TGO.f. A wider pitch moves the zone with the cell's contents (section 3.3).
+TGO.e. A wider pitch moves the zone with the cell's contents (section 3.3).
 
 3.2 Iso frame
 -------------
@@ -109,8 +129,11 @@ and no VDDH pin.
    ================= ============== ================== =====================================
 
 Each cell places its own ntap1 on the VDDL rail. Activ stays at least
-0.31 um inside the side edges for PMOS (NW.c) and 0.105 um for NMOS
-(half of Act.b), so any two iso frames abut clean.
+0.31 um inside the side edges for PMOS (NW.c), 0.24 um for the ntap1 (NW.e)
+and 0.105 um for other Activ (half of Act.b), and NWell other than the band
+stays 0.90 um inside them (half of NW.b1). The generator checks every iso cell
+against these insets as it does shifter cells, and refuses any ThickGateOx, so
+any two iso frames abut clean.
 
 3.3 Pin tracks
 --------------
@@ -294,7 +317,8 @@ across (NW.c1). A block that places a stack column must keep other NWell that
 far from its left and right edges. The thick capacitors share one ThickGateOx
 zone that reaches both side edges, because two zones inset from the edges
 would face each other closer than TGO.e allows. A stack column never mixes
-with shifter slices along x. The bias slice carries the oxide zone, the VDDH
+with shifter slices along x, and the generator's edge inset check does not
+apply to the stack frame. The bias slice carries the oxide zone, the VDDH
 band and the ring as strips at its right edge, so that the first shifter beside
 it abuts clean, and stacks the private wells of its diodes against its left
 edge.

@@ -173,9 +173,9 @@ def test_unknown_frame_kind():
 def test_lv_oxide_zone(k):
     shifter = frame.make("shifter", k)
     x0, y0, x1, y1 = shifter.lv_tgo
-    half_space = tech.RULES["TGO.f"] // 2
+    half_space = tech.RULES["TGO.e"] // 2
 
-    # inside the VDDL band, half a TGO.f from each side edge
+    # inside the VDDL band, half a TGO.e from each side edge
     assert shifter.lv_nwell[0] <= y0 < y1 <= shifter.lv_nwell[1]
     assert x0 >= half_space and shifter.width - x1 >= half_space
 

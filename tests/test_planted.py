@@ -1,5 +1,5 @@
 # ==============================================================
-# test_planted.py  Planted frame faults against the abutment check
+# test_planted.py  Planted frame faults against the frame checks
 # ==============================================================
 
 import importlib.util
@@ -10,8 +10,9 @@ from pathlib import Path
 
 import pytest
 
+from uglift import cli, layout
 from uglift.analysis import abutment
-from uglift.layout import column
+from uglift.layout import column, insets
 from uglift.layout.geometry import write_gds
 from uglift.views import lef
 
@@ -163,3 +164,31 @@ def test_iso_over_lsup_without_views_is_not_checked(tmp_path):
     path, _ = _stacked(tmp_path, *_case("iso_over_lsdn").geometry("lsup_x1"))
     with pytest.raises(abutment.AbutmentError, match="no slice views give the directions"):
         abutment.check(path, "own")
+
+
+# --------------------------------------------------------------
+# an Activ moved inside its edge inset
+# --------------------------------------------------------------
+
+MPO_MOVED = ("lsup_x1 at k = 10 breaks the edge insets of the shifter frame:\n"
+             "  Activ (3.020, 4.240; 4.200, 6.240), P+ in an NWell under ThickGateOx, lies 0.600 um "
+             "from the right edge, inside the frame's inset of 0.620 um")
+
+
+def test_activ_inside_inset_fails():
+    with pytest.raises(insets.InsetError) as raised:
+        insets.check(*_case("activ_inside_inset").geometry())
+    assert raised.value.args[0] == MPO_MOVED
+
+
+def test_activ_on_inset_passes():
+    insets.check(*_case("activ_inside_inset").geometry(distance=620))
+
+
+def test_activ_inside_inset_stops_the_build(tmp_path, monkeypatch, capsys):
+    moved, _ = _case("activ_inside_inset").geometry()
+    monkeypatch.setitem(layout.BUILDERS, "lsup", lambda name, k: moved)
+    status = cli.main(["build", "--k", "10", "--cells", "lsup_x1", "--out", str(tmp_path)])
+    assert status == 2
+    assert capsys.readouterr().err == f"uglift: error: {MPO_MOVED}\n"
+    assert not list(tmp_path.rglob("*.gds"))

@@ -18,12 +18,6 @@ from uglift.layout.geometry import Geometry
 
 R = tech.RULES
 
-# Inset of Activ from the left and right slice edges.  Half of it
-# faces a neighbour's Activ (Act.b) and all of it a neighbour's
-# ThickGateOx edge (TGO.b).
-EDGE_ACTIV = R["TGO.b"]
-EDGE_PACTIV_HV = R["NW.c1"]
-
 TAP_HEIGHT = 300
 
 
@@ -72,8 +66,7 @@ STRAP = (4900, 5700)
 # Band positions, equal at every pitch.  The VDDL ThickGateOx zone holds
 # a thick PMOS whose source and body are on VDDL.  It stays 1.02 um
 # inside the left edge, 2.06 um inside the right edge and 0.30 um under
-# the top edge, so neighbours' thin devices and oxide keep their TGO.b,
-# TGO.d and TGO.f spacing.
+# the top edge, past the oxide inset below.
 FRAMES = {
     "shifter": {
         "height": 26 * tech.ROW_GRID,
@@ -100,11 +93,64 @@ FRAMES = {
     },
 }
 
-# Activ insets from the side edges of an iso slice.  A PMOS keeps its
-# NWell enclosure (NW.c) inside a slice on its own, and an NMOS half of
-# Act.b, because no iso neighbour carries ThickGateOx.
-ISO_EDGE_PACTIV = R["NW.c"]
+
+# --------------------------------------------------------------
+# edge insets
+# --------------------------------------------------------------
+
+# Distances from the left and right slice edges.  A slice must be clean
+# on its own, where every band ends at its side edges, and beside any
+# slice of its frame that keeps the same insets.  The generator checks
+# every shifter and iso cell against them (insets.py).
+
+# Shifter Activ.  Half of it faces a neighbour's Activ (Act.b), and all
+# of it the end of the oxide band over a thick device (TGO.a) or a
+# neighbour's oxide edge beside a thin one (TGO.b).  In an NWell, the
+# band's end needs the NWell enclosure of P+ Activ and of a tie.
+EDGE_ACTIV = max(R["Act.b"] // 2, R["TGO.a"], R["TGO.b"])
+EDGE_PACTIV_LV = max(EDGE_ACTIV, R["NW.c"])
+EDGE_PACTIV_HV = max(EDGE_ACTIV, R["NW.c1"])
+EDGE_NTIE_LV = max(EDGE_ACTIV, R["NW.e"])
+EDGE_NTIE_HV = max(EDGE_ACTIV, R["NW.e1"])
+
+# Shifter ThickGateOx outside the full-width band.  Two zones face each
+# other across an edge (TGO.e), and a neighbour's thin Activ and gates
+# sit EDGE_ACTIV inside their own edge (TGO.b, TGO.d).
+EDGE_TGO = max(R["TGO.e"] // 2, R["TGO.b"] - EDGE_ACTIV, R["TGO.d"] - EDGE_ACTIV)
+
+# Iso Activ.  A PMOS keeps its NWell enclosure (NW.c) inside a slice on
+# its own, a tie its own (NW.e), and an NMOS half of Act.b, because no
+# iso neighbour carries ThickGateOx.
 ISO_EDGE_NACTIV = R["Act.b"] // 2
+ISO_EDGE_PACTIV = max(ISO_EDGE_NACTIV, R["NW.c"])
+ISO_EDGE_NTIE = max(ISO_EDGE_NACTIV, R["NW.e"])
+
+# NWell outside the full-width bands, in either frame.  Two NWells of
+# different nets face each other across an edge (NW.b1), and a
+# neighbour's thick N+ Activ keeps NW.d1 from it.
+EDGE_NWELL = max(R["NW.b1"] // 2, R["NW.d1"] - ISO_EDGE_NACTIV)
+
+# Activ inset by frame, then by implant, whether the Activ lies in an
+# NWell and whether it lies under ThickGateOx.  The iso frame has no
+# oxide.
+ACTIV_INSETS = {
+    "shifter": {
+        ("n", False, False): EDGE_ACTIV,
+        ("n", False, True):  EDGE_ACTIV,
+        ("p", False, False): EDGE_ACTIV,
+        ("p", False, True):  EDGE_ACTIV,
+        ("n", True, False):  EDGE_NTIE_LV,
+        ("n", True, True):   EDGE_NTIE_HV,
+        ("p", True, False):  EDGE_PACTIV_LV,
+        ("p", True, True):   EDGE_PACTIV_HV,
+    },
+    "iso": {
+        ("n", False, False): ISO_EDGE_NACTIV,
+        ("p", False, False): ISO_EDGE_NACTIV,
+        ("n", True, False):  ISO_EDGE_NTIE,
+        ("p", True, False):  ISO_EDGE_PACTIV,
+    },
+}
 
 
 def _offset(k):

@@ -144,7 +144,7 @@ def build(name, k):
     # MPB left of the zone, turned: b row, an gate, VDDL row.  Its pSD
     # reaches the slice edge, where it meets the MPO pSD of a neighbour.
     mpb = _stack(table, "MPB", ["top"])
-    bpx = R["NW.c"] + shift
+    bpx = frames.EDGE_PACTIV_LV + shift
     if bpx + mpb.finger + PAD_REACH > zone[0] or bpx + mpb.finger + R["TGO.d"] > zone[0]:
         raise LayoutError(f"{name}: MPB doesn't fit left of the VDDL ThickGateOx zone")
     g.add(_turn(mpb.geometry), bpx, THIN_P_Y)
