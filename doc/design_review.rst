@@ -324,8 +324,11 @@ the iso frame and the mixed column are taken with the issues of those parts.
        core shifters in both orders, and the generator checks every
        shifter-frame cell's edge insets against the frame's, so a release
        cell abuts every other.
-     - not built yet: ``unbuilt:mixed_col`` and ``unbuilt:edge_insets`` on
-       the pending list.
+     - the generator's edge inset check, run on every shifter and iso cell
+       at every pitch, with ``tests/test_insets.py`` and the planted
+       ``tests/cases/activ_inside_inset.py`` in ``tests/test_planted.py``;
+       the mixed column is not built yet (``unbuilt:mixed_col`` on the
+       pending list).
    * - 23
      - An iso_lo_x1 over an lsdn_x1 joins two outputs on one track. Rails,
        wells and Metal2 spans all match, so the geometry test passed, and
