@@ -250,11 +250,17 @@ def test_build_of_gds_and_schematic_alone(tmp_path):
 
 
 # An iso slice in a shifter row would drive 1.2 V into the 3.3 V drivers.
-# Its pins lie in other domains than those of either shifter, so the
-# array table refuses the row before any geometry is placed.
-@pytest.mark.parametrize("row, pin", [(["lsup_x1", "iso_lo_x1"], "X"),
-                                      (["iso_lo_x1", "lsdn_x1"], "A")])
-def test_iso_slice_in_a_shifter_row_is_refused(monkeypatch, row, pin):
+# The row is refused by its frames before its pins are named or any
+# slice is drawn, in the table and in the assembler.
+@pytest.mark.parametrize("row, first, second", [
+    (["lsup_x1", "iso_lo_x1"], "lsup_x1 of the shifter frame", "iso_lo_x1 of the iso frame"),
+    (["iso_lo_x1", "lsdn_x1"], "iso_lo_x1 of the iso frame", "lsdn_x1 of the shifter frame"),
+    (["lsdn_x1", "iso_feed", "lsup_x1"], "lsdn_x1 of the shifter frame", "iso_feed of the iso frame"),
+])
+def test_slice_of_another_frame_in_a_row_is_refused(monkeypatch, row, first, second):
     monkeypatch.setitem(cells.ARRAYS, "mixed_row", {"rows": [row], "joins": [], "signed": False})
-    with pytest.raises(LayoutError, match=f"mixed_row: bus {pin} is in two domains"):
+    message = rf"mixed_row: row 0 mixes frames \({first}, {second}\); a row holds slices of one frame"
+    with pytest.raises(KeyError, match=message):
+        cells.array("mixed_row")
+    with pytest.raises(LayoutError, match=message):
         column.build("mixed_row", 10)

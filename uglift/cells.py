@@ -84,6 +84,17 @@ TOPOLOGIES = {
             "MPO": ("sg13_lv_pmos", "X", "y", "VDDL", "VDDL"),
         },
     },
+    # One Metal2 wire from edge to edge and no devices.  Its one pin takes
+    # the X of a down channel at the bottom edge and carries it to the
+    # core at the top edge, so it is an input and has no function.
+    "iso_feed": {
+        "ports": ["A", "VDDL", "VSS"],
+        "inputs": {"A": "VDDL"},
+        "outputs": {},
+        "function": {},
+        "frame": "iso",
+        "devices": {},
+    },
     "lsstk_n2": {
         "ports": ["A", "XH", "VDDL", "VDDH", "VSS", "VP1", "VN1", "VP2", "VN2"],
         "inputs": {"A": "VDDL"},
@@ -223,6 +234,7 @@ CELLS = {
             "MPO": {"w": 1120, "l": 130, "nf": 1, "high": False},
         },
     },
+    "iso_feed": {"topology": "iso_feed", "sizes": {}},
 
     "lsstk_n2": {
         "topology": "lsstk_n2",
@@ -319,21 +331,56 @@ def cell(name):
 # --------------------------------------------------------------
 
 # Rows are listed from the bottom edge up, each as its slices from left
-# to right, and every row holds as many slices.  A join names the pin of
-# a lower row that meets a pin of the row above on one track, and the
-# internal net that the two become.  Every build assembles every array
+# to right, and every row holds as many slices of one frame.  A join
+# names the pin of a lower row that meets a pin of the row above on one
+# track, and the internal net that the two become; with None for the
+# net, the upper slice is a feed-through whose pin carries the lower
+# pin's net on to the array's edge.  Names give a slice's pins the buses
+# of their own that a column of both directions needs, because a bus
+# keeps one domain and one direction.  Every build assembles every array
 # and checks its abutment, but only a signed array is extracted,
 # characterised and signed off: lsup_x1_col8 and iso_lo_x1_col8 show no
-# junction that chan_col8 does not.
+# junction that chan_col8 does not, and lsdn_x1_col8 none that
+# mixed_col does not.
+CHANNELS = {"U": ("lsup_x1", "iso_lo_x1"), "D": ("lsdn_x1", "iso_feed")}
+ISO_JOINS = [(("lsup_x1", "A"), ("iso_lo_x1", "X"), "xi"),
+             (("lsdn_x1", "X"), ("iso_feed", "A"), None)]
+DOWN_NAMES = {"lsdn_x1": {"A": "A_DN", "X": "X_DN"}}
+
+
+def column_entry(channels, iso=False, signed=False):
+    """The array entry of a channel map: U for lsup_x1 and D for lsdn_x1,
+    with iso_lo_x1 and iso_feed above them where ISO asks for the iso row.
+    The down channels of a map that holds both letters take the buses
+    A_DN and X_DN."""
+    if not channels:
+        raise KeyError("the channel map is empty")
+    unknown = sorted(set(channels) - set(CHANNELS))
+    if unknown:
+        raise KeyError(f"channel map '{channels}' holds {', '.join(repr(letter) for letter in unknown)}, "
+                       f"where only {' and '.join(CHANNELS)} are known")
+    rows = [[CHANNELS[letter][0] for letter in channels]]
+    joins = []
+    if iso:
+        rows.append([CHANNELS[letter][1] for letter in channels])
+        joins = [join for join in ISO_JOINS if join[0][0] in rows[0]]
+    names = DOWN_NAMES if len(set(channels)) > 1 else {}
+    return {"rows": rows, "joins": joins, "names": names, "signed": signed}
+
+
 ARRAYS = {
     "lsup_x1_col8":   {"rows": [["lsup_x1"] * 8], "joins": [], "signed": False},
-    "lsdn_x1_col8":   {"rows": [["lsdn_x1"] * 8], "joins": [], "signed": True},
+    "lsdn_x1_col8":   {"rows": [["lsdn_x1"] * 8], "joins": [], "signed": False},
     "iso_lo_x1_col8": {"rows": [["iso_lo_x1"] * 8], "joins": [], "signed": False},
     "chan_col8": {
         "rows": [["lsup_x1"] * 8, ["iso_lo_x1"] * 8],
         "joins": [(("lsup_x1", "A"), ("iso_lo_x1", "X"), "xi")],
         "signed": True,
     },
+    # Both orders of the two core shifters, so every ordered junction of
+    # lsup_x1 and lsdn_x1 appears once, with an iso row over both kinds
+    # of channel.
+    "mixed_col": column_entry("UUDDU", iso=True, signed=True),
     # Its channels share the taps, so a channel's delay depends on how many
     # others switch with it, and no Liberty arc of its own describes it;
     # lsstk_n2 gives a channel's timing.
@@ -353,44 +400,99 @@ TIMED = [name for name in LIBRARY if ARRAYS.get(name, {}).get("timed", True)]
 SUPPLIES = ["VDDL", "VDDH", "VSS"]
 
 
+def register(name, entry):
+    """Add an array built on demand, under a name no cell or array has."""
+    if name in CELLS or name in ARRAYS:
+        raise KeyError(f"'{name}' is already a cell or array of the library")
+    ARRAYS[name] = entry
+
+
+def check_rows(name, rows):
+    """Refuse rows that can't be one array: none, an empty row, rows of
+    unequal length, or a row of slices from two frames."""
+    if not rows:
+        raise KeyError(f"{name}: an array needs at least one row of slices")
+    for index, row in enumerate(rows):
+        if not row:
+            raise KeyError(f"{name}: row {index} holds no slice")
+    if len({len(row) for row in rows}) != 1:
+        raise KeyError(f"{name}: its rows hold {[len(row) for row in rows]} slices, "
+                       f"and every row must hold as many")
+    for index, row in enumerate(rows):
+        frames = {}
+        for slice_name in row:
+            frames.setdefault(cell(slice_name)["frame"], slice_name)
+        if len(frames) > 1:
+            found = ", ".join(f"{slice_name} of the {frame} frame" for frame, slice_name in frames.items())
+            raise KeyError(f"{name}: row {index} mixes frames ({found}); a row holds slices of one frame")
+
+
 def array(name):
     """An array's slices, bit ports and the net of every slice pin.
 
     A position of the rows that holds a signal pin in any row is a
-    channel, and its pins carry the channel's index as their bit.
-    ``nets[row][position][port]`` is the array net of a slice port: a bit
-    of a bus, an internal bit, a net that the row shares (a slice's
-    ``shared`` ports, such as bias taps) or a supply.  Ports list the
-    buses from the top row down, bit by bit, then the shared nets and the
-    supplies."""
+    channel.  Each bus takes its bits from the channels that carry it,
+    left to right, so a bus of a column of one kind of channel has the
+    channel index as its bit.  ``nets[row][position][port]`` is the
+    array net of a slice port: a bit of a bus, an internal bit, a net
+    that the row shares (a slice's ``shared`` ports, such as bias taps)
+    or a supply.  ``feeds`` lists the (row, position, port) of every
+    feed-through pin and ``covered`` the lower pin whose net it carries.
+    Ports list the buses from the top row down, bit by bit, then the
+    shared nets and the supplies."""
     if name not in ARRAYS:
         known = ", ".join(sorted(ARRAYS))
         raise KeyError(f"unknown array '{name}' (known arrays: {known})")
     entry = ARRAYS[name]
     rows = entry["rows"]
-    if not rows or not rows[0]:
-        raise KeyError(f"{name}: an array needs at least one slice")
-    if len({len(row) for row in rows}) != 1:
-        raise KeyError(f"{name}: its rows hold {sorted(len(row) for row in rows)} slices, "
-                       f"not one count")
+    check_rows(name, rows)
     grid = [[cell(slice_name) for slice_name in row] for row in rows]
     positions = len(rows[0])
+    renames = entry.get("names", {})
 
-    joined = {}
+    joined, passed = {}, {}
     for (lower, lower_pin), (upper, upper_pin), net in entry["joins"]:
-        for slice_name, pin in ((lower, lower_pin), (upper, upper_pin)):
+        for slice_name in (lower, upper):
             if not any(slice_name in row for row in rows):
                 raise KeyError(f"{name}: join names {slice_name}, which is not in a row")
-            joined[(slice_name, pin)] = net
+        if net is None:
+            passed[(upper, upper_pin)] = (lower, lower_pin)
+        else:
+            joined[(lower, lower_pin)] = joined[(upper, upper_pin)] = net
 
     channels = [position for position in range(positions)
                 if any(row[position]["inputs"] or row[position]["outputs"] for row in grid)]
-    index = {position: bit for bit, position in enumerate(channels)}
+
+    # the bus of every signal pin, and the places each bus is found
+    buses_at, feeds = [], []
+    places = {}
+    for row_index, row in enumerate(grid):
+        found_row = []
+        for position, table in enumerate(row):
+            found = {}
+            for port in table["ports"]:
+                key = (table["name"], port)
+                if port in SUPPLIES or port in table["shared"]:
+                    continue
+                if key in passed:
+                    lower = passed[key]
+                    below = grid[row_index - 1][position]["name"] if row_index else None
+                    if below != lower[0]:
+                        raise KeyError(f"{name}: {table['name']} at position {position} of row "
+                                       f"{row_index} feeds {lower[0]} {lower[1]} through, and "
+                                       f"{below or 'nothing'} lies under it")
+                    feeds.append((row_index, position, port))
+                    continue
+                bus = joined.get(key) or renames.get(table["name"], {}).get(port, port)
+                found[port] = bus
+                places.setdefault(bus, set()).add(position)
+            found_row.append(found)
+        buses_at.append(found_row)
+    bits = {bus: sorted(where) for bus, where in places.items()}
 
     nets = []
-    buses, inputs, outputs = [], {}, {}
     internal, shared = set(), set()
-    for row in grid:
+    for row_index, row in enumerate(grid):
         names = []
         for position, table in enumerate(row):
             found = {}
@@ -400,23 +502,29 @@ def array(name):
                 elif port in table["shared"]:
                     found[port] = port
                     shared.add(port)
-                elif (table["name"], port) in joined:
-                    found[port] = f"{joined[(table['name'], port)]}[{index[position]}]"
-                    internal.add(found[port])
+                elif (row_index, position, port) in feeds:
+                    lower_pin = passed[(table["name"], port)][1]
+                    found[port] = nets[row_index - 1][position][lower_pin]
                 else:
-                    found[port] = f"{port}[{index[position]}]"
+                    bus = buses_at[row_index][position][port]
+                    found[port] = f"{bus}[{bits[bus].index(position)}]"
+                    if (table["name"], port) in joined:
+                        internal.add(found[port])
             names.append(found)
         nets.append(names)
+    covered = [(row_index - 1, position, passed[(grid[row_index][position]["name"], port)][1])
+               for row_index, position, port in feeds]
 
     # buses from the top row down, each bit once
+    buses, inputs, outputs = [], {}, {}
     ports = {}
-    for row, names in zip(reversed(grid), reversed(nets)):
-        for table, found in zip(row, names):
+    for row_index in reversed(range(len(grid))):
+        for position, (table, found) in enumerate(zip(grid[row_index], nets[row_index])):
             for port in table["inputs"] | table["outputs"]:
                 net = found[port]
-                if net in internal:
+                if net in internal or (row_index, position, port) in feeds:
                     continue
-                bus = port
+                bus = net.split("[")[0]
                 domain = table["inputs"].get(port) or table["outputs"][port]
                 side = inputs if port in table["inputs"] else outputs
                 if side.setdefault(bus, domain) != domain:
@@ -426,7 +534,7 @@ def array(name):
                 if net in ports:
                     raise KeyError(f"{name}: two slices drive or take {net}")
                 ports[net] = bus
-    bits = [net for bus in buses for net in sorted(
+    bits_of = [net for bus in buses for net in sorted(
         (net for net, owner in ports.items() if owner == bus), key=lambda net: int(net.split("[")[1][:-1]))]
     taps = [net for table in grid[0] for net in table["shared"]]
     taps = sorted(set(taps), key=taps.index)
@@ -442,10 +550,12 @@ def array(name):
         "channels": channels,
         "count": len(channels),
         "internal": sorted(internal),
+        "feeds": feeds,
+        "covered": covered,
         "taps": taps,
         "buses": buses,
         "widths": {bus: sum(1 for owner in ports.values() if owner == bus) for bus in buses},
-        "ports": bits + taps + supplies,
+        "ports": bits_of + taps + supplies,
         "inputs": inputs,
         "outputs": outputs,
         "supplies": supplies,

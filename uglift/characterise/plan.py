@@ -137,6 +137,8 @@ class Slot:
     values: dict                                 # input values from this slot's start
     arcs: list = field(default_factory=list)     # measured arcs, one for each bit moved
     edge: str = None                             # edge of the arcs' input: rise or fall
+    probes: list = field(default_factory=list)   # inputs without arcs, whose charge alone
+                                                 # is measured
 
 
 @dataclass
@@ -239,6 +241,14 @@ def schedule(inputs, arcs, grouping=None):
             high[arc.input] = 1
         slots.append(Slot(high, list(group), "rise"))
         slots.append(Slot(dict(values), list(group), "fall"))
+
+    # An input that no output follows, such as the wire of a
+    # feed-through, still loads its driver, so it takes an edge of its own.
+    moved = {arc.input for arc in arcs}
+    for name in inputs:
+        if name not in moved:
+            slots.append(Slot({**values, name: 1}, edge="rise", probes=[name]))
+            slots.append(Slot(dict(values), edge="fall", probes=[name]))
     return slots
 
 

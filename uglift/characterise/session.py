@@ -268,7 +268,7 @@ class Session:
         lines.append(f"tran {STEP_NS:g}n {stop:.9g}n 0 {self.max_step_ns:g}n")
         for name, plan in self.plans.items():
             for index, slot in enumerate(getattr(plan, run)):
-                if slot.arcs:
+                if slot.arcs or slot.probes:
                     lines += self.slot_measures(name, plan, run, point, index, slot, length)
         lines.append("destroy all")
         return lines
@@ -301,6 +301,8 @@ class Session:
                                   f"find {pin_out} at={start + LEAD_NS / 2:.9g}n")
             lines += self.measure(f"{arc_key}.after", f"find {pin_out} at={end:.9g}n")
             lines += self.charge(f"{arc_key}.q_in", source("i", name, arc.input), start, end)
+        for pin in slot.probes:
+            lines += self.charge(f"{key}.{clean(pin)}.q_probe", source("i", name, pin), start, end)
         for supply in plan.supplies:
             lines += self.charge(f"{key}.q_{supply}", source("s", name, supply), start, end)
         return lines

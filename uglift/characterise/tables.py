@@ -140,6 +140,15 @@ def cell(session, results, name):
         if value <= 0:
             raise CharacterisationError(f"{name} {pin}: {edge} capacitance {value:.3g} F")
         capacitance.setdefault(pin, {})[edge] = value
+    point = points.index(CAPACITANCE_POINT)
+    for index, slot in enumerate(plan.slots):
+        for pin in slot.probes:
+            swing = session.levels[plan.inputs[pin]]
+            charge = -results[f"{name}.slots.p{point}.s{index}.{clean(pin)}.q_probe"]
+            value = charge / swing if slot.edge == "rise" else -charge / swing
+            if value <= 0:
+                raise CharacterisationError(f"{name} {pin}: {slot.edge} capacitance {value:.3g} F")
+            capacitance.setdefault(pin, {})[slot.edge] = value
     missing = [pin for pin in plan.inputs if pin not in capacitance]
     if missing:
         raise CharacterisationError(f"{name}: no capacitance for {', '.join(missing)}")

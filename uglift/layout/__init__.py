@@ -3,10 +3,10 @@
 # ==============================================================
 
 from uglift import cells
-from uglift.layout import iso, lsdn, lsup, stack
+from uglift.layout import feed, iso, lsdn, lsup, stack
 from uglift.layout.devices import LayoutError
 
-BUILDERS = {"lsup": lsup.build, "lsdn": lsdn.build, "iso_lo": iso.build,
+BUILDERS = {"lsup": lsup.build, "lsdn": lsdn.build, "iso_lo": iso.build, "iso_feed": feed.build,
             "lsstk_n2": stack.build_shifter, "lsstk_bias_n2": stack.build_bias}
 
 

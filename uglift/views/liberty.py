@@ -25,7 +25,8 @@ class LibertyError(ValueError):
 
 
 def number(value):
-    return f"{value:.{DIGITS}g}"
+    # adding 0.0 turns a negative zero into zero
+    return f"{value + 0.0:.{DIGITS}g}"
 
 
 def row(values, scale):
@@ -46,12 +47,17 @@ def table(kind, template, values, scale, indent):
 # --------------------------------------------------------------
 
 def kind_of(data):
-    """Level shifter, isolation cell or a cell with no signal pins, and
-    the shifter's type."""
+    """Level shifter, isolation cell, feed-through (inputs and no
+    output) or a cell with no signal pins, and the shifter's type.  A
+    column of up and down channels shifts both ways (HL_LH)."""
     inputs = set(data["inputs"].values())
     outputs = set(data["outputs"].values())
     if not inputs and not outputs:
         return "bias", None
+    if not outputs:
+        return "feed", None
+    if inputs == outputs == {"VDDL", "VDDH"}:
+        return "level_shifter", "HL_LH"
     if inputs == outputs:
         return "isolation", None
     if inputs == {"VDDL"} and outputs == {"VDDH"}:
@@ -59,6 +65,14 @@ def kind_of(data):
     if inputs == {"VDDH"} and outputs == {"VDDL"}:
         return "level_shifter", "HL"
     raise LibertyError(f"{data['name']}: inputs in {inputs}, outputs in {outputs}")
+
+
+def voltage_range(data, pin):
+    """The range attribute of a pin of a column that shifts both ways,
+    which states its own domain's level."""
+    level = number(data["corner"]["vddh" if (data["inputs"] | data["outputs"])[pin] == "VDDH" else "vdd"])
+    key = "input_voltage_range" if pin in data["inputs"] else "output_voltage_range"
+    return f"{key} ({level}, {level});"
 
 
 def enable_pins(data):
@@ -100,11 +114,11 @@ def cell_lines(data, area, size):
     totals = [sum(entry["power"].values()) for entry in data["leakage"]]
     lines.append(f"    cell_leakage_power : {number(sum(totals) / len(totals) * POWER)};")
     if kind == "level_shifter":
-        low, high = (corner["vdd"], corner["vddh"]) if shift == "LH" else (corner["vddh"], corner["vdd"])
-        lines += ["    is_level_shifter : true;",
-                  f"    level_shifter_type : {shift};",
-                  f"    input_voltage_range ({number(low)}, {number(low)});",
-                  f"    output_voltage_range ({number(high)}, {number(high)});"]
+        lines += ["    is_level_shifter : true;", f"    level_shifter_type : {shift};"]
+        if shift != "HL_LH":
+            low, high = (corner["vdd"], corner["vddh"]) if shift == "LH" else (corner["vddh"], corner["vdd"])
+            lines += [f"    input_voltage_range ({number(low)}, {number(low)});",
+                      f"    output_voltage_range ({number(high)}, {number(high)});"]
     elif kind == "isolation":
         lines.append("    is_isolation_cell : true;")
     for supply in data["supplies"]:
@@ -154,6 +168,7 @@ def groups(data):
 
 def pin_lines(data, pin, kind, enables, size, indent, in_bus):
     pad = " " * indent
+    both_ways = kind_of(data) == ("level_shifter", "HL_LH")
     lines = [f"{pad}pin ({pin}) {{"]
     if pin in data["inputs"]:
         if not in_bus:
@@ -166,10 +181,11 @@ def pin_lines(data, pin, kind, enables, size, indent, in_bus):
                   f"{pad}  fall_capacitance : {number(capacitance['fall'] * CAP)};",
                   f"{pad}  max_transition : {number(max(data['slews']) * TIME)};"]
         if kind == "isolation":
-            role = "isolation_cell_enable_pin" if pin in enables else "isolation_cell_data_pin"
-        else:
-            role = "level_shifter_enable_pin" if pin in enables else "level_shifter_data_pin"
-        lines.append(f"{pad}  {role} : true;")
+            lines.append(f"{pad}  {'isolation_cell_enable_pin' if pin in enables else 'isolation_cell_data_pin'} : true;")
+        elif kind == "level_shifter":
+            lines.append(f"{pad}  {'level_shifter_enable_pin' if pin in enables else 'level_shifter_data_pin'} : true;")
+        if both_ways:
+            lines.append(f"{pad}  {voltage_range(data, pin)}")
         lines.append(f"{pad}}}")
         return lines
 
@@ -179,6 +195,8 @@ def pin_lines(data, pin, kind, enables, size, indent, in_bus):
         lines += [f"{pad}  direction : output;",
                   f"{pad}  related_power_pin : {supply};",
                   f"{pad}  related_ground_pin : {ground};"]
+    if both_ways:
+        lines.append(f"{pad}  {voltage_range(data, pin)}")
     lines += [f'{pad}  function : "{data["functions"][pin]}";',
               f'{pad}  power_down_function : "!{supply} + VSS";',
               f"{pad}  max_capacitance : {number(max(data['loads']) * CAP)};"]
