@@ -163,3 +163,21 @@ def test_iso_over_lsup_without_views_is_not_checked(tmp_path):
     path, _ = _stacked(tmp_path, *_case("iso_over_lsdn").geometry("lsup_x1"))
     with pytest.raises(abutment.AbutmentError, match="no slice views give the directions"):
         abutment.check(path, "own")
+
+
+# --------------------------------------------------------------
+# the feed-through over each core shifter
+# --------------------------------------------------------------
+
+def test_feed_over_lsdn_passes(tmp_path):
+    path, slices = _stacked(tmp_path, *_case("iso_over_lsdn").geometry("lsdn_x1", "iso_feed"))
+    report = abutment.check(path, "own", _views(slices))
+    assert report.clean and report.pairs == 1
+
+
+def test_feed_over_lsup_fails(tmp_path):
+    path, slices = _stacked(tmp_path, *_case("iso_over_lsdn").geometry("lsup_x1", "iso_feed"))
+    report = abutment.check(path, "own", _views(slices))
+    assert report.problems == [
+        "(0.000, 0.000) and (0.000, 10.920), y = 10.920, pins: A of lsup_x1 on (0.000, 0.000) "
+        "and A of iso_feed on (0.000, 10.920) meet at 3.740-3.940, two inputs"]

@@ -43,7 +43,6 @@ def stack_warning(name):
 
 def build(k, names, out, kit=tech.KIT, layers="auto", views=VIEWS):
     from uglift import schematic
-    from uglift.analysis import abutment
     from uglift.layout import column
     from uglift.views import lef
 
@@ -86,25 +85,63 @@ def build(k, names, out, kit=tech.KIT, layers="auto", views=VIEWS):
         print(f"{name:14s} k={k:<3d} {width / 1000:6.2f} x {height / 1000:6.2f} um  "
               f"{width * height / 1e6:8.2f} um2  layers: {used}", flush=True)
 
-    # abutment of every array, read back from its GDS, with the pin
-    # directions from the LEF text of each slice
-    failed = []
-    for name in arrays:
-        views, slices = {}, {}
-        for corner, piece in placed[name].items():
-            if piece.name not in views:
-                views[piece.name] = lef.parse(lef.text(piece), f"{piece.name} at k = {k}")
-            slices[corner] = views[piece.name]
-        try:
-            report = abutment.check(written[name], used, slices)
-        except abutment.AbutmentError as error:
-            raise LayoutError(f"abutment of {name} not checked: {error}") from None
-        for line in report.lines():
-            print(line, flush=True)
-        if not report.clean:
-            failed.append(name)
+    failed = [name for name in arrays if not abutted(name, placed[name], written[name], used, k)]
     if failed:
         raise LayoutError(f"abutment problems in {', '.join(failed)}")
+
+
+def abutted(name, placed, gds, used, k):
+    """Abutment of an array, read back from its GDS, with the pin
+    directions from the LEF text of each slice; prints the report and
+    returns whether it is clean."""
+    from uglift.analysis import abutment
+    from uglift.views import lef
+
+    views, slices = {}, {}
+    for corner, piece in placed.items():
+        if piece.name not in views:
+            views[piece.name] = lef.parse(lef.text(piece), f"{piece.name} at k = {k}")
+        slices[corner] = views[piece.name]
+    try:
+        report = abutment.check(gds, used, slices)
+    except abutment.AbutmentError as error:
+        raise LayoutError(f"abutment of {name} not checked: {error}") from None
+    for line in report.lines():
+        print(line, flush=True)
+    return report.clean
+
+
+def channel_column(channels, iso, k, to, name=None, kit=tech.KIT, layers="auto"):
+    """A column from a channel map (U for lsup_x1, D for lsdn_x1), with
+    an iso row where ISO asks for one: its GDS, schematic, LEF and
+    Verilog in TO, and its abutment checked.  Returns the cell name."""
+    from uglift import schematic
+    from uglift.layout import column
+    from uglift.views import lef, verilog
+
+    check_kit(kit)
+    try:
+        entry = cells.column_entry(channels, iso)
+        name = name or f"col_{channels}" + ("_iso" if iso else "")
+        cells.register(name, entry)
+    except KeyError as error:
+        raise LayoutError(error.args[0]) from None
+    to = Path(to)
+    slices = list(dict.fromkeys(slice_name for row in entry["rows"] for slice_name in row))
+    for slice_name in slices:
+        schematic.netlist(slice_name, to / "schematic")
+    geometry = column.build(name, k)
+    gds = to / f"{name}.gds"
+    used = write_gds(geometry, gds, layers)
+    column.netlist(name, to / "schematic", to=to)
+    lef.write(geometry, to / f"{name}.lef")
+    verilog.write(name, to / f"{name}.v")
+    width, height = geometry.size
+    print(f"{name}: {len(channels)} channels, k={k}, {width / 1000:.2f} x {height / 1000:.2f} um, "
+          f"{width * height / 1e6:.2f} um2, layers: {used}", flush=True)
+    if not abutted(name, geometry.slices, gds, used, k):
+        raise LayoutError(f"abutment problems in {name}")
+    return name
 
 
 def models(names, liberty, out):
@@ -153,6 +190,17 @@ def main(argv=None):
     r.add_argument("--k", type=int, required=True)
     r.add_argument("--out", default="build")
     r.add_argument("--to", help="folder of the Liberty files (default OUT/kK/lib)")
+    c = commands.add_parser("column", help="build a column from a channel map: GDS, schematic, LEF "
+                                           "and Verilog, with its abutment checked")
+    c.add_argument("--map", required=True, dest="channels",
+                   help="channels from left to right: U for lsup_x1, D for lsdn_x1 (UUDDU)")
+    c.add_argument("--iso", action="store_true",
+                   help="add the iso row: iso_lo_x1 over each U, iso_feed over each D")
+    c.add_argument("--k", type=int, required=True, help="pitch in Metal2 tracks of 0.48 um")
+    c.add_argument("--to", required=True, help="folder of the views")
+    c.add_argument("--name", help="cell name (default col_MAP, and _iso with the iso row)")
+    c.add_argument("--kit", default=tech.KIT)
+    c.add_argument("--layers", choices=["auto", "kit", "own"], default="auto")
     commands.add_parser("library", help="print the cells and arrays that are signed off")
     v = commands.add_parser("views", help="copy built LEF, Liberty and Verilog over the committed views")
     v.add_argument("--k", type=int, required=True)
@@ -161,6 +209,8 @@ def main(argv=None):
     try:
         if args.command == "build":
             build(args.k, args.cells, args.out, args.kit, args.layers, args.views)
+        elif args.command == "column":
+            channel_column(args.channels, args.iso, args.k, args.to, args.name, args.kit, args.layers)
         elif args.command == "library":
             print(*cells.LIBRARY)
         elif args.command == "verilog":

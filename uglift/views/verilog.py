@@ -103,6 +103,25 @@ def model(name, timing=None):
     return "\n".join(lines) + "\n"
 
 
+def channel_lines(array):
+    """Comment lines that give the bus bits of each channel, where a bit
+    is not the channel's index (a column of up and down channels)."""
+    carried = {}
+    for tables, rows in zip(array["grid"], array["nets"]):
+        for position, (table, nets) in enumerate(zip(tables, rows)):
+            for port in table["inputs"] | table["outputs"]:
+                net = nets[port]
+                if net in array["ports"] and net not in carried.get(position, []):
+                    carried.setdefault(position, []).append(net)
+    index = {position: number for number, position in enumerate(array["channels"])}
+    if all(int(net.split("[")[1][:-1]) == index[position]
+           for position, nets in carried.items() for net in nets):
+        return []
+    lines = ["// Channels from the left edge and the bus bits each one carries"]
+    lines += [f"//   {index[position]:3d}  {' '.join(sorted(nets))}" for position, nets in sorted(carried.items())]
+    return lines + [""]
+
+
 def array_model(name, timing=None):
     """Verilog text of an array: one bus per slice pin, rows as assigns."""
     array = cells.array(name)
@@ -111,6 +130,7 @@ def array_model(name, timing=None):
         "`timescale 1ns/1ps",
         "`default_nettype none",
         "",
+        *channel_lines(array),
         f"module {name} ({', '.join(array['buses'] + array['taps'] + array['supplies'])});",
     ]
     for bus in array["buses"]:

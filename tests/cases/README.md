@@ -7,7 +7,7 @@ checks read.
 | Case | Read by | What it is |
 |---|---|---|
 | tall_frame.py | tests/test_planted.py | lsup_x1 beside a shifter frame 0.42 um taller, which the abutment check must fail |
-| iso_over_lsdn.py | tests/test_planted.py | iso_lo_x1 directly above lsdn_x1, two outputs on one track, which the abutment check must fail; with lsup_x1 below instead, the pair that passes |
+| iso_over_lsdn.py | tests/test_planted.py | iso_lo_x1 directly above lsdn_x1, two outputs on one track, which the abutment check must fail; with lsup_x1 below instead, the pair that passes; with iso_feed above, over lsdn_x1 (passes) and over lsup_x1 (two inputs, fails) |
 | input_slice.py | tests/test_planted.py | an iso-frame slice with a hand-written LEF whose one input enters at the bottom edge on track 8, placed over lsdn_x1 (passes) and lsup_x1 (two inputs, fails) |
 | stress_devices.spice | tests/test_stress.py | single sg13_lv and sg13_hv transistors and pairs, in both netlist orders and with drain and source named either way, whose ports the tests drive from ideal sources |
 | stress_unknown.spice | tests/test_stress.py | a transistor of a model no class knows, and a diode line, which the stress checker must refuse |
