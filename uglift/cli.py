@@ -151,7 +151,7 @@ def models(names, liberty, out):
     if not Path(liberty).is_file():
         raise LayoutError(f"{liberty} is missing: characterise first")
     for name in names:
-        timed = liberty if name in cells.TIMED else None
+        timed = liberty if name in cells.TIMED and cells.entry(name)["outputs"] else None
         path = verilog.write(name, Path(out) / "verilog" / f"{name}.v", timed)
         print(f"{path}: delays from {timed}" if timed else f"{path}: no timing of its own")
 

@@ -52,6 +52,10 @@ def _region(geometry, layer):
     return region
 
 
+# width of the columns of the piece index, in nm
+COLUMN = 2000
+
+
 def _centre(polygon):
     box = polygon.bbox()
     return db.Point((box.left + box.right) // 2, (box.bottom + box.top) // 2)
@@ -78,9 +82,17 @@ def nets(geometry):
             node = parent[node]
         return node
 
+    # pieces by columns of x, so a long column looks up only its neighbours
+    boxes = {layer: [polygon.bbox() for polygon in pieces[layer]] for layer in CONDUCTORS}
+    columns = {layer: {} for layer in CONDUCTORS}
+    for layer in CONDUCTORS:
+        for index, box in enumerate(boxes[layer]):
+            for column in range(box.left // COLUMN, box.right // COLUMN + 1):
+                columns[layer].setdefault(column, []).append(index)
+
     def holding(layer, point):
-        return [(layer, index) for index, polygon in enumerate(pieces[layer])
-                if polygon.bbox().contains(point) and polygon.inside(point)]
+        return [(layer, index) for index in columns[layer].get(point.x // COLUMN, [])
+                if boxes[layer][index].contains(point) and pieces[layer][index].inside(point)]
 
     # cuts
     for cut, (below, above) in CUTS.items():

@@ -49,6 +49,25 @@ with a line that names its generator. `make compare` and `make compare-stack`
 are not part of `make test`; they rewrite `doc/comparison_kit.rst` and
 `doc/comparison_lsstk.rst`.
 
+A column for a driver column of any width is built from its channel map,
+one letter a channel from the left edge: U for an up channel (lsup_x1) and D
+for a down channel (lsdn_x1). With `--iso`, iso_lo_x1 is placed above each U
+and the feed-through iso_feed above each D, which carries the down channel's
+X through the iso row to the core. The command writes the column's GDS,
+schematic, LEF and Verilog into the folder given, and runs the abutment check
+on it, so a column that fails to abut is refused:
+
+    .venv/bin/python -m uglift.cli column --map UUDDU --iso --k 10 --to build/columns
+
+Each bus keeps one domain and one direction, so a column of both kinds names
+the up channels' pins A, ISO and X and the down channels' pins A_DN and X_DN.
+The bits of a bus count its own channels from the left edge, and the Verilog
+model lists the bits that each channel carries. A column of one kind keeps the
+cell's own names, with the channel index as the bit. The default cell name is
+`col_MAP`, with `_iso` for the iso row, and `--name` gives another. These
+columns are not signed off. mixed_col, the map UUDDU with the iso row, is the
+signed-off one.
+
 The study of the latch dip of lsup_x1 is
 [doc/study_lsup_dip.rst](doc/study_lsup_dip.rst). Its candidate table is
 printed by `study/lsup_dip.py`, which edits an extracted netlist of the first
