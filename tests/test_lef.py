@@ -156,10 +156,11 @@ def test_pin_centres_on_the_kit_tracks(tmp_path, k):
 
 # signoff's lef check takes a MUSTJOIN pin for a port of its own name, so
 # this test stands in for it on such pins (signoff/pending).
+@pytest.mark.parametrize("name", ["chan_col8", "mixed_col"])
 @pytest.mark.parametrize("k", [10, 20])
-def test_pieces_kept_apart_are_joined_pins(tmp_path, k):
-    geometry = column.build("chan_col8", k)
-    abstract = lef.read(lef.write(geometry, tmp_path / "chan_col8.lef"))
+def test_pieces_kept_apart_are_joined_pins(tmp_path, k, name):
+    geometry = column.build(name, k)
+    abstract = lef.read(lef.write(geometry, tmp_path / f"{name}.lef"))
     assert abstract["mustjoin"] == {"VSS.2": "VSS"}
     height = abstract["size"][1]
     assert min(box[1] for box in abstract["pins"]["VSS"]["Metal1"]) == 0
@@ -173,7 +174,7 @@ def test_pieces_kept_apart_are_joined_pins(tmp_path, k):
                      (("m1", "Metal1"), ("m2", "Metal2"), ("m3", "Metal3"), ("m4", "Metal4"))}
             pieces.setdefault(net.name, []).append(metal)
     for pin, supply in (("VSS", "VSS"), ("VSS.2", "VSS"), ("VDDH", "VDDH")):
-        assert supply in cells.array("chan_col8")["ports"]
+        assert supply in cells.array(name)["ports"]
         shapes = {layer: _region(boxes) for layer, boxes in abstract["pins"][pin].items()}
         matches = [piece for piece in pieces[supply]
                    if all((piece[layer] ^ shapes.get(layer, db.Region())).is_empty() for layer in piece)]
