@@ -192,3 +192,21 @@ def test_activ_inside_inset_stops_the_build(tmp_path, monkeypatch, capsys):
     assert status == 2
     assert capsys.readouterr().err == f"uglift: error: {MPO_MOVED}\n"
     assert not list(tmp_path.rglob("*.gds"))
+
+
+# --------------------------------------------------------------
+# the feed-through over each core shifter
+# --------------------------------------------------------------
+
+def test_feed_over_lsdn_passes(tmp_path):
+    path, slices = _stacked(tmp_path, *_case("iso_over_lsdn").geometry("lsdn_x1", "iso_feed"))
+    report = abutment.check(path, "own", _views(slices))
+    assert report.clean and report.pairs == 1
+
+
+def test_feed_over_lsup_fails(tmp_path):
+    path, slices = _stacked(tmp_path, *_case("iso_over_lsdn").geometry("lsup_x1", "iso_feed"))
+    report = abutment.check(path, "own", _views(slices))
+    assert report.problems == [
+        "(0.000, 0.000) and (0.000, 10.920), y = 10.920, pins: A of lsup_x1 on (0.000, 0.000) "
+        "and A of iso_feed on (0.000, 10.920) meet at 3.740-3.940, two inputs"]
