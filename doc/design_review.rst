@@ -150,8 +150,9 @@ simulation. Both hold for the plan.
        (section 3.1 of the datasheet). Iso slices get a variant with the
        shifter rail order for use within a shifter column, and a mixed column
        is signed off as a cell.
-     - the shifter frame of the generator; the iso variant and the mixed
-       column are pending with ``unbuilt:mixed_col``.
+     - the shifter frame of the generator; mixed_col, which mixes lsup_x1
+       and lsdn_x1 along x, in the sign-off runs at k = 10 and k = 20. No
+       iso variant in the shifter rail order is drawn (finding 24).
    * - 12
      - lsstk_n3 holding a state: leakage takes the node between pairs 1 and 2
        towards VP(1), so the pair-2 NMOS approaches 1.2 V, and a 60 mV tap
@@ -199,7 +200,7 @@ cases are taken with the issue of the part they concern.
        input PMOS there with the body on VDDL in schematic and layout.
      - logic of lsdn_x1 at tt and ss and lvs against a schematic whose MPH
        body is VDDL, in the sign-off runs at k = 10 and k = 20; the kit's DRC
-       of lsdn_x1 and lsdn_x1_col8 in the same runs.
+       of lsdn_x1 and mixed_col in the same runs.
    * - 15
      - The frame took a height per cell. A cell 0.42 um taller puts its VDDL
        rail at 10.86 to 11.34 um against 10.44 to 10.92 um, and both pieces
@@ -327,8 +328,10 @@ the iso frame and the mixed column are taken with the issues of those parts.
      - the generator's edge inset check, run on every shifter and iso cell
        at every pitch, with ``tests/test_insets.py`` and the planted
        ``tests/cases/activ_inside_inset.py`` in ``tests/test_planted.py``;
-       the mixed column is not built yet (``unbuilt:mixed_col`` on the
-       pending list).
+       mixed_col, signed off as a cell in the sign-off runs at k = 10 and
+       k = 20 (drc, lvs, logic and arcs); ``tests/test_column.py`` refuses an
+       empty row, rows of unequal length, a slice of another frame and two
+       outputs meeting, and builds columns from channel maps.
    * - 23
      - An iso_lo_x1 over an lsdn_x1 joins two outputs on one track. Rails,
        wells and Metal2 spans all match, so the geometry test passed, and
@@ -339,9 +342,10 @@ the iso frame and the mixed column are taken with the issues of those parts.
        input. A down channel takes a feed-through slice in the iso row.
      - ``tests/test_planted.py``: iso_lo_x1 over lsdn_x1 from
        ``tests/cases/iso_over_lsdn.py`` fails, iso_lo_x1 over lsup_x1
-       passes, and an input over an input fails; the check runs on every
-       array of every build. The feed-through slice stands as
-       ``unbuilt:iso_feed``.
+       passes, and an input over an input fails; iso_feed over lsdn_x1
+       passes and over lsup_x1 fails; the check runs on every array of every
+       build, and mixed_col puts iso_feed over each lsdn_x1 in the sign-off
+       runs.
    * - 24
      - An iso slice in a shifter row keeps X at the bottom edge, where the
        3.3 V drivers are, and drives them with 1.08 V at ss.

@@ -177,19 +177,48 @@ A column may mix shifter slices of different cells along x, because they share
 one frame. An iso slice never sits in a shifter row: its frame is shorter and
 its rails are swapped, and its X would drive a 1.2 V level into a 3.3 V
 driver. A channel clamped inside a shifter row takes lsup_en_x1, which is not
-built yet. A down channel under an iso row needs a feed-through slice in the
-iso frame, because an iso_lo_x1 over lsdn_x1 would join two outputs. That
-slice, and a mixed column signed off as a cell, are not built yet and stand on
-the pending list (``unbuilt:iso_feed``, ``unbuilt:mixed_col``).
+built yet. A down channel under an iso row takes iso_feed, an iso-frame slice
+with the frame's rails, ties and NWell and one Metal2 wire on the pin track
+from edge to edge, which carries lsdn_x1's X through the iso row to the top
+edge. An iso_lo_x1 over lsdn_x1 would join two outputs.
+
+iso_feed has one pin, A, an input, on that wire. A schematic cannot join two
+ports without an element, so a pass-through of two pins fails LVS ("the ports
+A and X are shorted"). It has no devices, and its Liberty gives A's
+capacitance (0.353 fF at k = 10) and no arc. Its static bench stands in for
+logic. In a column, the wire becomes the array's output bit of that channel.
+
+mixed_col holds lsup_x1, lsup_x1, lsdn_x1, lsdn_x1 and lsup_x1 in the shifter
+row, with iso_lo_x1 over each lsup_x1 and iso_feed over each lsdn_x1, so every
+ordered junction of the two core shifters appears once. It is signed off as
+a cell at both pitches and replaces lsdn_x1_col8 in the signed-off set. Up
+channels keep the pins A, ISO and X, and down channels take A_DN (VDDH input,
+bottom edge) and X_DN (VDDL output, top edge), so each bus stays in one domain
+and one direction. The bits of a bus count its own channels from the left
+(A, ISO and X bits 0 to 2 at positions 0, 1 and 4; A_DN and X_DN bits 0 and 1
+at positions 2 and 3), because a Verilog vector can't skip bits. The array's
+Verilog lists the position of every bit.
+
+One command builds a column from a channel map of any length at any k, with
+its GDS, schematic, LEF and Verilog, and runs the geometry check on it. U
+places lsup_x1 and D places lsdn_x1, with iso_lo_x1 or iso_feed above each
+when the iso row is asked:
+
+    python -m uglift.cli column --map UUDDU --iso --k 10 --to DIR
+
+A map of 64 channels (``UUUUUUUD`` eight times) with its iso row, 128 slices,
+built in 27.7 s at k = 10 on this machine.
 
 3.5 Arrays
 ----------
 
-The column assembler abuts eight slices into an array, which is a cell of its
-own with its layout, schematic, LEF and Verilog. Slice i sits at x = i p with
-no mirroring, and a second row, where there is one, sits directly above the
-first. Signal pins become buses (A[i], X[i], ISO[i]), and the supplies stay
-single pins. A pin that meets a pin of the row above becomes an internal net
+The column assembler abuts rows of slices of any length into an array, which
+is a cell of its own with its layout, schematic, LEF and Verilog. Slice i sits
+at x = i p with no mirroring, and a second row, where there is one, of the
+same length, sits directly above the first. An empty row, rows of unequal
+length, a slice of another frame in a row, and two outputs or two inputs
+meeting across the rows stop it with a message. Signal pins become buses
+(A[i], X[i], ISO[i]), and the supplies stay single pins. A pin that meets a pin of the row above becomes an internal net
 without a label. The array's schematic is written from the slice schematics,
 never from the layout.
 
@@ -201,16 +230,20 @@ no other signed-off array shows.
    ================ ======================== ========================================== ======================================
    Array            Rows, from the bottom    Junctions                                  Pins
    ================ ======================== ========================================== ======================================
-   lsdn_x1_col8     eight lsdn_x1            lsdn beside lsdn                           A[7:0], X[7:0], VDDL, VDDH, VSS
+   mixed_col        lsup, lsup, lsdn, lsdn,  lsup beside lsdn and lsdn beside lsup,     A[2:0], ISO[2:0], X[2:0], A_DN[1:0],
+                    lsup, then iso_lo_x1     lsdn beside lsdn, iso_feed on lsdn,        X_DN[1:0], VDDL, VDDH, VSS
+                    over lsup and iso_feed   iso_feed beside iso_lo_x1
+                    over lsdn
    chan_col8        eight lsup_x1, then      lsup beside lsup, iso beside iso, the iso  A[7:0], ISO[7:0], X[7:0], VDDL, VDDH, VSS
                     eight iso_lo_x1          row on the shifter row
    lsstk_n2_col8    lsstk_bias_n2, then      the stack frame, the bias slice beside a   A[7:0], XH[7:0], VP1, VN1, VP2, VN2,
                     eight lsstk_n2           shifter, the shared taps                   VDDL, VDDH, VSS
    ================ ======================== ========================================== ======================================
 
-Every build also assembles lsup_x1_col8 and iso_lo_x1_col8 into
-``build/kK/columns`` and checks their abutment, but they are not extracted,
-characterised or signed off, because chan_col8 holds both of their junctions.
+Every build also assembles lsup_x1_col8, lsdn_x1_col8 and iso_lo_x1_col8
+into ``build/kK/columns`` and checks their abutment, but they are not
+extracted, characterised or signed off, because chan_col8 and mixed_col hold
+all of their junctions.
 
 In chan_col8, iso X[i] meets lsup A[i] on one track at the shared VDDL rail,
 and X[i] = A[i] & !ISO[i] in the VDDH domain. Its two VSS rails, at the bottom
@@ -642,12 +675,14 @@ their GDS, are given for comparison.
    lsup_x1          10     4.80          10.92          52.42
    lsdn_x1          10     4.80          10.92          52.42
    iso_lo_x1        10     4.80          3.78           18.14
-   lsdn_x1_col8     10     38.40         10.92          419.33
+   mixed_col        10     24.00         14.70          352.80
    chan_col8        10     38.40         14.70          564.48
    lsup_x1          20     9.60          10.92          104.83
    lsdn_x1          20     9.60          10.92          104.83
    iso_lo_x1        20     9.60          3.78           36.29
-   lsdn_x1_col8     20     76.80         10.92          838.66
+   mixed_col        20     48.00         14.70          705.60
+   iso_feed         10     4.80          3.78           18.14
+   iso_feed         20     9.60          3.78           36.29
    chan_col8        20     76.80         14.70          1128.96
    lsstk_n2         10     4.80          75.18          360.86
    lsstk_bias_n2    10     4.80          75.18          360.86
