@@ -75,16 +75,36 @@ cells, and their rails, wells, oxide band and VDDH strap run through.
    ================= ============== ================== =====================================
 
 The two NWell bands are 1.80 um apart (NW.b1). VDDH never reaches an edge, so
-a block abutted above or below shares VSS or VDDL but never VDDH. Activ stays
-at least 0.27 um inside the left and right edges (0.62 um for P+ Activ in the
-VDDH band), so any two frames abut clean.
+a block abutted above or below shares VSS or VDDL but never VDDH.
+
+Shapes other than the frame's full-width bands keep the insets below from the
+left and right edges. A slice is then clean on its own, where every band ends
+at its side edges, and beside any other slice of its frame, including one that
+no signed-off array places beside it. ThickGateOx other than the band also lies
+inside the band or the VDDL zone. The generator checks every shifter cell
+against these insets at every pitch before it writes the cell, and a shape that
+falls short stops the build with the cell, the layer, the shape and the inset.
+
+.. table:: Shifter frame edge insets
+
+   ======================================== ========== ==============================
+   Shape                                    Inset (um) Rules
+   ======================================== ========== ==============================
+   Activ outside NWell                      0.27       half of Act.b, TGO.a, TGO.b
+   N+ Activ in an NWell (tie)               0.27       NW.e, and as above
+   P+ Activ in an NWell                     0.31       NW.c
+   N+ Activ in an NWell under ThickGateOx   0.62       NW.e1
+   P+ Activ in an NWell under ThickGateOx   0.62       NW.c1
+   ThickGateOx other than the band          0.43       half of TGO.e, TGO.b, TGO.d
+   NWell other than the two bands           0.90       half of NW.b1, NW.d1
+   ======================================== ========== ==============================
 
 The VDDL zone takes a thick-oxide PMOS whose source and body are on VDDL,
 such as the input PMOS of the first lsdn_x1. No cell of this release draws a
 device in it, and the frame keeps it for the cells to come. It lies 1.02 um inside the left edge, 2.06 um inside the
 right edge and 0.30 um under the top edge, so a neighbour's thin devices keep
 their ThickGateOx spacing (TGO.b, TGO.d) and two zones of neighbours keep
-TGO.f. A wider pitch moves the zone with the cell's contents (section 3.3).
+TGO.e. A wider pitch moves the zone with the cell's contents (section 3.3).
 
 3.2 Iso frame
 -------------
@@ -109,8 +129,11 @@ and no VDDH pin.
    ================= ============== ================== =====================================
 
 Each cell places its own ntap1 on the VDDL rail. Activ stays at least
-0.31 um inside the side edges for PMOS (NW.c) and 0.105 um for NMOS
-(half of Act.b), so any two iso frames abut clean.
+0.31 um inside the side edges for PMOS (NW.c), 0.24 um for the ntap1 (NW.e)
+and 0.105 um for other Activ (half of Act.b), and NWell other than the band
+stays 0.90 um inside them (half of NW.b1). The generator checks every iso cell
+against these insets as it does shifter cells, and refuses any ThickGateOx, so
+any two iso frames abut clean.
 
 3.3 Pin tracks
 --------------
@@ -154,19 +177,48 @@ A column may mix shifter slices of different cells along x, because they share
 one frame. An iso slice never sits in a shifter row: its frame is shorter and
 its rails are swapped, and its X would drive a 1.2 V level into a 3.3 V
 driver. A channel clamped inside a shifter row takes lsup_en_x1, which is not
-built yet. A down channel under an iso row needs a feed-through slice in the
-iso frame, because an iso_lo_x1 over lsdn_x1 would join two outputs. That
-slice, and a mixed column signed off as a cell, are not built yet and stand on
-the pending list (``unbuilt:iso_feed``, ``unbuilt:mixed_col``).
+built yet. A down channel under an iso row takes iso_feed, an iso-frame slice
+with the frame's rails, ties and NWell and one Metal2 wire on the pin track
+from edge to edge, which carries lsdn_x1's X through the iso row to the top
+edge. An iso_lo_x1 over lsdn_x1 would join two outputs.
+
+iso_feed has one pin, A, an input, on that wire. A schematic cannot join two
+ports without an element, so a pass-through of two pins fails LVS ("the ports
+A and X are shorted"). It has no devices, and its Liberty gives A's
+capacitance (0.353 fF at k = 10) and no arc. Its static bench stands in for
+logic. In a column, the wire becomes the array's output bit of that channel.
+
+mixed_col holds lsup_x1, lsup_x1, lsdn_x1, lsdn_x1 and lsup_x1 in the shifter
+row, with iso_lo_x1 over each lsup_x1 and iso_feed over each lsdn_x1, so every
+ordered junction of the two core shifters appears once. It is signed off as
+a cell at both pitches and replaces lsdn_x1_col8 in the signed-off set. Up
+channels keep the pins A, ISO and X, and down channels take A_DN (VDDH input,
+bottom edge) and X_DN (VDDL output, top edge), so each bus stays in one domain
+and one direction. The bits of a bus count its own channels from the left
+(A, ISO and X bits 0 to 2 at positions 0, 1 and 4; A_DN and X_DN bits 0 and 1
+at positions 2 and 3), because a Verilog vector can't skip bits. The array's
+Verilog lists the position of every bit.
+
+One command builds a column from a channel map of any length at any k, with
+its GDS, schematic, LEF and Verilog, and runs the geometry check on it. U
+places lsup_x1 and D places lsdn_x1, with iso_lo_x1 or iso_feed above each
+when the iso row is asked:
+
+    python -m uglift.cli column --map UUDDU --iso --k 10 --to DIR
+
+A map of 64 channels (``UUUUUUUD`` eight times) with its iso row, 128 slices,
+built in 27.7 s at k = 10 on this machine.
 
 3.5 Arrays
 ----------
 
-The column assembler abuts eight slices into an array, which is a cell of its
-own with its layout, schematic, LEF and Verilog. Slice i sits at x = i p with
-no mirroring, and a second row, where there is one, sits directly above the
-first. Signal pins become buses (A[i], X[i], ISO[i]), and the supplies stay
-single pins. A pin that meets a pin of the row above becomes an internal net
+The column assembler abuts rows of slices of any length into an array, which
+is a cell of its own with its layout, schematic, LEF and Verilog. Slice i sits
+at x = i p with no mirroring, and a second row, where there is one, of the
+same length, sits directly above the first. An empty row, rows of unequal
+length, a slice of another frame in a row, and two outputs or two inputs
+meeting across the rows stop it with a message. Signal pins become buses
+(A[i], X[i], ISO[i]), and the supplies stay single pins. A pin that meets a pin of the row above becomes an internal net
 without a label. The array's schematic is written from the slice schematics,
 never from the layout.
 
@@ -178,16 +230,20 @@ no other signed-off array shows.
    ================ ======================== ========================================== ======================================
    Array            Rows, from the bottom    Junctions                                  Pins
    ================ ======================== ========================================== ======================================
-   lsdn_x1_col8     eight lsdn_x1            lsdn beside lsdn                           A[7:0], X[7:0], VDDL, VDDH, VSS
+   mixed_col        lsup, lsup, lsdn, lsdn,  lsup beside lsdn and lsdn beside lsup,     A[2:0], ISO[2:0], X[2:0], A_DN[1:0],
+                    lsup, then iso_lo_x1     lsdn beside lsdn, iso_feed on lsdn,        X_DN[1:0], VDDL, VDDH, VSS
+                    over lsup and iso_feed   iso_feed beside iso_lo_x1
+                    over lsdn
    chan_col8        eight lsup_x1, then      lsup beside lsup, iso beside iso, the iso  A[7:0], ISO[7:0], X[7:0], VDDL, VDDH, VSS
                     eight iso_lo_x1          row on the shifter row
    lsstk_n2_col8    lsstk_bias_n2, then      the stack frame, the bias slice beside a   A[7:0], XH[7:0], VP1, VN1, VP2, VN2,
                     eight lsstk_n2           shifter, the shared taps                   VDDL, VDDH, VSS
    ================ ======================== ========================================== ======================================
 
-Every build also assembles lsup_x1_col8 and iso_lo_x1_col8 into
-``build/kK/columns`` and checks their abutment, but they are not extracted,
-characterised or signed off, because chan_col8 holds both of their junctions.
+Every build also assembles lsup_x1_col8, lsdn_x1_col8 and iso_lo_x1_col8
+into ``build/kK/columns`` and checks their abutment, but they are not
+extracted, characterised or signed off, because chan_col8 and mixed_col hold
+all of their junctions.
 
 In chan_col8, iso X[i] meets lsup A[i] on one track at the shared VDDL rail,
 and X[i] = A[i] & !ISO[i] in the VDDH domain. Its two VSS rails, at the bottom
@@ -294,7 +350,8 @@ across (NW.c1). A block that places a stack column must keep other NWell that
 far from its left and right edges. The thick capacitors share one ThickGateOx
 zone that reaches both side edges, because two zones inset from the edges
 would face each other closer than TGO.e allows. A stack column never mixes
-with shifter slices along x. The bias slice carries the oxide zone, the VDDH
+with shifter slices along x, and the generator's edge inset check does not
+apply to the stack frame. The bias slice carries the oxide zone, the VDDH
 band and the ring as strips at its right edge, so that the first shifter beside
 it abuts clean, and stacks the private wells of its diodes against its left
 edge.
@@ -618,12 +675,14 @@ their GDS, are given for comparison.
    lsup_x1          10     4.80          10.92          52.42
    lsdn_x1          10     4.80          10.92          52.42
    iso_lo_x1        10     4.80          3.78           18.14
-   lsdn_x1_col8     10     38.40         10.92          419.33
+   mixed_col        10     24.00         14.70          352.80
    chan_col8        10     38.40         14.70          564.48
    lsup_x1          20     9.60          10.92          104.83
    lsdn_x1          20     9.60          10.92          104.83
    iso_lo_x1        20     9.60          3.78           36.29
-   lsdn_x1_col8     20     76.80         10.92          838.66
+   mixed_col        20     48.00         14.70          705.60
+   iso_feed         10     4.80          3.78           18.14
+   iso_feed         20     9.60          3.78           36.29
    chan_col8        20     76.80         14.70          1128.96
    lsstk_n2         10     4.80          75.18          360.86
    lsstk_bias_n2    10     4.80          75.18          360.86
@@ -956,8 +1015,9 @@ same command checks every leakage_power of the typical Liberty against its 25 C
 column within 2 % or 0.01 pW, and the characterisation stage of CI runs that
 check. The Liberty takes leakage from an operating point and the table from the
 end of a 10 us hold, so the check is also a second simulation of the static
-current. They agree within 0.02 % but for the state of iso_lo_x1 with A low and
-ISO high (1.7 %), whose NAND node is still settling at the end of the hold.
+current. In the run that wrote the committed table, the largest difference was
+0.8 %, for iso_lo_x1 with A low and ISO high, whose NAND node is still
+settling at the end of the hold.
 
 8.5 Stacked cells
 -----------------
