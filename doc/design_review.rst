@@ -196,11 +196,14 @@ cases are taken with the issue of the part they concern.
        its current at ss falls from about 6.65 uA to 2.5 nA.
      - serious
      - The shifter frame defines a ThickGateOx zone in the VDDL band, held
-       inside both side edges (datasheet, section 3.1). lsdn_x1 draws its
-       input PMOS there with the body on VDDL in schematic and layout.
-     - logic of lsdn_x1 at tt and ss and lvs against a schematic whose MPH
-       body is VDDL, in the sign-off runs at k = 10 and k = 20; the kit's DRC
-       of lsdn_x1 and mixed_col in the same runs.
+       inside both side edges (datasheet, section 3.1). The first lsdn_x1
+       drew its input PMOS there with the body on VDDL. Since finding 19,
+       lsdn_x1 has no thick PMOS, and the zone stays in the frame for later
+       cells.
+     - the sign-off runs of 5acb183 to 6b69c10 (logic of lsdn_x1 at tt and
+       ss, lvs with MPH's body on VDDL); now the edge inset check, which
+       holds ThickGateOx to the band or the zone (``tests/test_insets.py``),
+       and the kit's DRC of lsdn_x1 and mixed_col in the sign-off runs.
    * - 15
      - The frame took a height per cell. A cell 0.42 um taller puts its VDDL
        rail at 10.86 to 11.34 um against 10.44 to 10.92 um, and both pieces
