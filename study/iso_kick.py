@@ -383,20 +383,11 @@ def pair_text(entry, kind, key, digits, scale=1.0):
     return " / ".join("-" if value is None else f"{value * scale:.{digits}f}" for value in values)
 
 
+follows_state = edits.follows_state
+
+
 def state_text(entry, verdict):
-    states = {corner: verdict(entry["corners"][corner]) for corner in CORNERS}
-    if len(set(states.values())) == 1:
-        return states[CORNERS[0]]
-    return ", ".join(f"{corner} {state}" for corner, state in states.items())
-
-
-def follows_state(corner):
-    bench, delay = corner["stress"]["follows"], corner["delay"]["follows"]
-    if bench and delay:
-        return "yes"
-    if bench:
-        return "bench only"
-    return "deck only" if delay else "no"
+    return edits.state_text(entry, verdict, CORNERS)
 
 
 def clamp_state(corner):

@@ -548,20 +548,8 @@ def pair_text(entry, kind, key, digits):
     return " / ".join("-" if value is None else f"{value:.{digits}f}" for value in values)
 
 
-def follows_state(corner):
-    bench, delay = corner["stress"]["follows"], corner["delay"]["follows"]
-    if bench and delay:
-        return "yes"
-    if bench:
-        return "bench only"
-    return "deck only" if delay else "no"
-
-
 def follows_text(entry):
-    states = {corner: follows_state(entry["corners"][corner]) for corner in CORNERS}
-    if len(set(states.values())) == 1:
-        return states[CORNERS[0]]
-    return ", ".join(f"{corner} {state}" for corner, state in states.items())
+    return edits.state_text(entry, edits.follows_state, CORNERS)
 
 
 def report(figures):

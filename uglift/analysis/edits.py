@@ -431,6 +431,30 @@ def run_pool(tasks, perform, jobs, describe=str):
 
 
 # --------------------------------------------------------------
+# verdicts of a candidate
+# --------------------------------------------------------------
+
+def follows_state(corner):
+    """Whether X followed its input in the bench holds, in the delay deck,
+    in both or in neither, at one corner."""
+    bench, delay = corner["stress"]["follows"], corner["delay"]["follows"]
+    if bench and delay:
+        return "yes"
+    if bench:
+        return "bench only"
+    return "deck only" if delay else "no"
+
+
+def state_text(entry, verdict, corners):
+    """One verdict for a candidate where every corner agrees, else one per
+    corner."""
+    states = {corner: verdict(entry["corners"][corner]) for corner in corners}
+    if len(set(states.values())) == 1:
+        return states[corners[0]]
+    return ", ".join(f"{corner} {state}" for corner, state in states.items())
+
+
+# --------------------------------------------------------------
 # command line
 # --------------------------------------------------------------
 
