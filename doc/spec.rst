@@ -897,13 +897,33 @@ and highest input state.
 8.1 Benches
 -----------
 
-The stress bench of a slice drives every VDDL-domain input through the kit's
-sg13g2_buf_2 on VDDL and every VDDH-domain input through a thick-oxide
-inverter on VDDH (PMOS 2 um / 0.5 um, NMOS 1 um / 0.6 um), each fed with a
-100 ps ramp. Every output is loaded with the load of its drive class, given
-below. The inputs go through both edges of each input in every state of the
-others, starting and ending with all inputs low, and each state is held for
-10 us (lsup_x1 and lsdn_x1 take three holds, iso_lo_x1 nine).
+The stress bench of a slice runs once from each source of its VDDL-domain
+inputs, given below, and keeps the worst device of each class over the runs;
+the report names the source of each worst. Every VDDH-domain input is driven
+through a thick-oxide inverter on VDDH (PMOS 2 um / 0.5 um, NMOS 1 um /
+0.6 um) fed with a 100 ps ramp, in every run. Every output is loaded with the
+load of its drive class, given below. The inputs go through both edges of
+each input in every state of the others, starting and ending with all inputs
+low, and each state is held for 10 us (lsup_x1 and lsdn_x1 take three holds,
+iso_lo_x1 nine).
+
+.. table:: Sources of a VDDL-domain input
+
+   ======== ================================================================
+   Source   Gates on VDDL, from an ideal ramp to the pin
+   ======== ================================================================
+   buffer   sg13g2_buf_2, fed with a 100 ps ramp
+   chain    sg13g2_inv_1, sg13g2_inv_1 and sg13g2_buf_2, fed with a 100 ps
+            ramp, as the core drives the pin
+   ramp     none: a ramp of 0.033 ns from 0 % to 100 %, the fastest input
+            transition of the Liberty tables (0.02 ns from 20 % to 80 %)
+   ======== ================================================================
+
+A slice whose inputs are all in the VDDH domain (lsdn_x1) runs the buffer
+source alone, since its inputs take the same inverter from any source. The
+stress bench of an array (lsstk_n2_col8) runs the buffer source alone: its
+slices are run from every source by their own benches, and each further
+source would add a run of the whole column at each VDDH ramp.
 
 .. table:: Load of each drive class
 
@@ -1023,7 +1043,7 @@ settling at the end of the hold.
 -----------------
 
 The stress bench of lsstk_n2 holds its taps at their shares of VDDH (section
-6.4) and drives A through the kit's sg13g2_buf_2 as for every slice. The
+6.4) and drives A from every source, as for every slice (section 8.1). The
 bench of lsstk_bias_n2 and that of the column lsstk_n2_col8 hold no tap: each
 runs twice, with VDDH ramped from 0 V in 100 ns and in 1 us while A is held
 low, and keeps the worst of the two runs. In the column all eight channels

@@ -20,6 +20,8 @@ from uglift.characterise.plan import PlanError
 
 CELL = "iso_lo_x1"
 CORNERS = ("tt", "ss")
+# the study keeps the stress bench's source that its document names
+STRESS_SOURCE = "buffer"
 NODE = "ns"
 
 # delay deck: one cycle of A with ISO low, then one of ISO with A high
@@ -279,9 +281,10 @@ def worst_figures(result, found, known, placed, labels):
 
 def stress_figures(netlist, header, corner, folder, placed, labels, node):
     levels = {"VDDL": corner["vdd"], "VDDH": corner["vddh"]}
-    bench, result, found = run.run_stress(CELL, str(netlist), header, levels, folder)
+    bench, result, found = run.run_stress(CELL, str(netlist), header, levels, folder,
+                                           sources=[STRESS_SOURCE])
     figures = {"lv": worst_figures(result, found, run.known_names(CELL, found), placed, labels)}
-    raw = Path(folder) / "stress.raw"
+    raw = Path(folder) / STRESS_SOURCE / "stress.raw"
     figures["node"] = node
     figures["node_min_v"], figures["node_min_s"] = node_minimum(raw, f"xdut.{node}")
     figures["follows"] = edits.bench_follows(raw, bench, levels["VDDL"], LEVEL_SHARE,

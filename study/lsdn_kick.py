@@ -19,6 +19,8 @@ from uglift.characterise.plan import PlanError
 
 CELL = "lsdn_x1"
 CORNERS = ("tt", "ss")
+# the study keeps the stress bench's source that its document names
+STRESS_SOURCE = "buffer"
 
 # delay deck: A low, high and low again behind the bench's driver
 DELAY_HOLD_S = 5e-9
@@ -486,9 +488,10 @@ def worst_figures(result, found, known, placed, labels):
 
 def stress_figures(netlist, header, corner, folder, placed, labels, node):
     levels = {"VDDL": corner["vdd"], "VDDH": corner["vddh"]}
-    bench, result, found = run.run_stress(CELL, str(netlist), header, levels, folder)
+    bench, result, found = run.run_stress(CELL, str(netlist), header, levels, folder,
+                                           sources=[STRESS_SOURCE])
     figures = worst_figures(result, found, run.known_names(CELL, found), placed, labels)
-    raw = Path(folder) / "stress.raw"
+    raw = Path(folder) / STRESS_SOURCE / "stress.raw"
     figures["node"] = node
     figures["node_min_v"], figures["node_min_s"] = node_minimum(raw, f"xdut.{node}")
     figures["follows"] = edits.bench_follows(raw, bench, levels["VDDL"], LEVEL_SHARE)

@@ -22,6 +22,8 @@ from uglift.characterise.plan import PlanError
 
 CELL = "lsup_x1"
 CORNERS = ("tt", "ss")
+# the study keeps the stress bench's source that its document names
+STRESS_SOURCE = "buffer"
 Q_NODE = "xdut.q"
 
 # switching margin at low VDDL
@@ -273,7 +275,8 @@ def bench_follows(raw, bench, levels):
 
 def stress_figures(netlist, header, corner, folder, placed, labels):
     levels = {"VDDL": corner["vdd"], "VDDH": corner["vddh"]}
-    bench, result, found = run.run_stress(CELL, str(netlist), header, levels, folder)
+    bench, result, found = run.run_stress(CELL, str(netlist), header, levels, folder,
+                                           sources=[STRESS_SOURCE])
     known = run.known_names(CELL, found)
     figures = {}
     for kind in ("hv", "lv"):
@@ -285,7 +288,7 @@ def stress_figures(netlist, header, corner, folder, placed, labels):
         figures[kind] = {"device": device,
                          "instance": instance, "quantity": worst.quantity,
                          "value": worst.value, "time_s": worst.time}
-    raw = Path(folder) / "stress.raw"
+    raw = Path(folder) / STRESS_SOURCE / "stress.raw"
     figures["q_min_v"], figures["q_min_s"] = node_minimum(raw, Q_NODE)
     figures["follows"] = bench_follows(raw, bench, levels)
     return figures

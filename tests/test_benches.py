@@ -189,6 +189,100 @@ def test_stress_drivers_take_the_supply_of_the_input_domain(netlist):
     assert f"xdrv_a a in_a drvh 0 {deck.HV_DRIVER}" in text.splitlines()
 
 
+def test_chain_source_puts_two_inverters_before_the_buffer(netlist):
+    lines = deck.build("stress", "lsup_x1", netlist, "* header", BENCH_LEVELS,
+                       source="chain").text.splitlines()
+    assert lines[0] == "* uglift stress bench of lsup_x1, chain source"
+    assert [line for line in lines if line.startswith("xdrv")] == [
+        "xdrv1_a in1_a in_a drvl 0 sg13g2_inv_1",
+        "xdrv2_a in2_a in1_a drvl 0 sg13g2_inv_1",
+        "xdrv_a a in2_a drvl 0 sg13g2_buf_2"]
+    subckts = [line.split()[1] for line in lines if line.lower().startswith(".subckt")]
+    assert sorted(subckts) == sorted(["sg13g2_inv_1", "sg13g2_buf_2", deck.HV_DRIVER])
+
+
+def test_buffer_source_drives_the_pin_from_the_ramp(netlist):
+    lines = deck.build("stress", "lsup_x1", netlist, "* header", BENCH_LEVELS).text.splitlines()
+    assert [line for line in lines if line.startswith("xdrv")] == ["xdrv_a a in_a drvl 0 sg13g2_buf_2"]
+    assert not any(line.lower().startswith(".subckt sg13g2_inv_1") for line in lines)
+
+
+def test_unknown_source_fails(netlist):
+    with pytest.raises(deck.BenchError, match="unknown input source"):
+        deck.build("stress", "lsup_x1", netlist, "* header", BENCH_LEVELS, source="nosource")
+
+
+def test_source_gate_missing_from_the_kit_fails(tmp_path, monkeypatch, netlist):
+    from uglift.characterise import compare
+
+    kit = tmp_path / "pdk" / compare.KIT / compare.DRIVER_NETLIST
+    kit.parent.mkdir(parents=True)
+    kit.write_text(".subckt sg13g2_buf_2 X A VDD VSS\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    deck.build("stress", "lsup_x1", netlist, "* header", BENCH_LEVELS)
+    with pytest.raises(compare.CompareError, match="no .subckt sg13g2_inv_1"):
+        deck.build("stress", "lsup_x1", netlist, "* header", BENCH_LEVELS, source="chain")
+    kit.write_text(kit.read_text() + ".subckt sg13g2_inv_1 A Y VDD VSS\n.ends\n")
+    with pytest.raises(compare.CompareError, match="expected Y A VDD VSS"):
+        deck.build("stress", "lsup_x1", netlist, "* header", BENCH_LEVELS, source="chain")
+
+
+def test_ramp_source_drives_the_pin_at_the_fastest_transition(netlist):
+    lines = deck.build("stress", "lsup_x1", netlist, "* header", BENCH_LEVELS,
+                       source="ramp").text.splitlines()
+    assert not [line for line in lines if line.startswith("xdrv")]
+    source = [line for line in lines if line.startswith("vin_a ")]
+    assert len(source) == 1 and source[0].startswith("vin_a a 0 ")
+    _, found = points(source[0].split(" 0 ", 1)[1])
+    # 0.02 ns from 20 % to 80 % is 0.0333 ns from 0 % to 100 %
+    assert found[2][0] - found[1][0] == pytest.approx(0.02e-9 / 0.6, rel=1e-6)
+    assert deck.FAST_RAMP_S < deck.RAMP_S
+
+
+def test_cells_with_a_core_input_run_every_source():
+    assert deck.sources("lsup_x1") == ["buffer", "chain", "ramp"]
+    assert deck.sources("iso_lo_x1") == ["buffer", "chain", "ramp"]
+    assert deck.sources("lsdn_x1") == ["buffer"]
+    assert deck.sources("lsstk_n2") == ["buffer", "chain", "ramp"]
+    assert deck.sources("chan_col8") == ["buffer"]
+    assert deck.sources("lsstk_n2_col8") == ["buffer"]
+
+
+def fake_runs(monkeypatch, values):
+    """run_stress with ngspice left out and the checker giving VALUES,
+    one {kind: volts} per run in order."""
+    from uglift.analysis import stress
+
+    nets = {terminal: terminal for terminal in stress.TERMINALS}
+    device = stress.Device("xm1", "sg13_lv_nmos", "lv", nets, nets)
+    given = iter(values)
+    monkeypatch.setattr(run.ngspice, "run", lambda *args, **kwargs: "")
+    monkeypatch.setattr(run.stress, "check", lambda *args: (
+        {kind: stress.Worst(kind, device, "ds", volts, 1e-6) for kind, volts in next(given).items()},
+        [device]))
+
+
+@pytest.mark.parametrize("first, second", [(1.10, 1.25), (1.25, 1.10)])
+def test_worst_of_the_sources_is_kept_in_either_order(monkeypatch, tmp_path, netlist, first, second):
+    fake_runs(monkeypatch, [{"lv": first}, {"lv": second}, {"lv": 1.0}])
+    _, result, _ = run.run_stress("lsup_x1", netlist, "* header", BENCH_LEVELS, tmp_path)
+    assert result["lv"].value == max(first, second)
+    source = "buffer source" if first > second else "chain source"
+    assert result["lv"].run == source
+    assert result["lv"].line().endswith(f", {source}")
+
+
+def test_each_source_runs_in_a_folder_of_its_own(monkeypatch, tmp_path, netlist):
+    folders = []
+    fake_runs(monkeypatch, [{"lv": 1.0}] * 3)
+    monkeypatch.setattr(run.ngspice, "run", lambda text, folder, *args, **kwargs:
+                        folders.append((Path(folder).name, text.splitlines()[0])) or "")
+    run.run_stress("lsup_x1", netlist, "* header", BENCH_LEVELS, tmp_path)
+    assert folders == [("buffer", "* uglift stress bench of lsup_x1, buffer source"),
+                       ("chain", "* uglift stress bench of lsup_x1, chain source"),
+                       ("ramp", "* uglift stress bench of lsup_x1, ramp source")]
+
+
 def test_stand_in_is_placed_on_the_cells_bench(tmp_path):
     path = tmp_path / "wrapped.spice"
     path.write_text(NETLIST + ".subckt other A X VDDL VDDH VSS\nXM1 X A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")

@@ -263,6 +263,28 @@ def test_kick_without_its_input_fails(nodes, edges, message):
         stress.kick(time, waves, nodes, edges, 1.0)
 
 
+@pytest.mark.parametrize("first, second", [(0.020, 0.030), (0.030, 0.020)])
+def test_tap_kick_takes_the_largest_source(monkeypatch, tmp_path, first, second):
+    # the slowest ramp of each source is read, the faster ramps are not
+    moves = {"buffer": first, "chain": second, "ramp": 0.0}
+    read = []
+
+    def fake_read(raw, nodes):
+        read.append(raw.relative_to(tmp_path).parts[:2])
+        return raw.relative_to(tmp_path).parts[0], {}
+
+    monkeypatch.setattr(run.stress, "read", fake_read)
+    monkeypatch.setattr(run.stress, "kick", lambda source, waves, nodes, edges, window:
+                        (moves[source], nodes[-1], edges[0]))
+    bench = deck.Bench("lsstk_n2_col8", "stress", "", [{}, {}], [], {"VN1": "vn1", "VN2": "vn2",
+                       "VP1": "vp1", "VP2": "vp2"}, 0.0)
+    monkeypatch.setattr(run.deck, "sources", lambda cell: list(deck.SOURCES))
+    volts, _, _, source = run.tap_kick("lsstk_n2_col8", bench, tmp_path)
+    assert volts == max(first, second)
+    assert source == ("buffer" if first > second else "chain")
+    assert read == [("buffer", "ramp_1000ns"), ("chain", "ramp_1000ns"), ("ramp", "ramp_1000ns")]
+
+
 def test_static_hold_of_a_slowly_settling_cell(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST)

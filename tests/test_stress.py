@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from uglift.analysis import stress
-from uglift.benches import run
+from uglift.benches import deck, run
 from uglift.characterise import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -376,11 +376,14 @@ def test_lsup_hv_figure_against_meas(tmp_path):
         pytest.fail("ngspice is not on PATH")
     corner = ngspice.corners()["tt"]
     levels = {"VDDL": corner["vdd"], "VDDH": corner["vddh"]}
-    bench, result, _ = run.run_stress("lsup_x1", netlist, ngspice.header(corner), levels,
-                                      tmp_path / "bench")
+    _, result, _ = run.run_stress("lsup_x1", netlist, ngspice.header(corner), levels,
+                                  tmp_path / "bench")
     worst = result["hv"]
 
-    # the same deck again, with ngspice taking the peak itself
+    # the deck of the worst's source again, with ngspice taking the peak itself
+    source = worst.run.removesuffix(" source")
+    assert source in deck.SOURCES, worst.run
+    bench = deck.build("stress", "lsup_x1", netlist, ngspice.header(corner), levels, source=source)
     nodes = [worst.device.nodes[terminal] for terminal in worst.quantity]
     across = " - ".join(f"v({node})" for node in nodes if node != stress.GROUND)
     lines = [f"let across = abs({across})", "meas tran peak max across",

@@ -506,10 +506,12 @@ def test_bench_follows_source_alone(tmp_path):
 def test_stress_figures(tmp_path, monkeypatch):
     time_s, wave = bench_wave((0.0, 1.08, 0.0, 0.0))
     waves = {"x": wave, "xdut.ns": [0.0 if index != 6 else -0.19 for index in range(len(wave))]}
-    write_raw(tmp_path / "stress.raw", time_s, waves)
+    (tmp_path / study.STRESS_SOURCE).mkdir()
+    write_raw(tmp_path / study.STRESS_SOURCE / "stress.raw", time_s, waves)
     device = stress.Device("x3", edits.LV_NMOS, "lv", {}, {})
     worst = stress.Worst("lv", device, "ds", 1.268, 30.5e-6)
-    monkeypatch.setattr(study.run, "run_stress", lambda *args: (bench(), {"lv": worst}, [device]))
+    monkeypatch.setattr(study.run, "run_stress",
+                        lambda *args, **kwargs: (bench(), {"lv": worst}, [device]))
     monkeypatch.setattr(study.run, "known_names", lambda cell, found: {})
     corner = {"vdd": 1.08, "vddh": 3.0}
     found = study.stress_figures("iso_lo_x1.spice", "", corner, tmp_path,

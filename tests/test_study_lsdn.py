@@ -362,8 +362,9 @@ def test_stress_figures_read_vddl(tmp_path, monkeypatch):
     time_s = [0.0, 5e-6, 9.9995e-6, 10.5e-6, 19.9995e-6, 20.5e-6, 29.9995e-6, 30e-6]
     waves = {"x": [0.0, 0.0, 0.0, 1.08, 1.07, 0.0, 0.0, 0.0],
              "xdut.an": [1.08, -0.3, 1.08, 0.0, 0.0, -0.45, 1.08, 1.08]}
-    write_raw(tmp_path / "stress.raw", time_s, waves)
-    monkeypatch.setattr(study.run, "run_stress", lambda *args: (bench(), {}, []))
+    (tmp_path / study.STRESS_SOURCE).mkdir()
+    write_raw(tmp_path / study.STRESS_SOURCE / "stress.raw", time_s, waves)
+    monkeypatch.setattr(study.run, "run_stress", lambda *args, **kwargs: (bench(), {}, []))
     monkeypatch.setattr(study.run, "known_names", lambda cell, found: {})
     corner = {"vdd": 1.08, "vddh": 3.0}
     found = study.stress_figures("lsdn_x1.spice", "", corner, tmp_path, {}, {}, "an")

@@ -63,6 +63,7 @@ class Worst:
     value: float
     time: float
     levels: dict = field(default_factory=dict)   # terminal -> volts at that time
+    run: str = ""                                 # which run of a bench, where it has several
     rating: float = field(init=False)
 
     def __post_init__(self):
@@ -83,7 +84,7 @@ class Worst:
         return (f"{self.kind} worst: {name} {self.device.model} "
                 f"|V{self.quantity}| {self.value:.4f} V at {self.time * 1e6:.6f} us, "
                 f"{abs(self.excess) * 1e3:.1f} mV {sign} the {self.rating:g} V rating "
-                f"({nets})")
+                f"({nets})" + (f", {self.run}" if self.run else ""))
 
 
 # --------------------------------------------------------------

@@ -14,6 +14,7 @@ import sys
 from uglift.analysis.stress import StressError, report
 from uglift.benches import run
 from uglift.benches.deck import BenchError
+from uglift.characterise.compare import CompareError
 from uglift.characterise.ngspice import SpiceError
 from uglift.characterise.plan import PlanError
 
@@ -48,8 +49,9 @@ def main(argv=None):
             lines = report(result, found, run.known_names(args.cell, found))
             kicked = run.tap_kick(args.cell, bench, folder)
             if kicked:
-                volts, tap, edge = kicked
-                lines.append(f"largest tap move: {tap} after the edge at {edge * 1e6:g} us")
+                volts, tap, edge, source = kicked
+                lines.append(f"largest tap move: {tap} after the edge at {edge * 1e6:g} us, "
+                             f"{source} source")
                 lines.append(f"tap_kick_mv = {volts * 1e3:.3f}")
         elif args.kind == "static":
             _, rows = run.run_static(args.cell, netlist, header, levels, folder)
@@ -60,7 +62,8 @@ def main(argv=None):
         else:
             _, rows = run.run_static(args.cell, netlist, header, levels, folder)
             lines = run.bias_report(rows)
-    except (BenchError, StressError, SpiceError, PlanError, OSError, ValueError, KeyError) as error:
+    except (BenchError, StressError, SpiceError, PlanError, CompareError, OSError, ValueError,
+            KeyError) as error:
         print(f"{args.kind} {args.cell}: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

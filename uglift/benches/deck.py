@@ -3,11 +3,12 @@
 # ==============================================================
 """Testbenches that hold every input state of a cell for 10 us.
 
-The stress bench drives each VDDL-domain input through the kit's
-sg13g2_buf_2 on VDDL and each VDDH-domain input through a thick-oxide
-inverter on VDDH, loads each output with the load of its drive class,
-and takes every input through both edges in every state of the other
-inputs.  The static bench sets the same states from ideal sources,
+The stress bench drives each VDDL-domain input from one of three
+sources: the kit's sg13g2_buf_2 on VDDL alone or behind two
+sg13g2_inv_1, or a straight ramp at the Liberty's fastest input
+transition; and each VDDH-domain input through a thick-oxide inverter on VDDH, loads
+each output with the load of its drive class, and takes every input
+through both edges in every state of the other inputs.  The static bench sets the same states from ideal sources,
 adds the clamped states with the data inputs at VDDL / 2, and averages
 the current of every supply over the last microsecond of each hold."""
 
@@ -19,7 +20,7 @@ from uglift import cells
 from uglift.analysis import stress
 from uglift.characterise import compare
 from uglift.characterise.plan import plan as cell_plan
-from uglift.characterise.session import clean
+from uglift.characterise.session import SLEWS_NS, clean, ramp_ns
 from uglift.views.liberty import condition
 
 HOLD_S = 10e-6          # every input state
@@ -49,6 +50,20 @@ HV_DRIVER_TEXT = f"""\
 XP Y A VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XN Y A VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 .ends {HV_DRIVER}"""
+
+# Sources of a VDDL-domain input of the stress bench: kit gates on VDDL,
+# first to last, fed with an ideal ramp of RAMP_S.  The buffer alone
+# takes the ramp itself; behind two inverters it takes the edge of a
+# gate, as where the core drives the pin.  The ramp source has no gate:
+# an ideal ramp at the fastest input transition of the Liberty tables
+# (20 % to 80 %) reaches the pin itself.
+SOURCES = {
+    "buffer": ("sg13g2_buf_2",),
+    "chain": ("sg13g2_inv_1", "sg13g2_inv_1", "sg13g2_buf_2"),
+    "ramp": (),
+}
+FAST_RAMP_S = ramp_ns(min(SLEWS_NS)) * 1e-9
+SOURCE_PORTS = {"sg13g2_buf_2": ["X", "A", "VDD", "VSS"], "sg13g2_inv_1": ["Y", "A", "VDD", "VSS"]}
 
 SUPPLY_NODES = {"VDDL": "vddl", "VDDH": "vddh", "VSS": "vss"}
 MID = 0.5               # clamped data inputs, share of their supply
@@ -138,8 +153,9 @@ def drive_class(name):
     raise BenchError(f"{name}: no drive class in the name")
 
 
-def pwl(states, pin, high, inverted=False, hold=HOLD_S):
-    """Source text that holds each state's value of PIN for HOLD."""
+def pwl(states, pin, high, inverted=False, hold=HOLD_S, ramp=RAMP_S):
+    """Source text that holds each state's value of PIN for HOLD, with
+    edges of RAMP from 0 % to 100 %."""
     def level(value):
         share = 1 - value if inverted and value in (0, 1) else value
         return f"{share * high:.6g}"
@@ -150,7 +166,7 @@ def pwl(states, pin, high, inverted=False, hold=HOLD_S):
         if old == new:
             continue
         start = index * hold
-        points += [(start, level(old)), (start + RAMP_S, level(new))]
+        points += [(start, level(old)), (start + ramp, level(new))]
     text = " ".join(f"{when:.12g} {value}" for when, value in points)
     return f"dc {points[0][1]} pwl({text})"
 
@@ -192,8 +208,27 @@ def stacked(cell):
     return any(table["pairs"] for table in tables)
 
 
+def sources(cell):
+    """Sources that a stress bench of CELL runs: every one for a slice
+    with a VDDL-domain input; the buffer alone for a slice whose inputs
+    are all in VDDH, which take the same inverter from any source, and
+    for an array, whose slices their own benches run from every source.
+    An array's bench judges what the array adds, and each source would
+    add a run of the whole array at each VDDH ramp."""
+    if cell not in cells.ARRAYS and "VDDL" in cell_plan(cell).inputs.values():
+        return list(SOURCES)
+    return ["buffer"]
+
+
+def source_text(source):
+    """Kit netlists of the gates of SOURCE, each once."""
+    if source not in SOURCES:
+        raise BenchError(f"unknown input source '{source}'")
+    return [compare.kit_subckt(gate, SOURCE_PORTS[gate]) for gate in dict.fromkeys(SOURCES[source])]
+
+
 def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False, subckt=None,
-          simulated=None):
+          simulated=None, source="buffer"):
     """The deck of one bench.
 
     HEADER is the text of model, temperature and parameter lines and
@@ -204,9 +239,12 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False, subckt=
     must have CELL's ports.  SIMULATED, where given, is the netlist that
     ngspice reads, and NETLIST then gives the ports and the devices
     whose nodes are saved; both must hold the placed subcircuit with the
-    same ports."""
+    same ports.  SOURCE names the gates that drive a VDDL-domain input
+    of a stress bench (SOURCES)."""
     if kind not in ("stress", "static"):
         raise BenchError(f"unknown bench kind '{kind}'")
+    if source not in SOURCES:
+        raise BenchError(f"unknown input source '{source}'")
     plan = cell_plan(cell)
     placed = subckt or cell
     ports = ports_of(netlist, placed)
@@ -246,9 +284,15 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False, subckt=
         node = connections[pin]
         if kind == "static":
             body.append(f"vin_{node} {node} 0 {pwl(states, pin, levels[supply], hold=hold)}")
+        elif supply == "VDDL" and not SOURCES[source]:
+            body.append(f"vin_{node} {node} 0 {pwl(states, pin, levels[supply], ramp=FAST_RAMP_S)}")
         elif supply == "VDDL":
-            body += [f"vin_{node} in_{node} 0 {pwl(states, pin, levels[supply])}",
-                     f"xdrv_{node} {node} in_{node} drvl 0 {compare.DRIVER}"]
+            body.append(f"vin_{node} in_{node} 0 {pwl(states, pin, levels[supply])}")
+            gates = SOURCES[source]
+            nets = [f"in_{node}"] + [f"in{index}_{node}" for index in range(1, len(gates))] + [node]
+            for index, gate in enumerate(gates):
+                name = f"xdrv_{node}" if index == len(gates) - 1 else f"xdrv{index + 1}_{node}"
+                body.append(f"{name} {nets[index + 1]} {nets[index]} drvl 0 {gate}")
         elif supply == "VDDH":
             body += [f"vin_{node} in_{node} 0 {pwl(states, pin, levels[supply], inverted=True)}",
                      f"xdrv_{node} {node} in_{node} drvh 0 {HV_DRIVER}"]
@@ -297,9 +341,9 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False, subckt=
 
     drivers = []
     if kind == "stress":
-        drivers = ["* input drivers", compare.driver_subckt(), HV_DRIVER_TEXT]
+        drivers = [f"* input drivers, {source} source", *source_text(source), HV_DRIVER_TEXT]
     bench.text = "\n".join([
-        f"* uglift {kind} bench of {cell}",
+        f"* uglift {kind} bench of {cell}" + (f", {source} source" if kind == "stress" else ""),
         "* ==============================================================",
         f"* {kind}_{cell}.sp  {kind.capitalize()} bench, written by python -m uglift.benches",
         "* ==============================================================",

@@ -20,49 +20,66 @@ RAMPS_S = (100e-9, 1e-6)
 KICK_WINDOW_S = 2e-6
 
 
-def run_stress(cell, netlist, header, levels, folder, subckt=None, simulated=None):
-    """Worst device of each class, and the devices judged.
-
-    A cell of the stacked family whose taps are not held by the bench (a
-    column with its bias slice, or the bias slice) runs once for each
-    VDDH ramp, and the worst of the runs is kept; the bench returned is
-    the last one.  SUBCKT, where given, is judged on CELL's bench in
-    place of CELL.  SIMULATED, where given, is the netlist that ngspice
-    runs, and the checker reads NETLIST."""
-    folder = Path(folder)
+def run_folders(cell, folder, sources=None):
+    """(source, ramp, folder) of every run of CELL's stress bench, from
+    SOURCES where given and otherwise from every source of the cell."""
     ramped = deck.stacked(cell) and not deck.cell_plan(cell).biases
     ramps = RAMPS_S if ramped else (None,)
+    return [(source, ramp, Path(folder) / source / (f"ramp_{ramp * 1e9:g}ns" if ramp else ""))
+            for source in (sources or deck.sources(cell)) for ramp in ramps]
+
+
+def run_stress(cell, netlist, header, levels, folder, subckt=None, simulated=None, sources=None):
+    """Worst device of each class, and the devices judged.
+
+    A cell with a VDDL-domain input runs once from each input source
+    (deck.SOURCES).  A cell of the stacked family whose taps are not held
+    by the bench (a column with its bias slice, or the bias slice) runs
+    once for each VDDH ramp.  The worst of the runs is kept, on a tie the
+    first, and names its run; the bench returned is the last one.
+    SUBCKT, where given, is judged on CELL's bench in place of CELL.
+    SIMULATED, where given, is the netlist that ngspice runs, and the
+    checker reads NETLIST.  SOURCES, where given, narrows the sources."""
     result = {}
-    for ramp in ramps:
+    for source, ramp, run_folder in run_folders(cell, folder, sources):
         bench = deck.build("stress", cell, netlist, header, levels, ramp, subckt=subckt,
-                           simulated=simulated)
-        run_folder = folder / f"ramp_{ramp * 1e9:g}ns" if ramp else folder
+                           simulated=simulated, source=source)
         raw = run_folder / "stress.raw"
         raw.unlink(missing_ok=True)
         ngspice.run(bench.text, run_folder, f"stress_{cell}", timeout=NGSPICE_TIMEOUT_S)
         found_result, found = stress.check(netlist, raw, subckt or cell, "xdut", bench.connections,
                                            lambda devices: stack_groups(cell, devices))
+        name = f"{source} source" + (f", VDDH ramp {ramp * 1e9:g} ns" if ramp else "")
         for kind, worst in found_result.items():
+            worst.run = name
             if kind not in result or worst.value > result[kind].value:
                 result[kind] = worst
     return bench, result, found
 
 
 def tap_kick(cell, bench, folder):
-    """(volts, tap, edge) of the largest move of a tap after an input edge
-    of the last run of a column's stress bench, or None for a cell whose
-    taps are held or absent or whose inputs never move."""
+    """(volts, tap, edge, source) of the largest move of a tap after an
+    input edge of a column's stress bench, over the runs of the slowest
+    VDDH ramp from every source, the first on a tie; or None for a cell
+    whose taps are held or absent or whose inputs never move."""
     plan = deck.cell_plan(cell)
     taps = [port for port in plan.ports if port not in plan.supplies and port not in plan.inputs
             and port not in plan.outputs]
     if plan.biases or not taps or len(bench.states) < 2:
         return None
-    raw = Path(folder) / f"ramp_{RAMPS_S[-1] * 1e9:g}ns" / "stress.raw"
     nodes = [bench.connections[tap] for tap in taps]
-    time, waves = stress.read(raw, nodes)
     edges = [index * deck.HOLD_S for index in range(1, len(bench.states))]
-    volts, node, edge = stress.kick(time, waves, nodes, edges, KICK_WINDOW_S)
-    return volts, taps[nodes.index(node)], edge
+    largest = None
+    for source, ramp, run_folder in run_folders(cell, folder):
+        if ramp != RAMPS_S[-1]:
+            continue
+        time, waves = stress.read(run_folder / "stress.raw", nodes)
+        volts, node, edge = stress.kick(time, waves, nodes, edges, KICK_WINDOW_S)
+        if largest is None or volts > largest[0]:
+            largest = (volts, taps[nodes.index(node)], edge, source)
+    if largest is None:
+        raise deck.BenchError(f"{cell}: no run of the slowest VDDH ramp to measure a tap at")
+    return largest
 
 
 def known_names(cell, found):

@@ -222,19 +222,25 @@ def ports(text, name):
     return [word for word in match.group(1).split() if "=" not in word]
 
 
-def driver_subckt():
-    """The kit's schematic netlist of the input driver."""
+def kit_subckt(name, wanted):
+    """The kit's schematic netlist of standard cell NAME, whose ports
+    must be WANTED in that order."""
     path = kit_root() / DRIVER_NETLIST
     if not path.is_file():
         raise CompareError(f"no standard-cell netlist at {path}")
-    match = re.search(rf"^\.subckt\s+{DRIVER}\s.*?^\.ends\b.*?$", path.read_text(),
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b.*?$", path.read_text(),
                       re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
-        raise CompareError(f"{path}: no .subckt {DRIVER}")
-    found = ports(match.group(0), DRIVER)
-    if found != ["X", "A", "VDD", "VSS"]:
-        raise CompareError(f"{DRIVER} has ports {' '.join(found)}, expected X A VDD VSS")
+        raise CompareError(f"{path}: no .subckt {name}")
+    found = ports(match.group(0), name)
+    if found != list(wanted):
+        raise CompareError(f"{name} has ports {' '.join(found)}, expected {' '.join(wanted)}")
     return match.group(0)
+
+
+def driver_subckt():
+    """The kit's schematic netlist of the input driver."""
+    return kit_subckt(DRIVER, ["X", "A", "VDD", "VSS"])
 
 
 def drivers():
