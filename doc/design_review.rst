@@ -282,8 +282,9 @@ copies of the k = 10 netlists through the same bench.
      - iso_lo_x1, A falling with ISO high: the NAND's inner node ns floats
        and is kicked to -0.187 V at ss, so MNB sees \|Vds\| 1.267 V.
      - serious
-     - A thin NMOS capacitor MNC of 0.5 um / 0.5 um holds ns, and A runs on a
-       track of its own, away from ns, in the iso frame. Swapping the stack
+     - A thin NMOS capacitor MNC (now 0.74 um / 0.5 um, finding 26) holds
+       ns, and A runs on a track of its own, away from ns, in the iso
+       frame. Swapping the stack
        moves the kick to the ISO edge. Sixteen candidates on edited netlists
        are given in Inner-node kick of iso_lo_x1, section 2.
      - stress_lv_ss_iso_lo_x1 in the sign-off runs at k = 10 and k = 20;
@@ -386,3 +387,21 @@ The stacked cells, once drawn, showed one more case.
        benches report \|Vgb\| with the other quantities.
      - drc and lvs of lsstk_n2 and lsstk_n2_col8, and the stress rows of
        lsstk_n2, in the sign-off runs at k = 10 and k = 20.
+
+5 Findings of the sign-off benches
+==================================
+
+.. list-table:: Findings of the sign-off benches
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - iso_lo_x1 at ss, A from a 0.02 ns ramp: MNB \|Vds\| 1.202 V.
+     - moderate
+     - Three input sources per bench; MNC 0.74 um wide, MNI 0.5 um.
+     - stress_lv_ss_iso_lo_x1 at k = 10 and 20.

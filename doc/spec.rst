@@ -501,6 +501,9 @@ clamps X low. With ISO high no path from VDDL to VSS passes through a device
 whose gate is A, so A may float at any level while clamped. A thin NMOS
 capacitor MNC holds the NAND's inner node ns, which floats with ISO high and
 would otherwise be kicked under VSS as A falls (Inner-node kick of iso_lo_x1).
+MNC takes the full 0.74 um of the NMOS row at the least pitch. The ISO
+inverter's NMOS MNI is 0.5 um wide, so that isob falls more slowly as ISO
+rises with A high and kicks the NAND's output y less far under VSS.
 The cell has no VDDH pin in any view. A Metal3 plate on VDDL shields ns from
 a VDDH strap beside it in a column, whose coupling otherwise carried 0.6 pA
 into VDDH in chan_col8 while ns settled.
@@ -522,13 +525,13 @@ into VDDH in chan_col8 while ns settled.
    ====== ============= ========= ========= ============================
    Name   Model         W (um)    L (um)    Role
    ====== ============= ========= ========= ============================
-   MNI    sg13_lv_nmos  0.74      0.13      ISO inverter
+   MNI    sg13_lv_nmos  0.50      0.13      ISO inverter
    MPI    sg13_lv_pmos  1.00      0.13      ISO inverter
    MNA    sg13_lv_nmos  0.74      0.13      NAND2, gate A, at VSS
    MNB    sg13_lv_nmos  0.74      0.13      NAND2, gate ISO inverted
    MPA    sg13_lv_pmos  1.00      0.13      NAND2, gate A
    MPB    sg13_lv_pmos  1.00      0.13      NAND2, gate ISO inverted
-   MNC    sg13_lv_nmos  0.50      0.50      capacitor on ns, to VSS
+   MNC    sg13_lv_nmos  0.74      0.50      capacitor on ns, to VSS
    MNO    sg13_lv_nmos  0.74      0.13      output inverter
    MPO    sg13_lv_pmos  1.12      0.13      output inverter
    ====== ============= ========= ========= ============================
@@ -865,12 +868,12 @@ The output edge names the column.
    ============ === ========== ======== ======== ======== ========
    lsup_x1      10  A to X     510      508      1069     922
    lsdn_x1      10  A to X     123      351      195      626
-   iso_lo_x1    10  A to X     150      128      222      181
-   iso_lo_x1    10  ISO to X   165      140      247      207
+   iso_lo_x1    10  A to X     155      130      229      184
+   iso_lo_x1    10  ISO to X   162      152      243      224
    lsup_x1      20  A to X     510      508      1069     922
    lsdn_x1      20  A to X     123      351      195      626
-   iso_lo_x1    20  A to X     150      128      222      181
-   iso_lo_x1    20  ISO to X   165      140      247      207
+   iso_lo_x1    20  A to X     155      130      229      184
+   iso_lo_x1    20  ISO to X   162      152      243      224
    lsstk_n2     10  A to XH    67626    1563     118640   3065
    lsstk_n2     20  A to XH    67641    1564     118670   3066
    ============ === ========== ======== ======== ======== ========
@@ -886,8 +889,8 @@ and highest input state.
    ============ ================== =================== ===================
    lsup_x1      A 19.32 fF         78.2 to 379 pW      354 to 462 pW
    lsdn_x1      A 10.07 fF         115 to 122 pW       498 to 647 pW
-   iso_lo_x1    A 3.16 fF,         189 to 220 pW       739 to 1114 pW
-                ISO 3.37 fF
+   iso_lo_x1    A 3.16 fF,         179 to 214 pW       692 to 1061 pW
+                ISO 2.94 fF
    lsstk_n2     A 4.34 fF          2305 to 2892 pW     4135 to 4201 pW
    ============ ================== =================== ===================
 
@@ -941,6 +944,8 @@ came out up to 20 mV low against a run of lsup_x1 at tt with 1 ps steps
 throughout, and breakpoints every 2 ps for 5 ns brought them within 0.3 mV of
 it. The settings in use give the figures of all three slices at tt and ss
 within 0.8 mV of breakpoints every 1 ps for 5 ns, in a third of the time.
+From the ramp source, whose edges are three times faster, the figures of
+iso_lo_x1 at tt and ss and of lsup_x1 at tt came within 0.7 mV of such a run.
 
 The stress checker (``uglift.analysis.stress``) reads the binary raw file,
 classes every transistor of the extracted netlist by its model, and takes
@@ -962,42 +967,47 @@ microsecond. idd_max_na is the largest of these currents.
 
 The worst device of each class is given below, from ``python -m
 uglift.benches stress CELL`` on the netlists of ``signoff extract``, which is
-the command of the stress benches of both sign-off runs. The figures at
-k = 20 are those at k = 10 within 0.5 mV. They are rounded to 1 mV.
+the command of the stress benches of both sign-off runs, with the source of
+each worst (section 8.1). The figures at k = 20 are those at k = 10 within
+0.5 mV. They are rounded to 1 mV.
 
 .. table:: Worst device per class at k = 10
 
    ============ ====== =========== ====== =========================================
    Cell         Corner Figure      Class  Worst device and cause
    ============ ====== =========== ====== =========================================
-   lsup_x1      tt     1.262 V     lv     MNI \|Vgd\|, A 62 mV above VDDL from
-                                          the bench's driver as it starts to fall
-   lsup_x1      tt     3.343 V     hv     MP2 \|Vgd\|, qn dips to -0.043 V just
-                                          after A falls
-   lsup_x1      ss     1.147 V     lv     MNI \|Vgd\|, within the rating
-   lsup_x1      ss     3.039 V     hv     MP2 \|Vgd\|, within the rating
+   lsup_x1      tt     1.273 V     lv     MNI \|Vgd\|, A 73 mV above VDDL from
+                                          the chain source's buffer as it
+                                          starts to fall
+   lsup_x1      tt     3.346 V     hv     MP2 \|Vgd\|, qn dips to -0.046 V just
+                                          after A falls, ramp source
+   lsup_x1      ss     1.153 V     lv     MPI \|Vds\|, within the rating,
+                                          ramp source
+   lsup_x1      ss     3.048 V     hv     MP2 \|Vgd\|, within the rating,
+                                          ramp source
    lsdn_x1      tt     1.254 V     lv     MPO \|Vgs\|, an pulled to -0.054 V as A
                                           falls
    lsdn_x1      tt     3.493 V     hv     MNH \|Vgd\|, A overshoots VDDH by
                                           0.193 V from the bench's driver
    lsdn_x1      ss     1.129 V     lv     MPO \|Vgs\|, within the rating
    lsdn_x1      ss     3.234 V     hv     MNH \|Vgd\|, within the rating
-   iso_lo_x1    tt     1.332 V     lv     MNB \|Vds\|, ns kicked to -0.132 V as A
-                                          falls with ISO high
-   iso_lo_x1    ss     1.196 V     lv     MNB \|Vds\|, within the rating
+   iso_lo_x1    tt     1.320 V     lv     MNB \|Vds\|, ns kicked to -0.120 V as A
+                                          falls with ISO high, buffer source
+   iso_lo_x1    ss     1.190 V     lv     MNB \|Vds\|, within the rating, ns at
+                                          -0.110 V, ramp source
    ============ ====== =========== ====== =========================================
 
 Every ss row holds (stress_lv_ss_lsup_x1, stress_hv_ss_lsup_x1,
 stress_lv_ss_lsdn_x1, stress_hv_ss_lsdn_x1 and stress_lv_ss_iso_lo_x1), that
-of iso_lo_x1 by 3.9 mV. Every tt row misses, as design-review finding 3
+of iso_lo_x1 by 9.7 mV. Every tt row misses, as design-review finding 3
 expects, and stands on ``signoff/pending`` with its figure. Each excess at ss
 came from a node that an input edge coupled below its rail while nothing held
 it. lsup_x1 drives its pull-downs at their sources (section 6.1), which
 removed the dip of q that made its thick-oxide figure 3.356 V at ss and
 3.716 V at tt. lsdn_x1 holds an in a thin latch (section 6.2), which removed
 the kick that took its thin-oxide figure to 1.554 V at ss and 1.714 V at tt.
-iso_lo_x1 holds its NAND's inner node with a capacitor (section 6.3), which
-took its figure from 1.268 V to 1.196 V at ss. The thin-oxide figure of
+iso_lo_x1 holds its NAND's inner node with a capacitor (section 6.3); without
+it the figure was 1.268 V at ss from the buffer source. The thin-oxide figure of
 lsup_x1 at tt and the thick-oxide figure of lsdn_x1 at tt are now set by the
 bench's drivers, whose outputs overshoot their rails.
 
@@ -1015,7 +1025,7 @@ digits shown, and every slice meets the limit of 10 nA.
    ============ ============ ============ =============================
    lsup_x1      0.315 nA     0.406 nA     VSS, A high
    lsdn_x1      0.101 nA     0.599 nA     VDDL, A low
-   iso_lo_x1    0.176 nA     1.027 nA     VDDL, A high and ISO low
+   iso_lo_x1    0.179 nA     0.978 nA     VDDL, A high and ISO low
    ============ ============ ============ =============================
 
 The largest current of lsup_x1 at tt, 315 pA from VDDL with A low, is the

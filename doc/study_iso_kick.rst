@@ -78,15 +78,19 @@ The candidates fall into four groups:
 3 Choice
 ========
 
-mnc_05 was drawn: a thin NMOS capacitor MNC of 0.5 um / 0.5 um from ns to
-VSS, with the stack order kept. On the edited netlist it leaves 1.213 V at
-ss, 13 mV over. The first floor plan of the iso frame ran A's wire over ns
-and coupled 0.36 fF into it, which took the figure to 1.265 V. The drawn cell
-takes A on a track of its own, which brings that coupling to 0.055 fF, and
-the ss row then holds (section 4). A larger capacitor would lower the figure
-further, 29 mV at ss for 1.0 um on the edited netlist, at 8 ps and 13 ps on
-the rise of X from A at tt and ss, and was not drawn. The swapped stack with
-a capacitor speeds the A arc and slows the ISO arc by as much.
+A thin NMOS capacitor MNC from ns to VSS was drawn, with the stack order
+kept. The cell now draws it 0.74 um wide and 0.5 um long, the full height of
+the NMOS row at the least pitch, where no longer device fits; mnc_05 and
+mnc_10 above bracket it. The first floor plan of the iso frame ran A's wire
+over ns and coupled 0.36 fF into it, which took the figure of mnc_05 from
+1.213 V to 1.265 V at ss. The drawn cell takes A on a track of its own, which
+brings that coupling to 0.055 fF. The swapped stack with a capacitor speeds
+the A arc and slows the ISO arc by as much.
+
+With ns held, the next node in line is the NAND's output y, which the fall of
+isob kicks under VSS as ISO rises with A high, so that the output PMOS MPO
+sees VDDL less y between gate and source. The ISO inverter's NMOS MNI is
+drawn 0.5 um wide, which slows that fall.
 
 4 The drawn cell
 ================
@@ -100,24 +104,9 @@ that strap carried 0.6 pA into VDDH in chan_col8 while ns settled with ISO
 high and A low, and the leakage table missed the Liberty by 2 pW in that
 state. The plate moves the stress figure by 0.6 mV.
 
-The stress rows of iso_lo_x1 before and after the change are given below. The
-figures come from the stress bench on the netlists of ``signoff extract`` at
-k = 10, and are the same at k = 20 within 0.1 mV.
-
-.. table:: Stress rows of iso_lo_x1
-
-   ====================== ================================ ================================
-   Row                    Before                           After
-   ====================== ================================ ================================
-   stress_lv_tt_iso_lo_x1 1.417 V, MNB \|Vds\|             1.332 V, MNB \|Vds\|
-   stress_lv_ss_iso_lo_x1 1.268 V, MNB \|Vds\|             1.196 V, MNB \|Vds\|
-   ====================== ================================ ================================
-
-The ss row passes by 3.9 mV, with ns at -0.116 V. The tt row still misses,
-because the tt supplies equal the ratings, with ns at -0.132 V. The clamp
-holds: with ISO high and A at VDDL / 2, X stays at 0 V and VDDL draws
-951.5 pA at ss. The largest static current is unchanged at 0.176 nA at tt and
-1.027 nA at ss.
+The stress rows of the drawn cell, from every input source of the stress
+bench, are given in the uglift slice library datasheet, section 8.2, and its
+static currents, with the clamped state, in section 8.3.
 
 5 Against sg13g2_and2_1
 =======================
@@ -135,21 +124,23 @@ complement of ISO.
    Figure                        iso_lo_x1 tt and2_1 tt      iso_lo_x1 ss and2_1 ss
    ============================= ============ ============== ============ ==============
    Area (um2)                    18.14        9.07           18.14        9.07
-   A to X, rise (ps)             119.5        90.9           193.6        146.5
-   A to X, fall (ps)             94.9         75.8           151.3        121.8
-   ISO to X, rise (ps)           135.4        96.0           218.5        154.9
-   ISO to X, fall (ps)           111.3        81.0           179.9        129.6
-   Energy, A arc, VDDL (fJ)      34.52        26.44          27.82        21.40
-   Energy, ISO arc, VDDL (fJ)    40.16        27.73          32.53        22.44
+   A to X, rise (ps)             123.1        90.9           199.6        146.5
+   A to X, fall (ps)             96.7         75.8           153.9        121.8
+   ISO to X, rise (ps)           133.0        96.0           214.6        154.9
+   ISO to X, fall (ps)           119.9        81.0           195.0        129.6
+   Energy, A arc, VDDL (fJ)      35.39        26.44          28.45        21.40
+   Energy, ISO arc, VDDL (fJ)    39.57        27.73          32.04        22.44
    ============================= ============ ============== ============ ==============
 
 iso_lo_x1 meets the area goal at exactly 2.0 times, against 5.8 times in the
 shifter frame. It misses the delay and energy goals on every arc. The A arc is
-1.25 to 1.32 times slower and draws 1.30 to 1.31 times the energy. The ISO arc
-is 1.37 to 1.41 times slower and draws 1.45 times the energy, because ISO
+1.26 to 1.36 times slower and draws 1.33 to 1.34 times the energy. The ISO arc
+is 1.39 to 1.50 times slower and draws 1.43 times the energy, because ISO
 passes through an inverter of its own before the NAND, where sg13g2_and2_1
-takes the complement of ISO from outside. The capacitor adds 9 ps to 14 ps to
-the rise of X from A, by the candidates of section 2.
+takes the complement of ISO from outside, and that inverter's NMOS is 0.5 um
+wide (section 3). The capacitor adds 9 ps to 14 ps to the rise of X from A at
+0.5 um wide and 17 ps to 27 ps at 1.0 um, by the candidates of section 2; the
+drawn 0.74 um lies between.
 
 6 Limits
 ========

@@ -546,6 +546,20 @@ def test_stopped_run_gives_its_time(tmp_path):
     assert compare.attempt(job, log) == (None, pytest.approx(1.14804e-9, rel=1e-9, abs=0))
 
 
+def test_stop_in_the_log_of_a_later_source_is_read(tmp_path):
+    # the stress bench of a shifter runs one folder for each input source
+    logs = [tmp_path / source / "run.log" for source in ("buffer", "chain", "ramp")]
+
+    def job():
+        for log in logs[:2]:
+            log.parent.mkdir()
+            log.write_text("RESULT done\n")
+        logs[1].write_text(f"{STOP_LINE}\n\ntran simulation(s) aborted\n")
+        raise SpiceError("tran simulation(s) aborted")
+
+    assert compare.attempt(job, logs) == (None, pytest.approx(1.14804e-9, rel=1e-9, abs=0))
+
+
 def test_completed_run_gives_its_figures(tmp_path):
     assert compare.attempt(lambda: {"delay": 1}, tmp_path / "run.log") == ({"delay": 1}, None)
 

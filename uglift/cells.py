@@ -223,13 +223,13 @@ CELLS = {
     "iso_lo_x1": {
         "topology": "iso_lo",
         "sizes": {
-            "MNI": {"w": 740, "l": 130, "nf": 1, "high": False},
+            "MNI": {"w": 500, "l": 130, "nf": 1, "high": False},
             "MPI": {"w": 1000, "l": 130, "nf": 1, "high": False},
             "MNA": {"w": 740, "l": 130, "nf": 1, "high": False},
             "MNB": {"w": 740, "l": 130, "nf": 1, "high": False},
             "MPA": {"w": 1000, "l": 130, "nf": 1, "high": False},
             "MPB": {"w": 1000, "l": 130, "nf": 1, "high": False},
-            "MNC": {"w": 500, "l": 500, "nf": 1, "high": False},
+            "MNC": {"w": 740, "l": 500, "nf": 1, "high": False},
             "MNO": {"w": 740, "l": 130, "nf": 1, "high": False},
             "MPO": {"w": 1120, "l": 130, "nf": 1, "high": False},
         },

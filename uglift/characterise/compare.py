@@ -764,17 +764,21 @@ def stop_time(log):
         raise CompareError(f"cannot read the stop time in '{match.group(0)}'") from None
 
 
-def attempt(job, log):
+def attempt(job, logs):
     """(JOB's result, None), or (None, the time at which ngspice stopped
-    with "Timestep too small" as LOG shows). Any other failure raises."""
-    log.unlink(missing_ok=True)
+    with "Timestep too small" as the first of LOGS that says so shows).
+    LOGS is one path or a list of them.  Any other failure raises."""
+    logs = [logs] if isinstance(logs, Path) else list(logs)
+    for log in logs:
+        log.unlink(missing_ok=True)
     try:
         return job(), None
     except SpiceError:
-        when = stop_time(log.read_text()) if log.is_file() else None
-        if when is None:
-            raise
-        return None, when
+        for log in logs:
+            when = stop_time(log.read_text()) if log.is_file() else None
+            if when is not None:
+                return None, when
+        raise
 
 
 def transit_label(transit):
@@ -789,14 +793,16 @@ def trial(name, transit, corner, netlists, folder):
     text = spice_cell(name, transit)
     (trial_folder / f"{name}.spice").write_text(text)
     netlists = dict(netlists, **{name: text})
+    from uglift.benches.deck import sources
+
     bench, _ = STRESSED[name]
-    stress_log = (trial_folder / f"stress_{CELLS[name]['tag']}_{corner['name']}"
-                  / f"stress_{bench}.log")
+    stress_logs = [trial_folder / f"stress_{CELLS[name]['tag']}_{corner['name']}" / source
+                   / f"stress_{bench}.log" for source in sources(bench)]
     return {
         "testbench": attempt(lambda: simulate(corner, netlists, trial_folder, names=(name,)),
                              trial_folder / f"compare_{corner['name']}.log"),
         "stress": attempt(lambda: stress_figures(name, corner, netlists, trial_folder),
-                          stress_log),
+                          stress_logs),
     }
 
 
@@ -995,7 +1001,7 @@ def document(k, results, areas, stresses, libraries, kit):
     """The text of the comparison. KIT holds the notes on the cells read
     from the SPICE netlist: the elements left out of the stress check,
     the kit's transit time and the trials."""
-    from uglift.benches.deck import HV_DRIVER, HV_DRIVER_TEXT
+    from uglift.benches.deck import HV_DRIVER, HV_DRIVER_TEXT, SOURCES
 
     corners = ngspice.corners()
     loads = [f"{load * 1e15:.0f} fF" for load in LOADS]
@@ -1152,11 +1158,13 @@ def document(k, results, areas, stresses, libraries, kit):
     parts += [heading("7 Device stress", "="),
               paragraph(
                   f"The up-shifters are run through the stress bench of lsup_x1 "
-                  f"(``python -m uglift.benches stress lsup_x1``), whose input is driven "
-                  f"through {DRIVER}. The down-shifters are run through the stress bench of "
-                  f"lsdn_x1 (``python -m uglift.benches stress lsdn_x1``), whose input is "
-                  f"driven through the thick inverter of section 2 on VDDH. Both benches take "
-                  f"100 ps edges and load X with 10 fF. A kit cell is placed through a "
+                  f"(``python -m uglift.benches stress lsup_x1``), once from each source "
+                  f"of its VDDL-domain input ({', '.join(SOURCES)}; the uglift slice "
+                  f"library datasheet, section 8.1), and the worst of the runs is kept. The "
+                  f"down-shifters are run through the stress bench of lsdn_x1 (``python -m "
+                  f"uglift.benches stress lsdn_x1``), whose input is driven through the "
+                  f"thick inverter of section 2 on VDDH with 100 ps edges. Both benches "
+                  f"load X with 10 fF. A kit cell is placed through a "
                   f"subcircuit that maps its ports to those of the bench's cell, and its "
                   f"devices carry the names of its netlist. Each class is judged by the "
                   f"largest \\|Vgs\\|, \\|Vds\\| or \\|Vgd\\| of any of its devices over the "
