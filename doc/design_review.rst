@@ -388,10 +388,10 @@ The stacked cells, once drawn, showed one more case.
      - drc and lvs of lsstk_n2 and lsstk_n2_col8, and the stress rows of
        lsstk_n2, in the sign-off runs at k = 10 and k = 20.
 
-5 Findings of the sign-off benches
-==================================
+5 Findings on device stress
+===========================
 
-.. list-table:: Findings of the sign-off benches
+.. list-table:: Findings on device stress
    :header-rows: 1
    :widths: 4 30 9 30 27
 
@@ -405,3 +405,9 @@ The stacked cells, once drawn, showed one more case.
      - moderate
      - Three input sources per bench; MNC 0.74 um wide, MNI 0.5 um.
      - stress_lv_ss_iso_lo_x1 at k = 10 and 20.
+   * - 27
+     - lsstk_n2 at tt, any held state: the pair-1 NMOS holds VN1 between
+       its gate and the node that the input NMOS pulls to VSS.
+     - serious
+     - None yet.
+     - ``unbuilt:settled_stress``.

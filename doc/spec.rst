@@ -1120,7 +1120,9 @@ voltage at the DC operating point of every held input state at tt, with the
 real bias taps of the stacked cells. It is judged against the class ratings in
 a row of its own, apart from the overshoot rows, because an actuator channel
 holds a state far longer than any transient bench. The bench is not built yet
-(``unbuilt:settled_stress``).
+(``unbuilt:settled_stress``). The built lsstk_n2 and lsstk_n2_col8 already
+fail it at tt: the pair-1 NMOS holds VN1 across its oxide in every held
+state.
 
 Each fault below is a patch under ``tests/faults`` that the sign-off applies
 to a copy of the project, and the check named must turn from pass to fail.
