@@ -945,7 +945,9 @@ throughout, and breakpoints every 2 ps for 5 ns brought them within 0.3 mV of
 it. The settings in use give the figures of all three slices at tt and ss
 within 0.8 mV of breakpoints every 1 ps for 5 ns, in a third of the time.
 From the ramp source, whose edges are three times faster, the figures of
-iso_lo_x1 at tt and ss and of lsup_x1 at tt came within 0.7 mV of such a run.
+iso_lo_x1 at tt and ss and of lsup_x1 at tt came within 0.7 mV of such a run
+(a script outside the repository, on the extractions of commit f8dd65d at
+k = 10).
 
 The stress checker (``uglift.analysis.stress``) reads the binary raw file,
 classes every transistor of the extracted netlist by its model, and takes

@@ -543,7 +543,7 @@ def test_stopped_run_gives_its_time(tmp_path):
         log.write_text(f"RESULT d_t_rise 1e-10\n{STOP_LINE}\n\ntran simulation(s) aborted\n")
         raise SpiceError("tran simulation(s) aborted")
 
-    assert compare.attempt(job, log) == (None, pytest.approx(1.14804e-9, rel=1e-9, abs=0))
+    assert compare.attempt(job, [log]) == (None, pytest.approx(1.14804e-9, rel=1e-9, abs=0))
 
 
 def test_stop_in_the_log_of_a_later_source_is_read(tmp_path):
@@ -560,8 +560,21 @@ def test_stop_in_the_log_of_a_later_source_is_read(tmp_path):
     assert compare.attempt(job, logs) == (None, pytest.approx(1.14804e-9, rel=1e-9, abs=0))
 
 
+@pytest.mark.parametrize("name, sources", [("sg13g2_LevelUp", ["buffer", "chain", "ramp"]),
+                                           ("sg13g2_LevelDown", ["buffer"])])
+def test_trial_reads_the_log_of_every_stress_run(tmp_path, monkeypatch, name, sources):
+    seen = {}
+    monkeypatch.setattr(compare, "spice_cell", lambda cell, transit: "* cell")
+    monkeypatch.setattr(compare, "attempt", lambda job, logs: seen.setdefault(len(seen), logs))
+    compare.trial(name, 10e-9, {"name": "ss"}, {}, tmp_path)
+    bench = compare.STRESSED[name][0]
+    folder = tmp_path / "transit_10ns_ss" / f"stress_{compare.CELLS[name]['tag']}_ss"
+    assert seen[0] == [tmp_path / "transit_10ns_ss" / "compare_ss.log"]
+    assert seen[1] == [folder / source / f"stress_{bench}.log" for source in sources]
+
+
 def test_completed_run_gives_its_figures(tmp_path):
-    assert compare.attempt(lambda: {"delay": 1}, tmp_path / "run.log") == ({"delay": 1}, None)
+    assert compare.attempt(lambda: {"delay": 1}, [tmp_path / "run.log"]) == ({"delay": 1}, None)
 
 
 def test_other_failure_of_a_trial_fails(tmp_path):
@@ -572,7 +585,7 @@ def test_other_failure_of_a_trial_fails(tmp_path):
         raise SpiceError("no such vector")
 
     with pytest.raises(SpiceError, match="no such vector"):
-        compare.attempt(job, log)
+        compare.attempt(job, [log])
 
 
 def test_stop_in_an_old_log_is_not_read(tmp_path):
@@ -583,7 +596,7 @@ def test_stop_in_an_old_log_is_not_read(tmp_path):
         raise SpiceError("ngspice is not on PATH")
 
     with pytest.raises(SpiceError, match="not on PATH"):
-        compare.attempt(job, log)
+        compare.attempt(job, [log])
 
 
 def test_garbled_stop_time_fails():

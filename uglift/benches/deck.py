@@ -6,9 +6,10 @@
 The stress bench drives each VDDL-domain input from one of three
 sources: the kit's sg13g2_buf_2 on VDDL alone or behind two
 sg13g2_inv_1, or a straight ramp at the Liberty's fastest input
-transition; and each VDDH-domain input through a thick-oxide inverter on VDDH, loads
-each output with the load of its drive class, and takes every input
-through both edges in every state of the other inputs.  The static bench sets the same states from ideal sources,
+transition; and each VDDH-domain input through a thick-oxide inverter
+on VDDH.  It loads each output with the load of its drive class, and
+takes every input through both edges in every state of the other
+inputs.  The static bench sets the same states from ideal sources,
 adds the clamped states with the data inputs at VDDL / 2, and averages
 the current of every supply over the last microsecond of each hold."""
 
@@ -221,9 +222,7 @@ def sources(cell):
 
 
 def source_text(source):
-    """Kit netlists of the gates of SOURCE, each once."""
-    if source not in SOURCES:
-        raise BenchError(f"unknown input source '{source}'")
+    """Kit netlists of the gates of SOURCE (a key of SOURCES), each once."""
     return [compare.kit_subckt(gate, SOURCE_PORTS[gate]) for gate in dict.fromkeys(SOURCES[source])]
 
 

@@ -720,6 +720,11 @@ def bench_netlist(name, text, folder, suffix=""):
     return path, placed
 
 
+def stress_folder(name, corner, folder):
+    """Folder of NAME's stress bench at one corner under FOLDER."""
+    return folder / f"stress_{CELLS[name]['tag']}_{corner['name']}"
+
+
 def stress_figures(name, corner, netlists, folder):
     """The worst device of each class of NAME on its stress bench at one
     corner: {class: (device, quantity, volts, rating)}."""
@@ -727,7 +732,7 @@ def stress_figures(name, corner, netlists, folder):
     from uglift.benches import run
 
     bench, _ = STRESSED[name]
-    run_folder = folder / f"stress_{CELLS[name]['tag']}_{corner['name']}"
+    run_folder = stress_folder(name, corner, folder)
     run_folder.mkdir(parents=True, exist_ok=True)
     path, placed = bench_netlist(name, netlists[name], run_folder)
     simulated = None
@@ -767,8 +772,7 @@ def stop_time(log):
 def attempt(job, logs):
     """(JOB's result, None), or (None, the time at which ngspice stopped
     with "Timestep too small" as the first of LOGS that says so shows).
-    LOGS is one path or a list of them.  Any other failure raises."""
-    logs = [logs] if isinstance(logs, Path) else list(logs)
+    Any other failure raises."""
     for log in logs:
         log.unlink(missing_ok=True)
     try:
@@ -790,17 +794,17 @@ def trial(name, transit, corner, netlists, folder):
     testbench and on its stress bench: {bench: (figures, stop time)}."""
     trial_folder = folder / f"transit_{transit_label(transit)}_{corner['name']}"
     trial_folder.mkdir(parents=True, exist_ok=True)
+    from uglift.benches import run
+
     text = spice_cell(name, transit)
     (trial_folder / f"{name}.spice").write_text(text)
     netlists = dict(netlists, **{name: text})
-    from uglift.benches.deck import sources
-
     bench, _ = STRESSED[name]
-    stress_logs = [trial_folder / f"stress_{CELLS[name]['tag']}_{corner['name']}" / source
-                   / f"stress_{bench}.log" for source in sources(bench)]
+    stress_logs = [folder / f"stress_{bench}.log" for _, _, folder
+                   in run.run_folders(bench, stress_folder(name, corner, trial_folder))]
     return {
         "testbench": attempt(lambda: simulate(corner, netlists, trial_folder, names=(name,)),
-                             trial_folder / f"compare_{corner['name']}.log"),
+                             [trial_folder / f"compare_{corner['name']}.log"]),
         "stress": attempt(lambda: stress_figures(name, corner, netlists, trial_folder),
                           stress_logs),
     }
