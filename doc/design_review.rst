@@ -411,3 +411,9 @@ The stacked cells, once drawn, showed one more case.
      - serious
      - None yet.
      - ``unbuilt:settled_stress``.
+   * - 30
+     - iso_lo_x1 at ss, ISO released 20 ns after A falls under the clamp:
+       MNB \|Vds\| 1.264 V.
+     - moderate
+     - None yet.
+     - stress_lv_ss_iso_lo_x1 at k = 10 and 20.

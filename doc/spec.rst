@@ -908,7 +908,11 @@ through a thick-oxide inverter on VDDH (PMOS 2 um / 0.5 um, NMOS 1 um /
 load of its drive class, given below. The inputs go through both edges of
 each input in every state of the others, starting and ending with all inputs
 low, and each state is held for 10 us (lsup_x1 and lsdn_x1 take three holds,
-iso_lo_x1 nine).
+iso_lo_x1 nine). A slice with a clamp (iso_lo_x1) then releases the clamp
+soon after its data input falls under it: A rises with ISO low, ISO rises, A
+falls, and ISO falls 20 ns later; the same follows with 200 ns. This adds
+eight holds, six of 10 us, one of 20 ns and one of 200 ns, and catches the
+inner node ns before it has settled from the fall of A.
 
 .. table:: Sources of a VDDL-domain input
 

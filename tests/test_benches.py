@@ -65,6 +65,36 @@ def test_clamp_that_leaves_the_output_free_fails(monkeypatch):
 
 
 # --------------------------------------------------------------
+# releases of the clamp
+# --------------------------------------------------------------
+
+def test_isolation_slice_releases_the_clamp_soon_after_a_falls():
+    hold = deck.HOLD_S
+    wanted = []
+    for release in (20e-9, 200e-9):
+        wanted += [({"A": 1, "ISO": 0}, hold), ({"A": 1, "ISO": 1}, hold),
+                   ({"A": 0, "ISO": 1}, release), ({"A": 0, "ISO": 0}, hold)]
+    assert deck.RELEASE_S == (20e-9, 200e-9)
+    assert deck.releases("iso_lo_x1", plan("iso_lo_x1")) == wanted
+
+
+def test_shifter_has_no_release():
+    assert deck.releases("lsup_x1", plan("lsup_x1")) == []
+
+
+def test_clamp_at_low_is_released_high_and_ends_low(monkeypatch):
+    monkeypatch.setitem(cells.TOPOLOGIES["iso_lo"], "clamp", {"ISO": 0})
+    holds = deck.releases("iso_lo_x1", plan("iso_lo_x1"))
+    short = [(state, seconds) for state, seconds in holds if seconds < deck.HOLD_S]
+    assert short == [({"A": 0, "ISO": 0}, 20e-9), ({"A": 0, "ISO": 0}, 200e-9)]
+    after = [holds[index + 1][0] for index, (_, seconds) in enumerate(holds) if seconds < deck.HOLD_S]
+    assert after == [{"A": 0, "ISO": 1}] * 2
+    assert holds[-1][0] == {"A": 0, "ISO": 0}
+    for (old, _), (new, _) in zip(holds, holds[1:]):
+        assert sum(old[pin] != new[pin] for pin in old) == 1
+
+
+# --------------------------------------------------------------
 # input sources
 # --------------------------------------------------------------
 
@@ -93,6 +123,22 @@ def test_pwl_levels_and_times(high, inverted, low_v, high_v):
     for (time, value), (want_time, want_value) in zip(found, wanted):
         assert time == pytest.approx(want_time, rel=1e-9, abs=1e-18)
         assert value == pytest.approx(want_value, abs=1e-9)
+
+
+def test_pwl_takes_the_start_of_each_hold():
+    starts = [0.0, 10e-6, 20e-6, 20.02e-6]
+    _, found = points(deck.pwl(STATES, "A", 1.2, starts=starts))
+    assert [time for time, _ in found] == pytest.approx([0.0, 10e-6, 10e-6 + RAMP, 20.02e-6,
+                                                         20.02e-6 + RAMP], rel=1e-9)
+
+
+@pytest.mark.parametrize("starts, message", [
+    ([0.0, 10e-6, 20e-6], "4 states and 3 hold starts"),
+    ([0.0, 10e-6, 20e-6, 20e-6 + RAMP / 2], "hold 2 is no longer than the ramp"),
+])
+def test_pwl_with_bad_starts_fails(starts, message):
+    with pytest.raises(deck.BenchError, match=message):
+        deck.pwl(STATES, "A", 1.2, starts=starts)
 
 
 @pytest.mark.parametrize("inverted", [False, True])
@@ -154,6 +200,9 @@ XM1 X A VSS VSS sg13_lv_nmos w=1u l=0.13u
 .subckt lsdn_x1 A X VDDL VDDH VSS
 XM1 X A VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends lsdn_x1
+.subckt iso_lo_x1 A ISO X VDDL VSS
+XM1 X A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends iso_lo_x1
 """
 BENCH_LEVELS = {"VDDL": 1.08, "VDDH": 3.0}
 
@@ -178,6 +227,35 @@ def test_static_windows_close_each_hold(netlist):
     finds = re.findall(r"^meas tran o_(\d+)_x find v\(x\) at=(\S+)$", bench.text, re.MULTILINE)
     assert [(int(index), float(at)) for index, at in finds] == [
         (0, pytest.approx(HOLD)), (1, pytest.approx(2 * HOLD))]
+
+
+def test_isolation_bench_releases_iso_20_ns_and_200_ns_after_a_falls(netlist):
+    bench = deck.build("stress", "iso_lo_x1", netlist, "* header", BENCH_LEVELS, source="ramp")
+    lines = bench.text.splitlines()
+    waves = {}
+    for pin in ("a", "iso"):
+        line = [line for line in lines if line.startswith(f"vin_{pin} {pin} 0 ")]
+        assert len(line) == 1
+        waves[pin] = points(line[0].split(" 0 ", 1)[1])[1]
+    hold = deck.HOLD_S
+    tour = len(deck.tour(["A", "ISO"]))
+    assert len(bench.states) == tour + 8
+    assert bench.stop == pytest.approx((tour + 6) * hold + 220e-9, rel=1e-12)
+    # falls of A with ISO high, and the fall of ISO after each
+    falls_a = [start for (start, high), (_, low) in zip(waves["a"], waves["a"][1:]) if high > low]
+    falls_iso = [start for (start, high), (_, low) in zip(waves["iso"], waves["iso"][1:]) if high > low]
+    first = (tour + 2) * hold
+    second = first + 20e-9 + 3 * hold
+    def near(time, times):
+        return any(abs(time - other) < 1e-15 for other in times)
+
+    assert near(first, falls_a) and near(second, falls_a)
+    assert near(first + 20e-9, falls_iso) and near(second + 200e-9, falls_iso)
+    assert not near(first + 20e-9, falls_a) and not near(first, falls_iso)
+    # each edge has its breakpoints
+    comb = [line for line in lines if line.startswith("vcomb ")][0]
+    for edge in (first + 20e-9, second + 200e-9):
+        assert f" {edge:.12g} 0 " in comb
 
 
 def test_stress_drivers_take_the_supply_of_the_input_domain(netlist):

@@ -277,12 +277,28 @@ def test_tap_kick_takes_the_largest_source(monkeypatch, tmp_path, first, second)
     monkeypatch.setattr(run.stress, "kick", lambda source, waves, nodes, edges, window:
                         (moves[source], nodes[-1], edges[0]))
     bench = deck.Bench("lsstk_n2_col8", "stress", "", [{}, {}], [], {"VN1": "vn1", "VN2": "vn2",
-                       "VP1": "vp1", "VP2": "vp2"}, 0.0)
+                       "VP1": "vp1", "VP2": "vp2"}, 0.0, [0.0, 10e-6])
     monkeypatch.setattr(run.deck, "sources", lambda cell: list(deck.SOURCES))
     volts, _, _, source = run.tap_kick("lsstk_n2_col8", bench, tmp_path)
     assert volts == max(first, second)
     assert source == ("buffer" if first > second else "chain")
     assert read == [("buffer", "ramp_1000ns"), ("chain", "ramp_1000ns"), ("ramp", "ramp_1000ns")]
+
+
+def test_tap_kick_takes_the_edges_at_the_starts_of_the_holds(monkeypatch, tmp_path):
+    taken = []
+    monkeypatch.setattr(run.stress, "read", lambda raw, nodes: ([], {}))
+
+    def fake_kick(time, waves, nodes, edges, window):
+        taken.append(list(edges))
+        return 0.01, nodes[0], edges[0]
+
+    monkeypatch.setattr(run.stress, "kick", fake_kick)
+    monkeypatch.setattr(run.deck, "sources", lambda cell: ["buffer"])
+    bench = deck.Bench("lsstk_n2_col8", "stress", "", [{}, {}, {}], [], {"VN1": "vn1", "VN2": "vn2",
+                       "VP1": "vp1", "VP2": "vp2"}, 20.02e-6, [0.0, 10e-6, 10.02e-6])
+    run.tap_kick("lsstk_n2_col8", bench, tmp_path)
+    assert taken == [[10e-6, 10.02e-6]]
 
 
 def test_static_hold_of_a_slowly_settling_cell(tmp_path):

@@ -466,7 +466,8 @@ STATES = [{"A": 0, "ISO": 0}, {"A": 1, "ISO": 0}, {"A": 1, "ISO": 1}, {"A": 0, "
 
 
 def bench():
-    return deck.Bench("iso_lo_x1", "stress", "", STATES, [], {"X": "x"}, 40e-6)
+    return deck.Bench("iso_lo_x1", "stress", "", STATES, [], {"X": "x"}, 40e-6,
+                      [index * 10e-6 for index in range(len(STATES))])
 
 
 def bench_wave(levels):

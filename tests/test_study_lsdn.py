@@ -341,7 +341,8 @@ def test_an_minimum_node_missing(tmp_path):
 
 
 def bench(stop=30e-6):
-    return deck.Bench("lsdn_x1", "stress", "", [{"A": 0}, {"A": 1}, {"A": 0}], [], {"X": "x"}, stop)
+    return deck.Bench("lsdn_x1", "stress", "", [{"A": 0}, {"A": 1}, {"A": 0}], [], {"X": "x"}, stop,
+                      [index * stop / 3 for index in range(3)])
 
 
 # X near the end of each 10 us hold, VDDL 1.08 V: within 0.108 V of its level

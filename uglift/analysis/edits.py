@@ -390,9 +390,9 @@ def bench_follows(raw, bench, high, share, output="X", source="A", logic=None):
     LOGIC(state) where a function of the inputs is given."""
     node = bench.connections[output]
     time_s, waves = stress.read(raw, [node])
-    hold = bench.stop / len(bench.states)
+    ends = bench.starts[1:] + [bench.stop]
     for index, state in enumerate(bench.states):
-        point = min(int(np.searchsorted(time_s, (index + 1) * hold - 1e-9)), len(time_s) - 1)
+        point = min(int(np.searchsorted(time_s, ends[index] - 1e-9)), len(time_s) - 1)
         level = logic(state) if logic else state[source]
         if abs(waves[node][point] - level * high) > share * high:
             return False

@@ -9,7 +9,8 @@ sg13g2_inv_1, or a straight ramp at the Liberty's fastest input
 transition; and each VDDH-domain input through a thick-oxide inverter
 on VDDH.  It loads each output with the load of its drive class, and
 takes every input through both edges in every state of the other
-inputs.  The static bench sets the same states from ideal sources,
+inputs.  A slice with a clamp then releases it soon after its data
+input falls under it (RELEASE_S).  The static bench sets the same states from ideal sources,
 adds the clamped states with the data inputs at VDDL / 2, and averages
 the current of every supply over the last microsecond of each hold."""
 
@@ -28,6 +29,11 @@ HOLD_S = 10e-6          # every input state
 RAMP_S = 100e-12        # ideal edge into a driver, 0 % to 100 %
 AVERAGE_S = 1e-6        # static: end of each hold
 STEP_S = 100e-9         # print step and largest time step
+
+# A stress bench of a slice with a clamp releases it this long after a
+# data input falls under it, before the inner nodes that the fall left
+# floating have settled.  Every other hold lasts HOLD_S.
+RELEASE_S = (20e-9, 200e-9)
 
 # A breakpoint every COMB_STEP_S for COMB_WINDOW_S after each input edge
 # forces the time steps that resolve the overshoot peaks.  The default
@@ -83,6 +89,7 @@ class Bench:
     labels: list                    # Liberty-style condition of each hold
     connections: dict               # port -> bench node
     stop: float
+    starts: list                    # start of each hold, seconds
     measures: dict = field(default_factory=dict)   # result key -> (hold, what)
 
 
@@ -154,19 +161,26 @@ def drive_class(name):
     raise BenchError(f"{name}: no drive class in the name")
 
 
-def pwl(states, pin, high, inverted=False, hold=HOLD_S, ramp=RAMP_S):
-    """Source text that holds each state's value of PIN for HOLD, with
-    edges of RAMP from 0 % to 100 %."""
+def pwl(states, pin, high, inverted=False, hold=HOLD_S, ramp=RAMP_S, starts=None):
+    """Source text that holds each state's value of PIN for HOLD, or
+    from each of STARTS to the next where given, with edges of RAMP from
+    0 % to 100 %."""
     def level(value):
         share = 1 - value if inverted and value in (0, 1) else value
         return f"{share * high:.6g}"
 
+    if starts is None:
+        starts = [index * hold for index in range(len(states))]
+    if len(starts) != len(states):
+        raise BenchError(f"{len(states)} states and {len(starts)} hold starts")
     points = [(0.0, level(states[0][pin]))]
     for index in range(1, len(states)):
         old, new = states[index - 1][pin], states[index][pin]
         if old == new:
             continue
-        start = index * hold
+        start = starts[index]
+        if start - starts[index - 1] <= ramp:
+            raise BenchError(f"hold {index - 1} is no longer than the ramp of {pin}")
         points += [(start, level(old)), (start + ramp, level(new))]
     text = " ".join(f"{when:.12g} {value}" for when, value in points)
     return f"dc {points[0][1]} pwl({text})"
@@ -200,6 +214,28 @@ def stress_states(cell, plan):
         return tour(plan.inputs)
     buses = list(dict.fromkeys(pin.split("[")[0] for pin in plan.inputs))
     return [{pin: state[pin.split("[")[0]] for pin in plan.inputs} for state in tour(buses)]
+
+
+def releases(cell, plan):
+    """Holds after the tour of a stress bench, as (state, seconds): for a
+    slice with a clamp, each data input rises with the clamp off, the
+    clamp comes on, the input falls under it, and the clamp goes off
+    after each of RELEASE_S, the states between held for HOLD_S.  The
+    tour ends with every input low, and so does each release."""
+    if cell not in cells.CELLS or not plan.inputs:
+        return []
+    holds = []
+    state = {pin: 0 for pin in plan.inputs}
+    for pin, value in cells.cell(cell)["clamp"].items():
+        for data in [other for other in plan.inputs if other != pin]:
+            for release in RELEASE_S:
+                moves = [(pin, 1 - value, HOLD_S), (data, 1, HOLD_S), (pin, value, HOLD_S),
+                         (data, 0, release), (pin, 1 - value, HOLD_S), (pin, 0, HOLD_S)]
+                for moved, level, seconds in moves:
+                    if state[moved] != level:
+                        state = {**state, moved: level}
+                        holds.append((state, seconds))
+    return holds
 
 
 def stacked(cell):
@@ -263,7 +299,13 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False, subckt=
     hold = HOLD_S
     if kind == "static" and not edges and cell in cells.CELLS:
         hold = max(hold, cells.cell(cell)["static_hold_us"] * 1e-6)
-    stop = len(states) * hold
+    holds = [hold] * len(states)
+    if kind == "stress":
+        extra = releases(cell, plan)
+        states += [state for state, _ in extra]
+        holds += [seconds for _, seconds in extra]
+    starts = [sum(holds[:index]) for index in range(len(holds))]
+    stop = starts[-1] + holds[-1]
 
     body = [f"* device under test", f"xdut {' '.join(connections[port] for port in ports)} {placed}"]
     for supply in plan.supplies:
@@ -282,18 +324,20 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False, subckt=
     for pin, supply in plan.inputs.items():
         node = connections[pin]
         if kind == "static":
-            body.append(f"vin_{node} {node} 0 {pwl(states, pin, levels[supply], hold=hold)}")
+            body.append(f"vin_{node} {node} 0 {pwl(states, pin, levels[supply], starts=starts)}")
         elif supply == "VDDL" and not SOURCES[source]:
-            body.append(f"vin_{node} {node} 0 {pwl(states, pin, levels[supply], ramp=FAST_RAMP_S)}")
+            body.append(f"vin_{node} {node} 0 "
+                        f"{pwl(states, pin, levels[supply], ramp=FAST_RAMP_S, starts=starts)}")
         elif supply == "VDDL":
-            body.append(f"vin_{node} in_{node} 0 {pwl(states, pin, levels[supply])}")
+            body.append(f"vin_{node} in_{node} 0 {pwl(states, pin, levels[supply], starts=starts)}")
             gates = SOURCES[source]
             nets = [f"in_{node}"] + [f"in{index}_{node}" for index in range(1, len(gates))] + [node]
             for index, gate in enumerate(gates):
                 name = f"xdrv_{node}" if index == len(gates) - 1 else f"xdrv{index + 1}_{node}"
                 body.append(f"{name} {nets[index + 1]} {nets[index]} drvl 0 {gate}")
         elif supply == "VDDH":
-            body += [f"vin_{node} in_{node} 0 {pwl(states, pin, levels[supply], inverted=True)}",
+            body += [f"vin_{node} in_{node} 0 "
+                     f"{pwl(states, pin, levels[supply], inverted=True, starts=starts)}",
                      f"xdrv_{node} {node} in_{node} drvh 0 {HV_DRIVER}"]
         else:
             raise BenchError(f"{cell}: input {pin} in no known domain ({supply})")
@@ -307,12 +351,13 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False, subckt=
         for pin in plan.outputs:
             body.append(f"cload_{connections[pin]} {connections[pin]} 0 {load:g}")
 
-    bench = Bench(cell, kind, "", states, [label(state) for state in states], connections, stop)
+    bench = Bench(cell, kind, "", states, [label(state) for state in states], connections, stop,
+                  starts)
     control = ["set num_threads=1"]
     if kind == "stress":
         found = stress.devices(Path(netlist).read_text(), placed, "xdut", connections)
         body.append("* breakpoints after every edge")
-        times = [index * hold for index in range(1, len(states))]
+        times = starts[1:]
         if ramp_s:
             times = [0.0, ramp_s] + times
         body += comb(times)
@@ -325,7 +370,7 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False, subckt=
         sources += [(tap, f"v{connections[tap]}") for tap in plan.biases]
         sources += [(pin, f"vin_{connections[pin]}") for pin in plan.inputs]
         for index in range(len(states)):
-            end = (index + 1) * hold
+            end = starts[index] + holds[index]
             window = f"from={end - AVERAGE_S:.9g} to={end:.9g}"
             for pin, name in sources:
                 key = f"i_{index}_{clean(pin).lower()}"

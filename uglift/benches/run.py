@@ -68,7 +68,7 @@ def tap_kick(cell, bench, folder):
     if plan.biases or not taps or len(bench.states) < 2:
         return None
     nodes = [bench.connections[tap] for tap in taps]
-    edges = [index * deck.HOLD_S for index in range(1, len(bench.states))]
+    edges = bench.starts[1:]
     largest = None
     for source, ramp, run_folder in run_folders(cell, folder):
         if ramp != RAMPS_S[-1]:
