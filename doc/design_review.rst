@@ -282,8 +282,8 @@ copies of the k = 10 netlists through the same bench.
      - iso_lo_x1, A falling with ISO high: the NAND's inner node ns floats
        and is kicked to -0.187 V at ss, so MNB sees \|Vds\| 1.267 V.
      - serious
-     - A thin NMOS capacitor MNC (now 0.74 um / 0.5 um, finding 26) holds
-       ns, and A runs on a track of its own, away from ns, in the iso
+     - A thin NMOS capacitor MNC (now 0.74 um / 0.5 um, finding 26, with
+       a thin PMOS capacitor MPC under it, finding 30) holds ns, and A runs on a track of its own, away from ns, in the iso
        frame. Swapping the stack
        moves the kick to the ISO edge. Sixteen candidates on edited netlists
        are given in Inner-node kick of iso_lo_x1, section 2.
@@ -415,5 +415,6 @@ The stacked cells, once drawn, showed one more case.
      - iso_lo_x1 at ss, ISO released 20 ns after A falls under the clamp:
        MNB \|Vds\| 1.264 V.
      - moderate
-     - None yet.
+     - The bench releases the clamp 20 ns and 200 ns after A falls; MPC,
+       1.12 um / 0.5 um from ns to VDDL, under MNC.
      - stress_lv_ss_iso_lo_x1 at k = 10 and 20.

@@ -498,15 +498,16 @@ MPB is long, so that MNP wins over it when A falls at ss.
 iso_lo_x1 clamps a VDDL-domain channel low. An sg13_lv NAND2 of A and the
 complement of ISO, followed by an inverter, gives X = A & !ISO, so ISO high
 clamps X low. With ISO high no path from VDDL to VSS passes through a device
-whose gate is A, so A may float at any level while clamped. A thin NMOS
-capacitor MNC holds the NAND's inner node ns, which floats with ISO high and
-would otherwise be kicked under VSS as A falls (Inner-node kick of iso_lo_x1).
-MNC takes the full 0.74 um of the NMOS row at the least pitch. The ISO
-inverter's NMOS MNI is 0.5 um wide, so that isob falls more slowly as ISO
-rises with A high and kicks the NAND's output y less far under VSS.
-The cell has no VDDH pin in any view. A Metal3 plate on VDDL shields ns from
-a VDDH strap beside it in a column, whose coupling otherwise carried 0.6 pA
-into VDDH in chan_col8 while ns settled.
+whose gate is A, so A may float at any level while clamped. The NAND's inner
+node ns floats with ISO high and A low, and the fall of A kicks it under VSS
+(Inner-node kick of iso_lo_x1), as does a fall of ISO soon after, through the
+ISO wire. Two thin-oxide capacitors on one gate hold it: MNC to VSS, the full
+0.74 um of the NMOS row at the least pitch, and MPC to VDDL under it in the
+PMOS row, 1.12 um wide as the output PMOS. The ISO inverter's NMOS MNI is 0.5
+um wide, so that isob falls more slowly as ISO rises with A high and kicks the
+NAND's output y less far under VSS. The cell has no VDDH pin in any view. A
+Metal3 plate on VDDL shields ns from a VDDH strap beside it in a column, whose
+coupling otherwise carried 0.6 pA into VDDH in chan_col8 while ns settled.
 
 .. table:: iso_lo_x1 pins
 
@@ -532,6 +533,7 @@ into VDDH in chan_col8 while ns settled.
    MPA    sg13_lv_pmos  1.00      0.13      NAND2, gate A
    MPB    sg13_lv_pmos  1.00      0.13      NAND2, gate ISO inverted
    MNC    sg13_lv_nmos  0.74      0.50      capacitor on ns, to VSS
+   MPC    sg13_lv_pmos  1.12      0.50      capacitor on ns, to VDDL
    MNO    sg13_lv_nmos  0.74      0.13      output inverter
    MPO    sg13_lv_pmos  1.12      0.13      output inverter
    ====== ============= ========= ========= ============================
@@ -868,12 +870,12 @@ The output edge names the column.
    ============ === ========== ======== ======== ======== ========
    lsup_x1      10  A to X     510      508      1069     922
    lsdn_x1      10  A to X     123      351      195      626
-   iso_lo_x1    10  A to X     155      130      229      184
-   iso_lo_x1    10  ISO to X   162      152      243      224
+   iso_lo_x1    10  A to X     175      144      258      205
+   iso_lo_x1    10  ISO to X   161      152      242      224
    lsup_x1      20  A to X     510      508      1069     922
    lsdn_x1      20  A to X     123      351      195      626
-   iso_lo_x1    20  A to X     155      130      229      184
-   iso_lo_x1    20  ISO to X   162      152      243      224
+   iso_lo_x1    20  A to X     175      144      258      205
+   iso_lo_x1    20  ISO to X   161      152      242      224
    lsstk_n2     10  A to XH    67626    1563     118640   3065
    lsstk_n2     20  A to XH    67641    1564     118670   3066
    ============ === ========== ======== ======== ======== ========
@@ -889,7 +891,7 @@ and highest input state.
    ============ ================== =================== ===================
    lsup_x1      A 19.32 fF         78.2 to 379 pW      354 to 462 pW
    lsdn_x1      A 10.07 fF         115 to 122 pW       498 to 647 pW
-   iso_lo_x1    A 3.16 fF,         179 to 214 pW       692 to 1061 pW
+   iso_lo_x1    A 3.16 fF,         186 to 267 pW       692 to 1076 pW
                 ISO 2.94 fF
    lsstk_n2     A 4.34 fF          2305 to 2892 pW     4135 to 4201 pW
    ============ ================== =================== ===================
@@ -951,7 +953,9 @@ within 0.8 mV of breakpoints every 1 ps for 5 ns, in a third of the time.
 From the ramp source, whose edges are three times faster, the figures of
 iso_lo_x1 at tt and ss and of lsup_x1 at tt came within 0.7 mV of such a run
 (a script outside the repository, on the extractions of commit f8dd65d at
-k = 10).
+k = 10). With the releases of the clamp, iso_lo_x1 with MPC gave 1.1843 V at ss
+and 1.3125 V at tt from the ramp source with 1 ps breakpoints, against the
+bench's 1.1841 V and 1.3123 V (the same script, on its extraction at k = 10).
 
 The stress checker (``uglift.analysis.stress``) reads the binary raw file,
 classes every transistor of the extracted netlist by its model, and takes
@@ -965,8 +969,11 @@ that is short, long or unreadable stops the bench.
 
 The static bench sets every input state from ideal sources, and iso_lo_x1
 adds the clamped state (ISO high, A at VDDL / 2). Each state is held for
-10 us, and the current of every supply pin is averaged over the last
-microsecond. idd_max_na is the largest of these currents.
+10 us, or longer where a node settles slowly: 300 us for iso_lo_x1, whose ns
+floats on its two capacitors with ISO high and A low, and 100 us for lsstk_n2
+(section 8.5); an array holds as its slowest slice. The current of every
+supply pin is averaged over the last microsecond of each hold. idd_max_na is
+the largest of these currents.
 
 8.2 Device stress
 -----------------
@@ -997,23 +1004,27 @@ each worst (section 8.1). The figures at k = 20 are those at k = 10 within
                                           0.193 V from the bench's driver
    lsdn_x1      ss     1.129 V     lv     MPO \|Vgs\|, within the rating
    lsdn_x1      ss     3.234 V     hv     MNH \|Vgd\|, within the rating
-   iso_lo_x1    tt     1.320 V     lv     MNB \|Vds\|, ns kicked to -0.120 V as A
-                                          falls with ISO high, buffer source
-   iso_lo_x1    ss     1.190 V     lv     MNB \|Vds\|, within the rating, ns at
-                                          -0.110 V, ramp source
+   iso_lo_x1    tt     1.312 V     lv     MNB \|Vds\|, ns at -0.063 V and y at
+                                          1.250 V as ISO falls 20 ns after A
+                                          fell under the clamp, ramp source
+   iso_lo_x1    ss     1.184 V     lv     MNB \|Vds\|, within the rating, ns at
+                                          -0.057 V as ISO falls 20 ns after A
+                                          fell, ramp source
    ============ ====== =========== ====== =========================================
 
 Every ss row holds (stress_lv_ss_lsup_x1, stress_hv_ss_lsup_x1,
 stress_lv_ss_lsdn_x1, stress_hv_ss_lsdn_x1 and stress_lv_ss_iso_lo_x1), that
-of iso_lo_x1 by 9.7 mV. Every tt row misses, as design-review finding 3
+of iso_lo_x1 by 15.9 mV. Every tt row misses, as design-review finding 3
 expects, and stands on ``signoff/pending`` with its figure. Each excess at ss
 came from a node that an input edge coupled below its rail while nothing held
 it. lsup_x1 drives its pull-downs at their sources (section 6.1), which
 removed the dip of q that made its thick-oxide figure 3.356 V at ss and
 3.716 V at tt. lsdn_x1 holds an in a thin latch (section 6.2), which removed
 the kick that took its thin-oxide figure to 1.554 V at ss and 1.714 V at tt.
-iso_lo_x1 holds its NAND's inner node with a capacitor (section 6.3); without
-it the figure was 1.268 V at ss from the buffer source. The thin-oxide figure of
+iso_lo_x1 holds its NAND's inner node with two capacitors (section 6.3); with
+MNC alone the figure was 1.264 V at ss as ISO fell 20 ns after A (ramp
+source), and with neither 1.268 V with every state held 10 us (buffer source,
+Inner-node kick of iso_lo_x1, section 2). The thin-oxide figure of
 lsup_x1 at tt and the thick-oxide figure of lsdn_x1 at tt are now set by the
 bench's drivers, whose outputs overshoot their rails.
 
@@ -1031,16 +1042,20 @@ digits shown, and every slice meets the limit of 10 nA.
    ============ ============ ============ =============================
    lsup_x1      0.315 nA     0.406 nA     VSS, A high
    lsdn_x1      0.101 nA     0.599 nA     VDDL, A low
-   iso_lo_x1    0.179 nA     0.978 nA     VDDL, A high and ISO low
+   iso_lo_x1    0.214 nA     0.992 nA     VDDL, A high and ISO low
    ============ ============ ============ =============================
 
 The largest current of lsup_x1 at tt, 315 pA from VDDL with A low, is the
 gate current of its thin capacitor MCA, whose gate an sits at VDDL in that
 state.
 
-In the clamped state of iso_lo_x1 (ISO high, A at VDDL / 2) VDDL draws 951 pA
-at ss, no more than with A at a rail, because the NAND's ISO side holds its
-output high and its A side has no path.
+In the clamped state of iso_lo_x1 (ISO high, A at VDDL / 2) VDDL draws 966 pA
+at ss, no more than with A high, because the NAND's ISO side holds its
+output high and its A side has no path. With A high or at VDDL / 2, ns sits
+at VSS and MPC's gate current flows from VDDL into ns and on to VSS: at tt
+VDDL and VSS each carry 45.6 pA more than the cell before MPC on the same
+bench (the extraction of commit b1b7f91), and the largest current at tt is
+214 pA into VSS with A and ISO high.
 
 8.4 Leakage table
 -----------------
@@ -1050,10 +1065,14 @@ array in each state and supply at the typical corner, at 25 C and 125 C. The
 same command checks every leakage_power of the typical Liberty against its 25 C
 column within 2 % or 0.01 pW, and the characterisation stage of CI runs that
 check. The Liberty takes leakage from an operating point and the table from the
-end of a 10 us hold, so the check is also a second simulation of the static
-current. In the run that wrote the committed table, the largest difference was
-0.8 %, for iso_lo_x1 with A low and ISO high, whose NAND node is still
-settling at the end of the hold.
+end of a hold of the static bench (section 8.1), so the check is also a second
+simulation of the static current. In the run that wrote the committed table,
+the largest difference was 0.2 %, for lsdn_x1 with A high, on VDDH at k = 20.
+With A low and ISO high the NAND node of iso_lo_x1 floats on its two
+capacitors; at the end of a 10 us hold its VDDL figure was 6.0 % over the
+operating point at 25 C (the leakage command, at both pitches), at 100 us
+1.6 %, and at the 300 us of its hold within 0.1 % (a script outside the
+repository, at k = 10).
 
 8.5 Stacked cells
 -----------------

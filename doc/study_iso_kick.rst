@@ -95,10 +95,13 @@ drawn 0.5 um wide, which slows that fall.
 4 The drawn cell
 ================
 
-iso_lo_x1 is drawn in the iso frame, 3.78 um high, with its PMOS row over
-the VDDL rail and its NMOS row, MNC at its end, under the VSS rail. A enters
-on a track of its own, away from ns, ISO on another, and X leaves on the
-track of lsup_x1's A. A Metal3 plate on VDDL lies between ns and the VDDH
+iso_lo_x1 is drawn in the iso frame, 3.78 um high, with its PMOS row over the
+VDDL rail and its NMOS row, MNC at its end, under the VSS rail. Under MNC, on
+the same gate, lies a thin PMOS capacitor MPC to VDDL, 1.12 um / 0.5 um, which
+holds ns when ISO falls soon after A, a sequence that the candidates of
+section 2 did not run (the uglift slice library datasheet, section 6.3). A
+enters on a track of its own, away from ns, ISO on another, and X leaves on
+the track of lsup_x1's A. A Metal3 plate on VDDL lies between ns and the VDDH
 strap of a shifter below it in a column. Without it, about 12 aF from ns to
 that strap carried 0.6 pA into VDDH in chan_col8 while ns settled with ISO
 high and A low, and the leakage table missed the Liberty by 2 pW in that

@@ -258,6 +258,27 @@ def test_isolation_bench_releases_iso_20_ns_and_200_ns_after_a_falls(netlist):
         assert f" {edge:.12g} 0 " in comb
 
 
+def test_isolation_static_bench_holds_until_ns_settles(netlist):
+    bench = deck.build("static", "iso_lo_x1", netlist, "* header", BENCH_LEVELS)
+    finds = re.findall(r"^meas tran o_(\d+)_x find v\(x\) at=(\S+)$", bench.text, re.MULTILINE)
+    assert [float(at) for _, at in finds] == pytest.approx(
+        [(index + 1) * 300e-6 for index in range(len(bench.states))], rel=1e-9)
+
+
+@pytest.mark.parametrize("lsup_us, iso_us, wanted_us", [(500, 300, 500), (200, 300, 300)])
+def test_static_hold_of_an_array_is_that_of_its_slowest_slice(monkeypatch, lsup_us, iso_us, wanted_us):
+    monkeypatch.setitem(cells.TOPOLOGIES["lsup"], "static_hold_us", lsup_us)
+    monkeypatch.setitem(cells.TOPOLOGIES["iso_lo"], "static_hold_us", iso_us)
+    assert deck.static_hold_s("chan_col8") == pytest.approx(wanted_us * 1e-6)
+    assert deck.static_hold_s("lsup_x1") == pytest.approx(lsup_us * 1e-6)
+
+
+def test_static_hold_of_a_cell_without_one():
+    assert deck.static_hold_s("lsdn_x1") == 0.0
+    assert deck.static_hold_s("lsdn_x1_col8") == 0.0
+    assert deck.static_hold_s("sg13g2_and2_1") == 0.0
+
+
 def test_stress_drivers_take_the_supply_of_the_input_domain(netlist):
     text = deck.build("stress", "lsup_x1", netlist, "* header", BENCH_LEVELS).text
     assert "vdrvl drvl 0 dc 1.08" in text.splitlines()
@@ -543,6 +564,16 @@ def test_document_puts_each_state_on_its_own_row():
     assert rows[("lsup_x1", "!A", "VDDL")] == ["27.71", "836.8"]
     assert rows[("lsup_x1", "A", "VDDL")] == ["63.97", "3155"]
     assert rows[("lsup_x1", "A", "VDDH")] == ["1.1", "1.1"]
+
+
+def test_document_names_the_longer_holds():
+    rows = hold_rows(27.71, 63.97)
+    plain = " ".join(leakage.document({10: {"lsup_x1": {25: rows, 125: rows}}}, [10], ["lsup_x1"]).split())
+    assert "the last microsecond of a hold of 10 us. As in" in plain
+    both = {"lsup_x1": {25: rows, 125: rows}, "iso_lo_x1": {25: rows, 125: rows}}
+    text = " ".join(leakage.document({10: both}, [10], ["lsup_x1", "iso_lo_x1"]).split())
+    assert "of 10 us, or longer where the cell or one of the array's slices settles slowly " \
+           "(iso_lo_x1 300 us)." in text
 
 
 @pytest.mark.parametrize("first, second", [(101.0, 103.0), (103.0, 101.0)])

@@ -49,6 +49,7 @@ def test_iso_cell_has_no_vddh(netlists):
 
     assert ports == ["A", "ISO", "X", "VDDL", "VSS"]
     assert devices["MNC"]["nets"] == ["VSS", "ns", "VSS", "VSS"]
+    assert devices["MPC"]["nets"] == ["VDDL", "ns", "VDDL", "VDDL"]
 
 
 def test_unknown_cell(tmp_path):

@@ -66,6 +66,11 @@ TOPOLOGIES = {
         "outputs": {"X": "VDDL"},
         "function": {"X": "A & !ISO"},
         "clamp": {"ISO": 1},
+        # With ISO high and A low the stack node ns floats on its two
+        # capacitors and drifts to its DC level for over 100 us at 25 C
+        # (VDDL 1.6 % over the operating point at 100 us, within 0.1 % at
+        # 300 us), so a static hold lasts 300 us.
+        "static_hold_us": 300,
         "frame": "iso",
         "devices": {
             # ISO inverter
@@ -76,9 +81,11 @@ TOPOLOGIES = {
             "MNB": ("sg13_lv_nmos", "y", "isob", "ns", "VSS"),
             "MPA": ("sg13_lv_pmos", "y", "A", "VDDL", "VDDL"),
             "MPB": ("sg13_lv_pmos", "y", "isob", "VDDL", "VDDL"),
-            # load on the stack node: takes the kick of A falling with
-            # ISO high, when ns floats
+            # loads on the stack node, one gate under the other: take the
+            # kicks of A falling with ISO high, when ns floats, and of ISO
+            # falling soon after
             "MNC": ("sg13_lv_nmos", "VSS", "ns", "VSS", "VSS"),
+            "MPC": ("sg13_lv_pmos", "VDDL", "ns", "VDDL", "VDDL"),
             # output inverter
             "MNO": ("sg13_lv_nmos", "X", "y", "VSS", "VSS"),
             "MPO": ("sg13_lv_pmos", "X", "y", "VDDL", "VDDL"),
@@ -230,6 +237,7 @@ CELLS = {
             "MPA": {"w": 1000, "l": 130, "nf": 1, "high": False},
             "MPB": {"w": 1000, "l": 130, "nf": 1, "high": False},
             "MNC": {"w": 740, "l": 500, "nf": 1, "high": False},
+            "MPC": {"w": 1120, "l": 500, "nf": 1, "high": False},
             "MNO": {"w": 740, "l": 130, "nf": 1, "high": False},
             "MPO": {"w": 1120, "l": 130, "nf": 1, "high": False},
         },

@@ -14,8 +14,8 @@ module iso_lo_x1 (A, ISO, X, VDDL, VSS);
 
     specify
         // cell_rise and cell_fall at input transition 0.1 ns, load 0.01 pF
-        (A => X) = (0.155, 0.130);
-        (ISO => X) = (0.162, 0.152);
+        (A => X) = (0.175, 0.144);
+        (ISO => X) = (0.161, 0.152);
     endspecify
 endmodule
 

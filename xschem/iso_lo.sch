@@ -11,7 +11,7 @@ E {}
 T {ISO inverter} -60 -260 0 0 0.3 0.3 {}
 T {NAND2} 200 -260 0 0 0.3 0.3 {}
 T {output inverter} 560 -260 0 0 0.3 0.3 {}
-T {stack load} 380 40 0 0 0.3 0.3 {}
+T {stack loads} 380 40 0 0 0.3 0.3 {}
 N -120 40 -40 40 {lab=ISO}
 N -40 -120 -40 40 {lab=ISO}
 N -40 40 -40 120 {lab=ISO}
@@ -93,6 +93,10 @@ C {devices/lab_pin.sym} 540 -50 0 0 {name=l7 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 400 120 0 0 {name=l8 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 440 90 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 120 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 300 0 0 {name=l11 sig_type=std_logic lab=ns}
+C {devices/lab_pin.sym} 440 270 0 1 {name=l12 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 440 300 0 1 {name=l13 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 440 330 0 1 {name=l14 sig_type=std_logic lab=VDDL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MPI
 l=L_MPI
 w=W_MPI
@@ -147,6 +151,14 @@ w=W_MNC
 ng=NF_MNC
 m=1
 model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 300 0 0 {name=MPC
+l=L_MPC
+w=W_MPC
+ng=NF_MPC
+m=1
+model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -120 0 0 {name=MPO

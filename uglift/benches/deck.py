@@ -238,6 +238,18 @@ def releases(cell, plan):
     return holds
 
 
+def static_hold_s(cell):
+    """The static hold of CELL's own table, or of its slowest slice for
+    an array, in seconds; 0 for a cell of neither table."""
+    if cell in cells.ARRAYS:
+        tables = [table for row in cells.array(cell)["grid"] for table in row]
+    elif cell in cells.CELLS:
+        tables = [cells.cell(cell)]
+    else:
+        return 0.0
+    return max(table["static_hold_us"] for table in tables) * 1e-6
+
+
 def stacked(cell):
     """A cell of the stacked family, whose benches ramp VDDH from 0 V."""
     tables = [table for row in cells.array(cell)["grid"] for table in row] if cell in cells.ARRAYS \
@@ -297,8 +309,8 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False, subckt=
     # A static bench of a cell that settles slowly holds each state for
     # the cell's own time, so that its currents are those of the DC state.
     hold = HOLD_S
-    if kind == "static" and not edges and cell in cells.CELLS:
-        hold = max(hold, cells.cell(cell)["static_hold_us"] * 1e-6)
+    if kind == "static" and not edges:
+        hold = max(hold, static_hold_s(cell))
     holds = [hold] * len(states)
     if kind == "stress":
         extra = releases(cell, plan)

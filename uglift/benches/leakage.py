@@ -16,6 +16,7 @@ import json
 import os
 import re
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -107,6 +108,10 @@ def document(result, pitches, names, worst=None):
         share, name, state, supply, k = worst
         largest = (f" The largest difference was {share:.1%}, for {name} in state {state} on "
                    f"{supply} at k = {k}.")
+    longer = [f"{name} {deck.static_hold_s(name) * 1e6:g} us" for name in names
+              if deck.static_hold_s(name) > deck.HOLD_S]
+    holds = (f"{deck.HOLD_S * 1e6:g} us, or longer where the cell or one of the array's "
+             f"slices settles slowly ({', '.join(longer)})" if longer else f"{deck.HOLD_S * 1e6:g} us")
     columns = [f"k{k} {temperature} C" for k in pitches for temperature in TEMPERATURES]
     rows = []
     for name in names:
@@ -142,12 +147,13 @@ def document(result, pitches, names, worst=None):
         "held input state, by supply, at the typical process corner (VDDL 1.2 V,",
         "VDDH 3.3 V) at 25 C and at 125 C, in pW. Each figure is the static bench",
         "of the cell (``python -m uglift.benches static``), run on the netlist that",
-        "``signoff extract`` writes, averaged over the last microsecond of a 10 us",
-        "hold. As in the Liberty files, a supply's figure includes the power that",
-        "the high inputs of its domain draw from their drivers. A state marked mid",
-        "holds that input at VDDL / 2 while the isolation enable clamps the output.",
-        "Arrays are held with every bit of a bus at one level, which the state",
-        "names once for the whole bus.",
+        "``signoff extract`` writes, averaged over the last microsecond of a hold",
+        *textwrap.wrap(
+            f"of {holds}. As in the Liberty files, a supply's figure includes the power "
+            "that the high inputs of its domain draw from their drivers. A state marked "
+            "mid holds that input at VDDL / 2 while the isolation enable clamps the output. "
+            "Arrays are held with every bit of a bus at one level, which the state names "
+            "once for the whole bus.", 75),
         "",
         "The Liberty files take leakage from an operating point. The check of",
         "``--check`` holds every leakage_power of the typical Liberty to the 25 C",

@@ -1,17 +1,18 @@
 # ==============================================================
 # iso.py  Isolation slice: NAND2 of A and !ISO, then inverter
 # ==============================================================
-"""iso_lo: an sg13_lv ISO inverter, a NAND2 of A and its output with a
-thin NMOS load MNC on the stack node, and an output inverter, all on
-VDDL, in the iso frame (VDDL rail at the bottom edge, VSS at the top).
+"""iso_lo: an sg13_lv ISO inverter, a NAND2 of A and its output with
+thin loads on the stack node (MNC to VSS, MPC to VDDL, on one gate),
+and an output inverter, all on VDDL, in the iso frame (VDDL rail at the
+bottom edge, VSS at the top).
 
 Floor plan: the PMOS row over the VDDL rail and the NMOS row under the
 VSS tie row, with one level of gate contacts in the 0.62 um channel
 between them.  Each row holds two Activ chains, the NAND on the west
-and the inverters with MNC on the east:
+and the inverters with MNC and MPC on the east:
 
-    NMOS   VSS | A | ns | isob | y      isob | ISO | VSS | MNC | VSS | y | X
-    PMOS   y   | A | VDDL | isob | y    isob | ISO | VDDL        VDDL | y | X
+    NMOS   VSS | A | ns | isob | y      isob | ISO | VSS | ns | VSS | y | X
+    PMOS   y   | A | VDDL | isob | y    isob | ISO | VDDL | ns | VDDL | y | X
 
 The y column of the NAND and the isob column of the ISO inverter cross
 the channel on Metal1, and the gate contacts beside them stand off by
@@ -20,8 +21,9 @@ and the isob lane over the PMOS row, and the output drains onto the X
 track.  The stack node reaches the gate of MNC on Metal3, over a VDDL
 plate and east of the A wire, because wiring beside A adds to the kick
 that MNC is there to take (0.36 fF of A to ns moved the ss stress figure
-from 1.19 V to 1.27 V in a first floor plan).  MNC has no PMOS under it,
-and the contact of its gate sits in the channel.
+from 1.19 V to 1.27 V in a first floor plan).  MNC and MPC share one gate
+across the channel, with its contact in the channel, as the other
+columns of gates do.
 """
 
 from dataclasses import dataclass, field
@@ -56,10 +58,10 @@ CHANNEL_M1 = (1910, 2270)       # their Metal1, M1.b clear of the column strips
 # Chains west to east.  None leaves the PMOS row empty under a gate of
 # the NMOS row.
 N_CHAINS = [["MNA", "MNB"], ["MNI", "MNC", "MNO"]]
-P_CHAINS = [["MPA", "MPB"], ["MPI", None, "MPO"]]
+P_CHAINS = [["MPA", "MPB"], ["MPI", "MPC", "MPO"]]
 N_COLUMNS = [["VSS", "ns", "y"], ["isob", "VSS", "VSS", "X"]]
 P_COLUMNS = [["y", "VDDL", "y"], ["isob", "VDDL", "VDDL", "X"]]
-SHARED = [("MNA", "MPA"), ("MNB", "MPB"), ("MNI", "MPI"), ("MNO", "MPO")]
+SHARED = [("MNA", "MPA"), ("MNB", "MPB"), ("MNI", "MPI"), ("MNC", "MPC"), ("MNO", "MPO")]
 
 # Metal2 lanes over the PMOS row and the Metal3 lane of ns, as centre y
 Y_LANE = 800
@@ -203,8 +205,8 @@ def build(name, k):
     if n_top + R["pSD.j"] > frame.vss_tie[0] - R["pSD.c1"]:
         raise LayoutError(f"{name}: NMOS row reaches the VSS tie implant")
 
-    # One implant over the PMOS row, so the gap under MNC leaves no pSD.b
-    # space between the chains either side of it.
+    # One implant over the PMOS row, so the gap between the two chains
+    # leaves no pSD.b space.
     implants = [rect[1:] for rect in g.rects if rect[0] == "psd"]
     g.rects = [rect for rect in g.rects if rect[0] != "psd"]
     g.rect("psd", min(b[0] for b in implants), min(b[1] for b in implants),
@@ -228,8 +230,6 @@ def build(name, k):
     for n_device, p_device in SHARED:
         x0, x1, _, y1 = gates[n_device]
         g.rect("poly", x0, p_bottom[p_device] - R["Gat.c"], x1, y1 + R["Gat.c"])
-    x0, x1, _, y1 = gates["MNC"]
-    g.rect("poly", x0, CONTACT_Y - R["Cnt.d"], x1, y1 + R["Gat.c"])
 
     # ----------------------------------------------------------
     # gate contacts and their vias in the channel
