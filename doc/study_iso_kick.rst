@@ -116,8 +116,8 @@ static currents, with the clamped state, in section 8.3.
 
 The goal is iso_lo_x1 at k = 10 within 2.0 times the area of sg13g2_and2_1,
 and within 1.2 times its delay and its energy on each arc. The figures below
-come from Comparison with the kit's cells, generated after this change by
-``python -m uglift.characterise.compare --k 10 --jobs 3``. Both cells are
+come from Comparison with the kit's cells, generated after MPC was drawn by
+``python -m uglift.characterise.compare --k 10 --jobs 5``. Both cells are
 driven through sg13g2_buf_2 into 10 fF, and B of sg13g2_and2_1 takes the
 complement of ISO.
 
@@ -127,23 +127,25 @@ complement of ISO.
    Figure                        iso_lo_x1 tt and2_1 tt      iso_lo_x1 ss and2_1 ss
    ============================= ============ ============== ============ ==============
    Area (um2)                    18.14        9.07           18.14        9.07
-   A to X, rise (ps)             123.1        90.9           199.6        146.5
-   A to X, fall (ps)             96.7         75.8           153.9        121.8
-   ISO to X, rise (ps)           133.0        96.0           214.6        154.9
-   ISO to X, fall (ps)           119.9        81.0           195.0        129.6
-   Energy, A arc, VDDL (fJ)      35.39        26.44          28.45        21.40
-   Energy, ISO arc, VDDL (fJ)    39.57        27.73          32.04        22.44
+   A to X, rise (ps)             141.3        90.9           228.5        146.5
+   A to X, fall (ps)             111.0        75.8           174.6        121.8
+   ISO to X, rise (ps)           132.1        96.0           213.4        154.9
+   ISO to X, fall (ps)           119.8        81.0           194.8        129.6
+   Energy, A arc, VDDL (fJ)      41.85        26.44          33.36        21.40
+   Energy, ISO arc, VDDL (fJ)    39.55        27.73          32.02        22.44
    ============================= ============ ============== ============ ==============
 
 iso_lo_x1 meets the area goal at exactly 2.0 times, against 5.8 times in the
 shifter frame. It misses the delay and energy goals on every arc. The A arc is
-1.26 to 1.36 times slower and draws 1.33 to 1.34 times the energy. The ISO arc
-is 1.39 to 1.50 times slower and draws 1.43 times the energy, because ISO
+1.43 to 1.56 times slower and draws 1.56 to 1.58 times the energy. The ISO arc
+is 1.38 to 1.50 times slower and draws 1.43 times the energy, because ISO
 passes through an inverter of its own before the NAND, where sg13g2_and2_1
 takes the complement of ISO from outside, and that inverter's NMOS is 0.5 um
-wide (section 3). The capacitor adds 9 ps to 14 ps to the rise of X from A at
-0.5 um wide and 17 ps to 27 ps at 1.0 um, by the candidates of section 2; the
-drawn 0.74 um lies between.
+wide (section 3). The capacitors on ns cost the A arc: MPC added 18 ps to
+29 ps to the rise of X from A and 4.9 fJ to 6.5 fJ to the A arc's energy
+against the cell with MNC alone (the same command on commit f8dd65d); MNC
+added 9 ps to 14 ps at 0.5 um wide and 17 ps to 27 ps at 1.0 um, by the
+candidates of section 2.
 
 6 Limits
 ========

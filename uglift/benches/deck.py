@@ -10,9 +10,10 @@ transition; and each VDDH-domain input through a thick-oxide inverter
 on VDDH.  It loads each output with the load of its drive class, and
 takes every input through both edges in every state of the other
 inputs.  A slice with a clamp then releases it soon after its data
-input falls under it (RELEASE_S).  The static bench sets the same states from ideal sources,
-adds the clamped states with the data inputs at VDDL / 2, and averages
-the current of every supply over the last microsecond of each hold."""
+input falls under it (RELEASE_S).  The static bench sets the same
+states from ideal sources, adds the clamped states with the data inputs
+at VDDL / 2, and averages the current of every supply over the last
+microsecond of each hold."""
 
 import itertools
 from dataclasses import dataclass, field
@@ -221,7 +222,8 @@ def releases(cell, plan):
     slice with a clamp, each data input rises with the clamp off, the
     clamp comes on, the input falls under it, and the clamp goes off
     after each of RELEASE_S, the states between held for HOLD_S.  The
-    tour ends with every input low, and so does each release."""
+    tour ends with every input low, and so does each release: a clamp
+    that is on when low goes low again at its end."""
     if cell not in cells.CELLS or not plan.inputs:
         return []
     holds = []
