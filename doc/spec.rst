@@ -971,9 +971,10 @@ The static bench sets every input state from ideal sources, and iso_lo_x1
 adds the clamped state (ISO high, A at VDDL / 2). Each state is held for
 10 us, or longer where a node settles slowly: 300 us for iso_lo_x1, whose ns
 floats on its two capacitors with ISO high and A low, and 100 us for lsstk_n2
-(section 8.5); an array holds as its slowest slice. The current of every
-supply pin is averaged over the last microsecond of each hold. idd_max_na is
-the largest of these currents.
+(section 8.5); an array holds as its slowest slice. The transient takes
+steps of at most 100 ns, or of a hundredth of a longer hold up to 0.5 us. The
+current of every supply pin is averaged over the last microsecond of each
+hold. idd_max_na is the largest of these currents.
 
 8.2 Device stress
 -----------------

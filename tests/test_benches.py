@@ -273,6 +273,22 @@ def test_static_hold_of_an_array_is_that_of_its_slowest_slice(monkeypatch, lsup_
     assert deck.static_hold_s("lsup_x1") == pytest.approx(lsup_us * 1e-6)
 
 
+@pytest.mark.parametrize("hold_us, step_us", [(10, 0.1), (20, 0.2), (50, 0.5), (60, 0.5), (300, 0.5)])
+def test_static_step_grows_with_the_hold_up_to_half_the_window(hold_us, step_us):
+    assert deck.static_step_s(hold_us * 1e-6) == pytest.approx(step_us * 1e-6, rel=1e-12)
+
+
+def test_static_step_is_never_under_the_print_step():
+    assert deck.static_step_s(1e-6) == deck.STEP_S
+
+
+def test_static_decks_take_the_step_of_their_hold(netlist):
+    iso = deck.build("static", "iso_lo_x1", netlist, "* header", BENCH_LEVELS).text.splitlines()
+    shifter = deck.build("static", "lsup_x1", netlist, "* header", BENCH_LEVELS).text.splitlines()
+    assert [line for line in iso if line.startswith("tran ")] == ["tran 1e-07 0.0015 0 5e-07"]
+    assert [line for line in shifter if line.startswith("tran ")] == ["tran 1e-07 2e-05 0 1e-07"]
+
+
 def test_static_hold_of_a_cell_without_one():
     assert deck.static_hold_s("lsdn_x1") == 0.0
     assert deck.static_hold_s("lsdn_x1_col8") == 0.0

@@ -31,6 +31,12 @@ RAMP_S = 100e-12        # ideal edge into a driver, 0 % to 100 %
 AVERAGE_S = 1e-6        # static: end of each hold
 STEP_S = 100e-9         # print step and largest time step
 
+# The largest time step of a static bench is its hold over STATIC_STEPS,
+# at least STEP_S and at most half the averaging window, so that a long
+# hold of a slowly settling cell takes fewer steps while each window
+# still holds points of its own.
+STATIC_STEPS = 100
+
 # A stress bench of a slice with a clamp releases it this long after a
 # data input falls under it, before the inner nodes that the fall left
 # floating have settled.  Every other hold lasts HOLD_S.
@@ -240,6 +246,11 @@ def releases(cell, plan):
     return holds
 
 
+def static_step_s(hold):
+    """Largest time step of a static bench whose holds last HOLD."""
+    return max(STEP_S, min(hold / STATIC_STEPS, AVERAGE_S / 2))
+
+
 def static_hold_s(cell):
     """The static hold of CELL's own table, or of its slowest slice for
     an array, in seconds; 0 for a cell of neither table."""
@@ -379,7 +390,8 @@ def build(kind, cell, netlist, header, levels, ramp_s=None, edges=False, subckt=
         control += ["set filetype=binary", f"option {STRESS_OPTIONS}",
                     f"tran {STEP_S:g} {stop:.9g}", "write stress.raw"]
     else:
-        control += [f"option {STATIC_OPTIONS}", f"tran {STEP_S:g} {stop:.9g}"]
+        control += [f"option {STATIC_OPTIONS}",
+                    f"tran {STEP_S:g} {stop:.9g} 0 {static_step_s(hold):.9g}"]
         sources = [(supply, f"v{connections[supply]}") for supply in plan.supplies]
         sources += [(tap, f"v{connections[tap]}") for tap in plan.biases]
         sources += [(pin, f"vin_{connections[pin]}") for pin in plan.inputs]
