@@ -283,10 +283,11 @@ copies of the k = 10 netlists through the same bench.
        and is kicked to -0.187 V at ss, so MNB sees \|Vds\| 1.267 V.
      - serious
      - A thin NMOS capacitor MNC (now 0.74 um / 0.5 um, finding 26, with
-       a thin PMOS capacitor MPC under it, finding 30) holds ns, and A runs on a track of its own, away from ns, in the iso
-       frame. Swapping the stack
-       moves the kick to the ISO edge. Sixteen candidates on edited netlists
-       are given in Inner-node kick of iso_lo_x1, section 2.
+       a thin PMOS capacitor MPC under it, finding 30) holds ns, and A
+       runs on a track of its own, away from ns, in the iso frame.
+       Swapping the stack moves the kick to the ISO edge. Sixteen
+       candidates on edited netlists are given in Inner-node kick of
+       iso_lo_x1, section 2.
      - stress_lv_ss_iso_lo_x1 in the sign-off runs at k = 10 and k = 20;
        ``python study/iso_kick.py`` on the extraction of commit 495bece for
        the candidates; the clamped state of static_iso_lo_x1.

@@ -1051,8 +1051,8 @@ gate current of its thin capacitor MCA, whose gate an sits at VDDL in that
 state.
 
 In the clamped state of iso_lo_x1 (ISO high, A at VDDL / 2) VDDL draws 966 pA
-at ss, no more than with A high, because the NAND's ISO side holds its
-output high and its A side has no path. With A high or at VDDL / 2, ns sits
+at ss, within 0.4 pA of the state with A and ISO high, because the NAND's ISO
+side holds its output high and its A side has no path. With A high or at VDDL / 2, ns sits
 at VSS and MPC's gate current flows from VDDL into ns and on to VSS: at tt
 VDDL and VSS each carry 45.6 pA more than the cell before MPC on the same
 bench (the extraction of commit b1b7f91), and the largest current at tt is
