@@ -230,7 +230,7 @@ def releases(cell, plan):
     after each of RELEASE_S, the states between held for HOLD_S.  The
     tour ends with every input low, and so does each release: a clamp
     that is on when low goes low again at its end."""
-    if cell not in cells.CELLS or not plan.inputs:
+    if cell not in cells.CELLS:
         return []
     holds = []
     state = {pin: 0 for pin in plan.inputs}
@@ -251,23 +251,23 @@ def static_step_s(hold):
     return max(STEP_S, min(hold / STATIC_STEPS, AVERAGE_S / 2))
 
 
+def slice_tables(cell):
+    """Cell-table entries of CELL: its slices for an array, itself for a
+    slice, none for a cell of neither table."""
+    if cell in cells.ARRAYS:
+        return [table for row in cells.array(cell)["grid"] for table in row]
+    return [cells.cell(cell)] if cell in cells.CELLS else []
+
+
 def static_hold_s(cell):
     """The static hold of CELL's own table, or of its slowest slice for
     an array, in seconds; 0 for a cell of neither table."""
-    if cell in cells.ARRAYS:
-        tables = [table for row in cells.array(cell)["grid"] for table in row]
-    elif cell in cells.CELLS:
-        tables = [cells.cell(cell)]
-    else:
-        return 0.0
-    return max(table["static_hold_us"] for table in tables) * 1e-6
+    return max((table["static_hold_us"] for table in slice_tables(cell)), default=0) * 1e-6
 
 
 def stacked(cell):
     """A cell of the stacked family, whose benches ramp VDDH from 0 V."""
-    tables = [table for row in cells.array(cell)["grid"] for table in row] if cell in cells.ARRAYS \
-        else [cells.cell(cell)] if cell in cells.CELLS else []
-    return any(table["pairs"] for table in tables)
+    return any(table["pairs"] for table in slice_tables(cell))
 
 
 def sources(cell):

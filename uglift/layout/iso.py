@@ -55,8 +55,8 @@ N_BOTTOM = 2380
 CONTACT_Y = 1990                # gate contacts, in the middle of the channel
 CHANNEL_M1 = (1910, 2270)       # their Metal1, M1.b clear of the column strips
 
-# Chains west to east.  None leaves the PMOS row empty under a gate of
-# the NMOS row.
+# Chains west to east, each PMOS chain under its NMOS chain gate for
+# gate.
 N_CHAINS = [["MNA", "MNB"], ["MNI", "MNC", "MNO"]]
 P_CHAINS = [["MPA", "MPB"], ["MPI", "MPC", "MPO"]]
 N_COLUMNS = [["VSS", "ns", "y"], ["isob", "VSS", "VSS", "X"]]
@@ -182,21 +182,12 @@ def build(name, k):
     for n_members, p_members in zip(N_CHAINS, P_CHAINS):
         n_chain = chain(g, table, name, n_members, west, False, bottom=N_BOTTOM)
 
-        # PMOS chains, split where the NMOS row has a gate of its own
-        parts, start = [], 0
-        for index, member in enumerate(p_members + [None]):
-            if member is not None:
-                continue
-            if index > start:
-                part = chain(g, table, name, p_members[start:index],
-                             n_chain.columns[start][0] - R["Cnt.c"], True, top=P_TOP)
-                if [gate[:2] for gate in part.gates] != [gate[:2] for gate in n_chain.gates[start:index]]:
-                    raise LayoutError(f"{name}: {', '.join(p_members[start:index])} "
-                                      f"are not under their NMOS gates")
-                parts.append(part)
-            start = index + 1
+        p_chain = chain(g, table, name, p_members, n_chain.columns[0][0] - R["Cnt.c"], True,
+                        top=P_TOP)
+        if [gate[:2] for gate in p_chain.gates] != [gate[:2] for gate in n_chain.gates]:
+            raise LayoutError(f"{name}: {', '.join(p_members)} are not under their NMOS gates")
         n_chains.append(n_chain)
-        p_chains.append(parts)
+        p_chains.append(p_chain)
         west = n_chain.east + R["Act.b"]
 
     if n_chains[-1].east > frame.width - frames.ISO_EDGE_PACTIV:
@@ -215,13 +206,12 @@ def build(name, k):
     # columns and gates by net and device
     columns = {"n": [], "p": []}
     gates, p_bottom = {}, {}
-    for n_chain, parts, n_nets, p_nets, n_members, p_members in zip(
+    for n_chain, p_chain, n_nets, p_nets, n_members, p_members in zip(
             n_chains, p_chains, N_COLUMNS, P_COLUMNS, N_CHAINS, P_CHAINS):
         columns["n"] += list(zip(n_nets, n_chain.columns))
-        columns["p"] += list(zip(p_nets, [c for part in parts for c in part.columns]))
+        columns["p"] += list(zip(p_nets, p_chain.columns))
         gates.update(zip(n_members, n_chain.gates))
-        placed = [member for member in p_members if member is not None]
-        p_bottom.update(zip(placed, [gate[2] for part in parts for gate in part.gates]))
+        p_bottom.update(zip(p_members, [gate[2] for gate in p_chain.gates]))
 
     def column(side, net, index=0):
         return [c for n, c in columns[side] if n == net][index]
@@ -354,7 +344,7 @@ def build(name, k):
     # frame and pins
     # ----------------------------------------------------------
 
-    pmos_east = max(part.east for parts in p_chains for part in parts)
+    pmos_east = max(p_chain.east for p_chain in p_chains)
     tie_x0 = pmos_east + R["pSD.c"] + R["pSD.d1"]
     tie_x1 = frame.width - R["NW.e"]
     if tie_x1 - tie_x0 < R["Cnt.a"] + 2 * R["Cnt.c"]:
