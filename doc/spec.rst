@@ -1022,10 +1022,9 @@ it. lsup_x1 drives its pull-downs at their sources (section 6.1), which
 removed the dip of q that made its thick-oxide figure 3.356 V at ss and
 3.716 V at tt. lsdn_x1 holds an in a thin latch (section 6.2), which removed
 the kick that took its thin-oxide figure to 1.554 V at ss and 1.714 V at tt.
-iso_lo_x1 holds its NAND's inner node with two capacitors (section 6.3); with
-MNC alone the figure was 1.264 V at ss as ISO fell 20 ns after A (ramp
-source), and with neither 1.268 V with every state held 10 us (buffer source,
-Inner-node kick of iso_lo_x1, section 2). The thin-oxide figure of
+iso_lo_x1 holds its NAND's inner node with two capacitors (section 6.3);
+without either the figure was 1.268 V at ss from the buffer source (Inner-node
+kick of iso_lo_x1, section 2). The thin-oxide figure of
 lsup_x1 at tt and the thick-oxide figure of lsdn_x1 at tt are now set by the
 bench's drivers, whose outputs overshoot their rails.
 
